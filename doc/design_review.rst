@@ -1,0 +1,247 @@
+Design review of the FDSFI OTA plan
+===================================
+
+The plan of the FDSFI OTA ("wiggen architecture") went through a design review before any design
+work started, and its findings are kept in "Design review of the plan". The table below lists each
+of its twelve findings, the answer that the design carries and the test or run that will cover it.
+
+So far only the foundation is built: the wiggen crate, the SKY130 device tables and the input pair
+cell ``input_pair`` (pfet_01v8_lvt, 8 fingers of W = 25 µm per side at L = 1 µm, ABBA with two
+dummies at each end), signed off alone in the primitives' configuration. Nearly every covering test
+therefore belongs to a later step of the order of work in the plan, and the table names that step.
+A test marked "not run yet" has not been run in any form.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - A2's native pair with its gates at vdd/2 puts its outputs, and so the gm2 gates, at 0.8 V or
+       more. A PMOS gm2 is then cut off (0.66 µS instead of 7.5 µS) and the loop is open. The CMFB
+       error amplifier's native drains sit at 0.85 V or more against load gates near 0.45 V.
+     - high
+     - A2's output is mirrored down to the gm2 gate level (at most 0.5 V at ss 1.1 V). The error
+       amplifier has a folded output whose pole is counted in the CMFB loop. The sizing checks the
+       headroom of every stack at every corner and crossing.
+     - Step 4: sizing headroom table, op bench at three corners, ``os_pm_deg`` and ``cm_pm_deg``.
+       Not run yet.
+   * - 2
+     - T0 did not add up (10 × 1/20 × 1000 is 500, not 100). With p2 = 1.5·ξ1 the offset-loop
+       margin was 60° at tt but 48° to 52° at ff −40 °C. Single-pole formulas put ξ1 7.7 times off,
+       and 5 to 10 fF of routing on a 10 fF C2 took the margin to 47°.
+     - high
+     - T0 near 100 at tt, checked at every corner. p2 ≥ 2.5·ξ1 from the full ladder at the corner
+       with the largest T0. C2 ≥ 0.25 pF, so routing stays under 5% of it. The split of T0 between
+       A2 and gm2 is revised by the first case of the second review below.
+     - Step 4: ``offset_loop_phase_margin`` at three corners, sizing held to loopgain at one point.
+       Step 6 repeats it after extraction. Not run yet.
+   * - 3
+     - R2 = 1e11 Ω puts 0.61 µV/√Hz on the gm2 gate at 10 kHz (p2 = 150 Hz). Through gm2/gm1 = 1/20
+       and two filters this is 43 nV/√Hz at tt and 50 nV/√Hz at ss, over the 40 nV/√Hz row before
+       any transistor noise.
+     - high
+     - The noise budget counts e = √(2·4kT·R2)·(p2/f)·(gm2/gm1) and holds it under 10 nV/√Hz at
+       ss, with R2 of a few GΩ. The second review raises gm2/gm1 to 1/10, so C2 grows with it.
+     - Step 4: noise row at three corners, R2 term held to ``.noise`` within 30% at one point.
+       Not run yet.
+   * - 4
+     - One replica bias cannot serve pseudo-resistors at different DC levels. A pfet_01v8 at one
+       gate voltage measured 1.95e11 Ω with its source at 0.6 V and 9e7 Ω at 0.9 V, so ξ1 moves
+       about 2000 times or one group passes the gmin floor.
+     - medium
+     - One replica per DC level, with its source tied to that level and its current and device
+       ratio stated by the sizing.
+     - Step 3: range row of the pseudo-resistor primitive. Step 4: sizing table per group and
+       corner, ``xi1`` row. Step 7: crossings. Not run yet.
+   * - 5
+     - The twin bench printed ``offset_twin_uv`` while the locked row reads
+       ``offset_twin.offset_uv``, so the row never got a figure. The AC sweep began at 1 Hz and
+       could not find a ξ1 at or below the 1 Hz bound.
+     - medium
+     - The twin prints ``offset_uv``. The sweep starts at 10 mHz, and a measure that finds no
+       crossing fails the run.
+     - Step 4: ac bench, with a bench case that has no crossing. Step 5: offset_twin bench.
+       Not run yet.
+   * - 6
+     - The probe's margin cannot tell a positive loop. With the filter outputs swapped at the gm2
+       gates it reads 119° or 241°, and the ``.op`` of the offset bench can settle on the balanced
+       root with the same σ.
+     - high
+     - The loopgain bench checks the sign of each loop gain at its lowest frequency and unwraps the
+       phase from there, so a positive loop prints −180°. Binding rows bound the output after
+       start-up and under the sine test. Faults swap the gm2 gates and the CMFB inputs.
+     - Step 4: loopgain bench. Step 5: ``offset_startup``, which needs the second case below to
+       see a latched loop. Step 6: ``offset_loop_sign`` and ``cm_loop_sign``. Not run yet.
+   * - 7
+     - A σ-only offset row misses ``gm2_gate_short`` and ``filter_open``. Both move every sample
+       alike (the short puts 13 mV at the input and the outputs on one rail), and σ stays small.
+     - high
+     - A binding row ``offset_systematic`` holds the nominal offset within ±100 µV at each corner.
+       Both faults must fail it and LVS, and each patched extraction is simulated once before its
+       entry is written.
+     - Step 5: ``offset_systematic``. Step 6: both faults. Not run yet.
+   * - 8
+     - The paper's open-loop test (0.4 mV at 10 kHz) swings the output about 0.32 V peak, so A2 at a
+       gain of 10 needs 3.2 V and clips. Its pseudo-resistors see steps of about 0.2 V and rectify,
+       and the sine figures had no bound.
+     - medium
+     - A2 is degenerated by poly resistors and its gain is a resistor ratio. ``sine_shift`` is
+       binding and ``sine_cm_shift`` a stretch row. The second review shows that degeneration alone
+       does not stop the clipping, so A2's gain moves to about 1.
+     - Step 5: sine bench at three corners. Not run yet.
+   * - 9
+     - GBW follows 1/(R·C) through the bias, and the passive corners move R and C by 14% each. GBW
+       falls to about 0.80 of typical, so 10 MHz at ss becomes 8 MHz with res and cap high.
+     - medium
+     - GBW of 16 MHz at tt, with gm6 scaled to keep the second pole at twice GBW. The sizing checks
+       the passive corners.
+     - Step 4: ``ugf`` at three corners, sizing at res and cap high and low. Step 7: crossings.
+       Not run yet.
+   * - 10
+     - Equation (14) with the kit's 10.89 mV·µm gives 1.54 mV for a 100 µm² pair alone, about 18 µV
+       residual at tt and 36 µV at ss where T0 halves. The 20 µV stretch row fails at ss.
+     - medium
+     - At least 200 µm² per input device. T0, the pair area and the filter are chosen together,
+       and σ is predicted per corner.
+     - Partly served now. ``input_pair`` is drawn with W·L = 200 µm² per side, and its offset σ from
+       40 mismatch samples is a characterisation row of the primitives' sign-off (Pelgrom estimate
+       1.09 mV). Steps 5 and 6: ``offset_sigma``, ``offset_sigma_stretch`` and the 500-sample run
+       at tt. Not run yet.
+   * - 11
+     - CI did not fit its hour. The plan asked for 544 ngspice runs at about 3.5 s of library
+       reading each, with 120-sample spec faults and twin samples at three corners, on top of DRC,
+       LVS, extraction and eight project copies.
+     - medium
+     - Spec faults aim at single-run rows, the twin is sampled at tt only and transient decks bound
+       their simulated time. About 240 runs remain.
+     - Served now by ``.ci/run``, which prints each step's elapsed time. The timed run on two cores
+       needs the whole design (step 6) and has not run yet.
+   * - 12
+     - gm1 of 150 µS at 8 µA is out of reach, since gm/ID of pfet_01v8_lvt levels off near 18.5 S/A
+       at tt. With Cc = 1.8 pF, GBW is 11.6 MHz at tt, and a PTAT tail falls about 20% at −40 °C.
+     - medium
+     - About 10 µA per input device at W of 200 to 400 µm. GBW is checked at ss 125 °C and
+       ff −40 °C, and the tail's temperature law is stated.
+     - Step 4: sizing tables, ``ugf`` at three corners. Not run yet.
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second reading of the plan found three more cases. Nothing was simulated for them. We worked each
+one again by hand, and each one holds. All three concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 30 12 10
+
+   * - Case
+     - Holds for the plan
+     - Rule the design takes on
+     - Carried by
+     - Status
+   * - A2 swing. A2 at a gain of 10 clips in the sine test, whatever its degeneration.
+     - Yes. With Vos1 = 1.2 mV the output must move from 12 mV to about 70 mV to keep the gm2 gates
+       fed, a shift of 58 mV against the 30 mV bound.
+     - A2's gain about 1 and gm2 about gm1/10 (tail about 2 µA), which keeps T0 near 100. R2 and
+       C2 are sized so that C2·√R2 ≥ 3.3e-8 F·√Ω at ss. The sizing checks A2's swing.
+     - Step 4 sizing, step 5 sine bench
+     - Not built yet, listed as pending
+   * - Start-up. The start-up row passes when the amplifier never starts.
+     - Yes. A dead bias or a latched offset loop leaves outp and outn equal in a mismatch-free
+       netlist, so ``vod_final_mv`` reads 0.
+     - The startup deck adds a 3σ input offset, ramps vdd over 100 ms and fails unless its final
+       supply current and output common mode match the live operating point.
+     - Step 5 startup bench
+     - Not built yet, listed as pending
+   * - Sine. The sine row reads zero by symmetry, however badly the loop clips or rectifies.
+     - Yes. The mean differential output is zero by symmetry, and ten periods end before the loop
+       has moved.
+     - The sine deck adds a 3σ series offset, settles, runs the sine until the loop and the filter
+       nodes settle, and reports the change of the mean differential output.
+     - Step 5 sine bench
+     - Not built yet, listed as pending
+
+Case 1: A2 swing
+~~~~~~~~~~~~~~~~
+
+At tt the test leaves about 0.3 V peak of differential output, so a gain of 10 asks A2 for 3 V peak,
+or ±1.5 V on each output, from a 1.2 V supply. Degeneration widens A2's input range and does nothing
+for its output range. The loop must hold (gm1/gm2)·Vos1 = 100 × 1.2 mV = 120 mV of average
+difference at the gm2 gates. With A2 clipped at ±0.8 V its output is close to 0.8·sign(V + 0.3 sin ωt),
+whose mean is 0.8·(2/π)·asin(V/0.3). This gives V = 0.3·sin(π/2 · 0.12/0.8) = 70 mV, and a model
+with a gain of 10 and soft limits at ±0.8 V gives 69 mV. At 3σ (3.6 mV) the output moves from 36 mV
+to about 195 mV.
+
+With A2 = 1 and gm2/gm1 = 1/10, T0 = 1 × 1/10 × 1000 = 100, as before. A2 then carries 0.3 V peak
+differential plus the DC that corrects the offset (36 mV at 3σ), well inside its range. gm2 is about
+15 µS, so its tail is about 2 µA and the total budget rises by 1 µA.
+
+Taking p2 = 1/(2π·R2·C2), the R2 term becomes e = √(2·4kT/R2)·(gm2/gm1)/(2π·f·C2), which is the
+noise current of R2 flowing into C2. A tenfold gm2/gm1 raises it tenfold. R2 = 3 GΩ (a few GΩ, as the plan
+has it) with C2 = 0.25 pF gives 2.4 nV/√Hz at 1/100 and 24 nV/√Hz at 1/10. To stay under 10 nV/√Hz at ss
+(4kT = 2.2e-20 J) we need C2·√R2 ≥ 3.3e-8 F·√Ω. R2 = 3 GΩ with C2 = 1 pF gives p2 = 53 Hz and
+6.1 nV/√Hz, and p2 ≥ 2.5·ξ1 then allows ξ1 up to 21 Hz at tt. R2 = 10 GΩ with C2 = 0.5 pF gives
+32 Hz and 6.7 nV/√Hz. R2 and p2 are taken at their ss values.
+
+The sizing rules are:
+
+- A2's differential output at each corner's 10 kHz gain, plus the DC for a 3σ Vos1, must stay
+  inside A2's linear output range.
+- The gm2 tail must exceed gm1·3σ(Vos1) (0.54 µA) with margin.
+- With A2 near 1, offsets of the gm2 pair and of A2's output mirror are no longer divided by A2. They
+  join Vos2 in equation (14), and the sizing counts them.
+
+Case 2: start-up
+~~~~~~~~~~~~~~~~
+
+A symmetric netlist without mismatch has outp equal to outn in every state: live, with a dead beta
+multiplier, or with a latched offset loop. The other benches start from ``.op``, where the solver
+normally finds the live state, so no row sees a start-up circuit that is too weak. The 10 µs ramp
+is 1.2e5 V/s, and 100 fF of coupling then carries 12 nA, which is enough to kick a nanoampere bias
+out of its zero state. A 100 ms ramp carries 1.2 pA through the same coupling.
+
+The rules for the startup deck are:
+
+- A 3σ offset (3.6 mV) is placed in series with inp. A working loop then leaves about
+  (gm1/gm2)·Vos/A2 = 36 mV at the output, and a loop that fails to correct drives it to a rail.
+  36 mV is inside the 50 mV bound, but not by much, so the sizing prints the prediction per corner.
+- vdd ramps from 0 over 100 ms.
+- The deck takes ``.op`` at full supply first. That current must be at least half the sizing's
+  predicted supply current, so that two dead states cannot agree.
+- The run fails, and prints no ``vod_final_mv``, unless at the end the supply current is within 5%
+  of the ``.op`` value and the output common mode within 10 mV of it.
+- The simulated time covers the ramp and the settling of the filter nodes (R1·C1 ≥ 0.16 s), and is
+  bounded in the deck.
+
+Case 3: sine
+~~~~~~~~~~~~
+
+Without mismatch, delaying the input by half a period is the same as swapping inp and inn, which
+swaps outp and outn. The settled differential output then obeys vod(t + T/2) = −vod(t) and has no
+DC term. Clipping in A2 and rectification in the pseudo-resistors only move the common mode, which
+the stretch row ``sine_cm_shift`` reads. The loop's time constant 1/(2π·ξ1) is 1.6 ms at 100 Hz and
+16 ms at 10 Hz. The first filter section's pole sits near ξ1/T0, at most 1 Hz, so R1·C1 is at least
+0.16 s, or 1600 periods at 10 kHz. A deck of ten periods lasts 1 ms and ends before either. A 1.2 mV
+series offset breaks the symmetry, and the shift is then odd in the offset (58 mV for the plan's A2,
+from case 1).
+
+The rules for the sine deck are:
+
+- A 3σ DC offset (3.6 mV) is placed in series with the input, and the deck settles from ``.op``.
+- The mean differential output over ten periods is taken before the sine starts.
+- The sine runs for at least five loop time constants at that corner's ξ1, and until the filter
+  nodes settle.
+- ``vod_shift_mv`` is the mean over the last ten whole periods minus the mean before the sine.
+- The run fails if that mean differs from the mean of the ten periods before it by more than 1 mV,
+  or if the filter common mode moved by more than 1 mV over them.
+
+If the common mode must settle, the deck simulates up to about 0.8 s (8000 periods) at three
+corners. That time is bounded in the deck, and the timed CI run must show that it fits.

@@ -1,0 +1,89 @@
+use std::fmt;
+
+/// Kit manufacturing grid in nm.
+pub const GRID: i64 = 5;
+
+/// Axis-aligned rectangle in integer nanometres.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    pub fn center_x2(&self) -> (i64, i64) {
+        (self.x0 + self.x1, self.y0 + self.y1)
+    }
+
+    pub fn grow(&self, by: i64) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+    }
+
+    pub fn grow_xy(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+    }
+
+    pub fn translate(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn on_grid(&self) -> bool {
+        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID == 0)
+    }
+}
+
+impl fmt::Display for Rect {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "({} {}) ({} {}) nm", self.x0, self.y0, self.x1, self.y1)
+    }
+}
+
+/// Converts micrometres to nanometres on the kit grid, or says why not.
+pub fn um_to_nm(value: f64, what: &str) -> Result<i64, String> {
+    if !value.is_finite() || value <= 0.0 {
+        return Err(format!("{what} must be a positive length in um, got {value}"));
+    }
+    let nm = value * 1000.0;
+    let rounded = nm.round();
+    if (nm - rounded).abs() > 1e-6 || rounded as i64 % GRID != 0 {
+        return Err(format!("{what} of {value} um is off the {GRID} nm grid"));
+    }
+    Ok(rounded as i64)
+}
+
+/// Prints nanometres as micrometres with no trailing zeros.
+pub fn nm_to_um(nm: i64) -> String {
+    let sign = if nm < 0 { "-" } else { "" };
+    let magnitude = nm.abs();
+    let whole = magnitude / 1000;
+    let fraction = magnitude % 1000;
+    if fraction == 0 {
+        format!("{sign}{whole}")
+    } else {
+        let digits = format!("{fraction:03}");
+        format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+    }
+}
+
+/// Rounds up to the kit grid.
+pub fn snap_up(nm: i64) -> i64 {
+    (nm + GRID - 1).div_euclid(GRID) * GRID
+}

@@ -1,0 +1,4 @@
+pub mod diffpair;
+pub mod mos;
+
+pub use diffpair::{Centroid, DiffPair};

@@ -1,0 +1,3 @@
+pub mod gds;
+pub mod lef;
+pub mod spice;

@@ -1,0 +1,21 @@
+use crate::cell::Cell;
+use crate::geometry::nm_to_um;
+
+/// Subcircuit of one cell. Lengths are in um, as the kit's library sets scale=1u.
+pub fn render(cell: &Cell) -> String {
+    let mut text = String::new();
+    text.push_str(&format!("* {}\n", cell.comment));
+    text.push_str(&format!(".subckt {} {}\n", cell.name, cell.ports.join(" ")));
+    for device in &cell.devices {
+        text.push_str(&format!(
+            "X{} {} {} w={} l={}\n",
+            device.name,
+            device.nets.join(" "),
+            device.model,
+            nm_to_um(device.w),
+            nm_to_um(device.l)
+        ));
+    }
+    text.push_str(&format!(".ends {}\n", cell.name));
+    text
+}
