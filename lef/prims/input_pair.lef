@@ -48,7 +48,7 @@ MACRO input_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.255 25.665 28.355 25.985 ; 
+                RECT 0.225 25.665 28.385 25.985 ; 
         END 
     END bulk 
     OBS 

@@ -1,6 +1,6 @@
 use std::fmt;
 
-use super::mos::{draw_tie, fill_vias, Gate, Row, Side};
+use super::mos::{draw_tie, fill_vias, row_width, Gate, Row, Side, HEAD_MIN};
 use crate::cell::Cell;
 use crate::geometry::{nm_to_um, Rect};
 use crate::tech::rule::*;
@@ -98,6 +98,13 @@ impl<K: MosKind> DiffPair<K> {
         (0..self.fingers).map(|unit| repeat[unit % repeat.len()]).flat_map(|device| [device, device]).collect()
     }
 
+    /// Width from the inner edge of one end tie to the other.
+    fn span_between_ties(&self) -> i64 {
+        let active = row_width(2 * self.fingers, self.l);
+        let dummy = if self.dummies > 0 { row_width(self.dummies, self.l) + DIFFTAP_3 } else { 0 };
+        active + 2 * dummy + 2 * DIFFTAP_3
+    }
+
     fn check(&self) -> Result<(), String> {
         if let Some(error) = &self.error {
             return Err(error.clone());
@@ -116,8 +123,22 @@ impl<K: MosKind> DiffPair<K> {
         if self.fingers > 64 || self.dummies > 8 {
             return Err(format!("at most 64 fingers and 8 dummies, got {} and {}", self.fingers, self.dummies));
         }
-        if self.l < super::mos::HEAD_MIN - 70 {
-            return Err(format!("L of {} um is too short for the pair's gate contacts; 0.2 um at least", nm_to_um(self.l)));
+        if self.l < HEAD_MIN {
+            return Err(format!(
+                "L of {} um is too short for the pair's gate contacts; {} um at least",
+                nm_to_um(self.l),
+                nm_to_um(HEAD_MIN)
+            ));
+        }
+        let reach = (self.span_between_ties() + 1) / 2;
+        if reach > TIE_REACH {
+            return Err(format!(
+                "the row is {} um between its end ties, so its middle is {} um from a tap, over the {} um that \
+                 latch-up allows; a guard ring is needed",
+                nm_to_um(self.span_between_ties()),
+                nm_to_um(reach),
+                nm_to_um(TIE_REACH)
+            ));
         }
         if self.w < MIN_PAIR_W {
             return Err(format!(
@@ -249,11 +270,13 @@ impl<K: MosKind> DiffPair<K> {
         for column in &bulk_columns {
             cell.add(MET1, Rect::new(column.x0, column.y0, column.x1, bar_y.1));
         }
-        let bulk_strap = Rect::new(bars[0].x0, bar_y.0, bars[1].x1, bar_y.1);
+        let bulk_strap = Rect::new(bars[0].x0 - (M2_5 - VIA_4A), bar_y.0, bars[1].x1 + (M2_5 - VIA_4A), bar_y.1);
         cell.add(MET2, bulk_strap);
         cell.add_pin("bulk", MET2, bulk_strap);
         for bar in &bars {
-            fill_vias(&mut cell, bar, &bulk_strap);
+            if fill_vias(&mut cell, bar, &bulk_strap) == 0 {
+                return Err("no via fits between a bulk bar and the bulk strap".into());
+            }
         }
 
         // SOURCE AND DRAIN STRAPS
@@ -262,6 +285,13 @@ impl<K: MosKind> DiffPair<K> {
         let (lo, hi) = (first.y0 + VIA_5A - M2_4, first.y1 - VIA_5A + M2_4);
         let strap_height = ((hi - lo - 2 * M2_3AB) / 3).min(STRAP_MAX);
         let strap_height = strap_height - strap_height % 5;
+        if strap_height < VIA_1A + 2 * M2_4 {
+            return Err(format!(
+                "W of {} um per finger leaves no room for the pair's three straps; {} um at least",
+                nm_to_um(w),
+                nm_to_um(MIN_PAIR_W)
+            ));
+        }
         let gap = (hi - lo - 3 * strap_height) / 2;
         let gap = gap - gap % 5;
         let strap_x = (first.x0 - (M2_5 - VIA_4A), last.x1 + (M2_5 - VIA_4A));
@@ -272,8 +302,8 @@ impl<K: MosKind> DiffPair<K> {
             cell.add_pin(net, MET2, strap);
             for (column, column_net) in &main.columns {
                 cell.add(MET1, *column);
-                if column_net == net {
-                    fill_vias(&mut cell, column, &strap);
+                if column_net == net && fill_vias(&mut cell, column, &strap) == 0 {
+                    return Err(format!("no via fits between a {net} column and its strap"));
                 }
             }
         }
@@ -315,7 +345,9 @@ impl<K: MosKind> DiffPair<K> {
     }
 }
 
+/// Farthest that diffusion may lie from a well tie (LU.3 is 15 um), with a margin.
+pub const TIE_REACH: i64 = 14_500;
 /// Narrowest finger that holds the pair's three straps over its columns.
-pub const MIN_PAIR_W: i64 = 1500;
+pub const MIN_PAIR_W: i64 = 1810;
 /// Straps stay under the 3 um width at which met2 needs its wide spacing.
 pub const STRAP_MAX: i64 = 2990;

@@ -46,6 +46,7 @@ pub const HEAD_LICON: i64 = 235;
 pub const HEAD_REACH: i64 = HEAD_LICON + LICON_1 + LICON_8A;
 pub const COLUMN_M1: i64 = VIA_1A + 2 * VIA_4A;
 pub const COLUMN_MCON_MARGIN: i64 = 100;
+/// Shortest gate that holds its own poly contact without widening.
 pub const HEAD_MIN: i64 = LICON_1 + 2 * LICON_8;
 /// Gate buses are tall enough for a via with its wide enclosure across them.
 pub const HEAD_M1: i64 = VIA_1A + 2 * VIA_5A;
@@ -109,7 +110,7 @@ impl Row {
                 licons[licons.len() - 1] + LICON_1 / 2 + LI_5,
             );
             cell.add(LI, li);
-            let mcons = cut_positions(COLUMN_MCON_MARGIN, self.w - COLUMN_MCON_MARGIN, CT_1, CT_2);
+            let mcons = cut_positions(li.y0.max(COLUMN_MCON_MARGIN), li.y1.min(self.w - COLUMN_MCON_MARGIN), CT_1, CT_2);
             for &y in &mcons {
                 cell.add(MCON, cut(center, y, CT_1));
             }
@@ -126,9 +127,6 @@ impl Row {
         let mut heads = Vec::new();
         for (index, gate) in self.gates.iter().enumerate() {
             let (left, right) = gate_x[index];
-            let head_width = self.l.max(HEAD_MIN);
-            let head_left = (left + right - head_width) / 2;
-            let head_left = head_left - head_left.rem_euclid(5);
             let (poly, licon_y) = match gate.side {
                 Side::Top => (
                     Rect::new(left, -POLY_8, right, self.w + HEAD_REACH),
@@ -137,14 +135,7 @@ impl Row {
                 Side::Bottom => (Rect::new(left, -HEAD_REACH, right, self.w + POLY_8), -HEAD_LICON - LICON_1 / 2),
             };
             cell.add(POLY, poly);
-            let head_poly = match gate.side {
-                Side::Top => Rect::new(head_left, self.w + POLY_8, head_left + head_width, self.w + HEAD_REACH),
-                Side::Bottom => Rect::new(head_left, -HEAD_REACH, head_left + head_width, -POLY_8),
-            };
-            if head_width > self.l {
-                cell.add(POLY, head_poly);
-            }
-            let licons = cut_positions(head_left + LICON_8, head_left + head_width - LICON_8, LICON_1, LICON_2);
+            let licons = cut_positions(left + LICON_8, right - LICON_8, LICON_1, LICON_2);
             for &x in &licons {
                 cell.add(LICON, cut(x, licon_y, LICON_1));
             }
@@ -194,16 +185,9 @@ pub fn draw_tie(cell: &mut Cell, x0: i64, y0: i64, y1: i64) -> Rect {
     for &y in &licons {
         cell.add(LICON, cut(center, y, LICON_1));
     }
-    cell.add(
-        LI,
-        Rect::new(
-            center - LICON_1 / 2,
-            licons[0] - LICON_1 / 2 - LI_5,
-            center + LICON_1 / 2,
-            licons[licons.len() - 1] + LICON_1 / 2 + LI_5,
-        ),
-    );
-    let mcons = cut_positions(y0 + COLUMN_MCON_MARGIN, y1 - COLUMN_MCON_MARGIN, CT_1, CT_2);
+    let li_span = (licons[0] - LICON_1 / 2 - LI_5, licons[licons.len() - 1] + LICON_1 / 2 + LI_5);
+    cell.add(LI, Rect::new(center - LICON_1 / 2, li_span.0, center + LICON_1 / 2, li_span.1));
+    let mcons = cut_positions(li_span.0.max(y0 + COLUMN_MCON_MARGIN), li_span.1.min(y1 - COLUMN_MCON_MARGIN), CT_1, CT_2);
     for &y in &mcons {
         cell.add(MCON, cut(center, y, CT_1));
     }
