@@ -62,7 +62,7 @@ fn views_stay_small() {
 #[test]
 fn oversized_cell_writes_nothing() {
     let folder = std::env::temp_dir().join(format!("wiggen-oversize-{}", std::process::id()));
-    let cell = DiffPair::new(Pfet01v8Lvt, 4_000, 350).fingers(64).dummies(8).name("huge_pair").build().unwrap();
+    let cell = DiffPair::new(Pfet01v8Lvt, 4_000, 500).fingers(8).name("huge_pair").build().unwrap();
     let mut cell = cell;
     let seed = cell.devices[0].clone();
     for index in 0..2_000 {
