@@ -91,6 +91,14 @@ fn refused_builds() {
 }
 
 #[test]
+fn tie_reach_edge() {
+    let pair = |l| DiffPair::new(Pfet01v8Lvt, 4_000, l).fingers(2).centroid(Centroid::Abab).dummies(0);
+    pair(6_770).build().unwrap();
+    let err = pair(6_775).build().unwrap_err();
+    assert!(err.contains("14.505 um from a tap") && err.contains("guard ring"), "{err}");
+}
+
+#[test]
 fn gds_reads_back_with_every_cut() {
     let cell = input_pair().build().unwrap();
     let views = cell.views().unwrap();
