@@ -135,8 +135,8 @@ Findings of the first review
 Cases from a second review of the plan
 --------------------------------------
 
-A second reading of the plan found three more cases. Nothing was simulated for them. We worked each
-one again by hand, and each one holds. All three concern parts that are not built yet.
+A second reading of the plan found three more cases. Nothing was simulated for them. We worked the
+numbers of each one again, and each one holds. All three concern parts that are not built yet.
 
 .. list-table::
    :header-rows: 1

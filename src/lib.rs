@@ -6,4 +6,4 @@ pub mod write;
 
 pub use cell::Cell;
 pub use prim::{Centroid, DiffPair};
-pub use tech::device::{Nfet01v8, Nfet01v8Lvt, Nfet03v3Nvt, Pfet01v8, Pfet01v8Hvt, Pfet01v8Lvt};
+pub use tech::device::{Mos, Nfet01v8, Nfet01v8Lvt, Nfet03v3Nvt, Pfet01v8, Pfet01v8Hvt, Pfet01v8Lvt};

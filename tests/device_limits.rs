@@ -1,6 +1,6 @@
 use wiggen::geometry::um_to_nm;
 use wiggen::tech::device::{by_name, MosKind};
-use wiggen::{Nfet01v8, Nfet03v3Nvt, Pfet01v8Lvt};
+use wiggen::{Mos, Nfet01v8, Nfet03v3Nvt, Pfet01v8Lvt};
 
 fn check(kind: impl MosKind, w_um: f64, l_um: f64) -> Result<(), String> {
     let w = um_to_nm(w_um, "W")?;
@@ -51,6 +51,15 @@ fn off_grid_values() {
     assert!(err.contains("off the 5 nm grid"), "{err}");
     assert!(um_to_nm(-1.0, "W").is_err());
     assert!(um_to_nm(f64::NAN, "W").is_err());
+}
+
+#[test]
+fn mos_names_the_limit() {
+    let err = Mos::new(Pfet01v8Lvt, 4_000, 345).unwrap_err();
+    assert_eq!(err.device, "pfet_01v8_lvt");
+    assert!(err.message.contains("drawn minimum of 0.35 um"), "{err}");
+    let mos = Mos::new(Pfet01v8Lvt, 4_000, 350).unwrap();
+    assert_eq!((mos.w, mos.l), (4_000, 350));
 }
 
 #[test]

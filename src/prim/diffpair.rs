@@ -4,6 +4,7 @@ use super::mos::{draw_tie, fill_vias, row_width, Gate, Row, Side, HEAD_MIN};
 use crate::cell::Cell;
 use crate::geometry::{nm_to_um, Rect};
 use crate::tech::rule::*;
+use crate::tech::device::Mos;
 use crate::tech::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -66,7 +67,7 @@ pub struct DiffPair<K: MosKind> {
 impl<K: MosKind> DiffPair<K> {
     /// `w` is the width of one finger and `l` the gate length, both in nm.
     pub fn new(kind: K, w: i64, l: i64) -> DiffPair<K> {
-        let error = kind.kind().check_size(w, l).err().map(|err| err.to_string());
+        let error = Mos::new(kind, w, l).err().map(|err| err.to_string());
         DiffPair { kind, w, l, fingers: 4, centroid: Centroid::Abba, dummies: 2, name: "diffpair".into(), error }
     }
 

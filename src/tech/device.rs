@@ -161,6 +161,22 @@ pub fn by_name(name: &str) -> Result<&'static DeviceKind, String> {
     })
 }
 
+/// One device of a kind, at a size that the kit can model and draw.
+#[derive(Clone, Copy, Debug)]
+pub struct Mos<K: MosKind> {
+    pub kind: K,
+    pub w: i64,
+    pub l: i64,
+}
+
+impl<K: MosKind> Mos<K> {
+    /// Finger width `w` and length `l` in nm; a size outside the kit's limits names the limit.
+    pub fn new(kind: K, w: i64, l: i64) -> Result<Mos<K>, SizeError> {
+        kind.kind().check_size(w, l)?;
+        Ok(Mos { kind, w, l })
+    }
+}
+
 /// A kind chosen at run time, for the command line.
 #[derive(Clone, Copy, Debug)]
 pub struct AnyMos(pub &'static DeviceKind);
