@@ -112,9 +112,9 @@ Findings of the first review
      - At least 200 µm² per input device. T0, the pair area and the filter are chosen together,
        and σ is predicted per corner.
      - Partly served now. ``input_pair`` is drawn with W·L = 200 µm² per side, and its offset σ from
-       40 mismatch samples is a characterisation row of the primitives' sign-off (Pelgrom estimate
-       1.09 mV). Steps 5 and 6: ``offset_sigma``, ``offset_sigma_stretch`` and the 500-sample run
-       at tt. Not run yet.
+       40 mismatch samples is a characterisation row of the primitives' sign-off. The Pelgrom estimate
+       is 1.09 mV; the extracted pair gave 0.78 mV and the schematic 1.03 mV. Steps 5 and 6:
+       ``offset_sigma``, ``offset_sigma_stretch`` and the 500-sample run at tt. Not run yet.
    * - 11
      - CI did not fit its hour. The plan asked for 544 ngspice runs at about 3.5 s of library
        reading each, with 120-sample spec faults and twin samples at three corners, on top of DRC,
@@ -122,8 +122,9 @@ Findings of the first review
      - medium
      - Spec faults aim at single-run rows, the twin is sampled at tt only and transient decks bound
        their simulated time. About 240 runs remain.
-     - Served now by ``.ci/run``, which prints each step's elapsed time. The timed run on two cores
-       needs the whole design (step 6) and has not run yet.
+     - Served now by ``.ci/run``, which prints each step's elapsed time. A run on two cores
+       (``taskset -c 0,1``) took 81 s with the primitives alone. The timed run with the whole design
+       belongs to step 6 and has not run yet.
    * - 12
      - gm1 of 150 µS at 8 µA is out of reach, since gm/ID of pfet_01v8_lvt levels off near 18.5 S/A
        at tt. With Cc = 1.8 pF, GBW is 11.6 MHz at tt, and a PTAT tail falls about 20% at −40 °C.

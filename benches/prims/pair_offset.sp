@@ -1,5 +1,4 @@
 * input_pair offset at a 20 uA tail, drains held at 0.4 V
-.param vdd=1.2
 .param vcm=0.3
 .param itail=20u
 
@@ -15,6 +14,7 @@ Xdut da db ga gb s s input_pair
 Bservo ga 0 V = v(gb) + 1e9 * (i(Vda) - i(Vdb))
 
 .control
+set num_threads=1
 op
 let half = @itail[dc] / 2
 let side_a = i(vda)
@@ -26,7 +26,7 @@ if abs(side_a - half) < 0.02 * half and abs(side_b - half) < 0.02 * half
   let offset_uv = (v(ga) - v(gb)) * 1e6
   print offset_uv
 else
-  echo Error: the drains do not carry half the tail each, so offset_uv is void
+  echo Error: offset_uv is void because the drains do not carry half the tail each
 end
 .endc
 

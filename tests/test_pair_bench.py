@@ -1,0 +1,78 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "pair"
+DECK = ROOT / "benches" / "prims" / "pair_offset.sp"
+WIGGEN = ROOT / "target" / "release" / "wiggen"
+COMMAND = "prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abba --dummies 2 --name input_pair".split()
+FIGURE = re.compile(r"(?m)^offset_uv = (\S+)$")
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    assert WIGGEN.is_file(), f"{WIGGEN.relative_to(ROOT)} is not built"
+    out = tmp_path_factory.mktemp("pair")
+    subprocess.run([WIGGEN, *COMMAND, "--out", out], check=True, timeout=120)
+    return (out / "input_pair.spice").read_text()
+
+
+def run_deck(folder, cells):
+    models = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    title, *rest = DECK.read_text().split("\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / "bench.sp").write_text("\n".join([title, models, ".param vdd=1.2", cells, *rest]))
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    return done.stdout + done.stderr
+
+
+def wrapped(pair, inside):
+    """The generated pair renamed, under an input_pair that adds the lines given."""
+    core = pair.replace("input_pair", "input_pair_core")
+    return "\n".join([core, ".subckt input_pair da db ga gb s bulk", inside, ".ends input_pair"])
+
+
+def offset(text):
+    assert not re.search(r"(?m)^Error", text), text[-2000:]
+    found = FIGURE.findall(text)
+    assert len(found) == 1, text[-2000:]
+    return float(found[0])
+
+
+def refused(text):
+    return not FIGURE.search(text) and re.search(r"(?m)^Error", text)
+
+
+# KNOWN OFFSET
+
+@pytest.mark.parametrize("source_uv", [500, -500])
+def test_known_offset_reads_back_with_opposite_sign(pair, tmp_path, source_uv):
+    cells = wrapped(pair, f"Vknown gate_a ga dc {source_uv}u\nXcore da db gate_a gb s bulk input_pair_core")
+    assert offset(run_deck(tmp_path, cells)) == pytest.approx(-source_uv, rel=0.02)
+
+
+# TAIL WINDOW
+
+# Each drain must carry half the tail within 2%, so a leak of 0.4 uA from the 20 uA tail is the limit.
+@pytest.mark.parametrize("leak, passes", [("0.38u", True), ("0.42u", False)])
+def test_tail_leak_limit(pair, tmp_path, leak, passes):
+    text = run_deck(tmp_path, wrapped(pair, f"Ileak s 0 {leak}\nXcore da db ga gb s bulk input_pair_core"))
+    if passes:
+        assert abs(offset(text)) < 1
+    else:
+        assert refused(text), text[-2000:]
+
+
+# BROKEN INPUTS
+
+def test_pair_without_b_side_is_refused(tmp_path):
+    text = run_deck(tmp_path, (CASES / "input_pair_no_b.spice").read_text())
+    assert refused(text), text[-2000:]
+
+
+def test_missing_pair_is_refused(tmp_path):
+    assert refused(run_deck(tmp_path, "* no input_pair here"))
