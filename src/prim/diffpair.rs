@@ -312,21 +312,15 @@ impl<K: MosKind> DiffPair<K> {
         // WELL AND IMPLANTS
         let diffusion = islands.iter().copied().reduce(|a, b| a.union(&b)).ok_or("pair has no diffusion")?;
         let boundary = (DIFFTAP_3 + 1) / 2 / 5 * 5;
-        let (diff_implant, tap_implant) = match kind.polarity {
-            Polarity::P => (PSDM, NSDM),
-            Polarity::N => (NSDM, PSDM),
-        };
         let diff_cover = Rect::new(diffusion.x0 - boundary, -NSD_PSD_5, diffusion.x1 + boundary, w + NSD_PSD_5);
-        cell.add(diff_implant, diff_cover);
-        cell.add(tap_implant, Rect::new(left_tap.x0 - NSD_PSD_5, -NSD_PSD_5, diff_cover.x0, w + NSD_PSD_5));
-        cell.add(tap_implant, Rect::new(diff_cover.x1, -NSD_PSD_5, right_tap.x1 + NSD_PSD_5, w + NSD_PSD_5));
-        match kind.threshold {
-            Threshold::Low => cell.add(LVTN, diffusion.grow(LVTN_4B)),
-            Threshold::High => cell.add(HVTP, diffusion.grow(HVTP_4)),
-            Threshold::Standard | Threshold::Native => {}
+        cell.add(kind.diff_implant(), diff_cover);
+        cell.add(kind.tap_implant(), Rect::new(left_tap.x0 - NSD_PSD_5, -NSD_PSD_5, diff_cover.x0, w + NSD_PSD_5));
+        cell.add(kind.tap_implant(), Rect::new(diff_cover.x1, -NSD_PSD_5, right_tap.x1 + NSD_PSD_5, w + NSD_PSD_5));
+        if let Some(layer) = kind.threshold_layer() {
+            cell.add(layer, diffusion.grow(LVTN_4B.max(HVTP_4)));
         }
-        if kind.polarity == Polarity::P {
-            cell.add(NWELL, left_tap.union(&right_tap).union(&diffusion).grow(DIFFTAP_8.max(DIFFTAP_10)));
+        if let Some(well) = kind.well() {
+            cell.add(well, left_tap.union(&right_tap).union(&diffusion).grow(DIFFTAP_8.max(DIFFTAP_10)));
         }
 
         // NITRIDE OVER POLY CONTACTS

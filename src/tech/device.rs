@@ -1,6 +1,7 @@
 use std::fmt;
 
 use super::limits;
+use super::{Layer, HVTP, LVTN, NSDM, NWELL, PSDM};
 use crate::geometry::{nm_to_um, GRID};
 
 /// One model bin of the kit, half-open in both lengths, in nm.
@@ -54,6 +55,36 @@ pub struct DeviceKind {
 impl DeviceKind {
     pub fn model(&self) -> &'static str {
         self.limits.model
+    }
+
+    /// Well drawn around the device; an NMOS sits in the substrate.
+    pub fn well(&self) -> Option<Layer> {
+        (self.polarity == Polarity::P).then_some(NWELL)
+    }
+
+    /// Implant over the source and drain diffusion.
+    pub fn diff_implant(&self) -> Layer {
+        match self.polarity {
+            Polarity::P => PSDM,
+            Polarity::N => NSDM,
+        }
+    }
+
+    /// Implant over the well or substrate tie.
+    pub fn tap_implant(&self) -> Layer {
+        match self.polarity {
+            Polarity::P => NSDM,
+            Polarity::N => PSDM,
+        }
+    }
+
+    /// Threshold-adjust layer over the gates, if the kind has one.
+    pub fn threshold_layer(&self) -> Option<Layer> {
+        match self.threshold {
+            Threshold::Low => Some(LVTN),
+            Threshold::High => Some(HVTP),
+            Threshold::Standard | Threshold::Native => None,
+        }
     }
 
     /// Checks one finger of width `w` and length `l` (nm) against the kit.

@@ -51,7 +51,7 @@ and servos gate A until the drain currents are equal.
 | figure | hand calculation | schematic | extracted |
 |---|---|---|---|
 | offset sigma, 40 samples at tt | 1.09 mV | 1.03 mV | 0.78 mV |
-| offset without mismatch, tt / ss / ff | 0 | -7e-7 uV at each | 0.0000 / 0.0043 / 0.0000 uV |
+| offset without mismatch, tt, ss and ff | 0 | below 0.001 uV | below 0.005 uV |
 
 The schematic column is `signoff sim signoff/prims.toml pair_offset --schematic --samples 40`, the
 extracted column `signoff run signoff/prims.toml`. Both use signoff's seeds 1 to 40. The two netlists list
