@@ -19,8 +19,22 @@ fn diffpair_as_typed() {
     let out = scratch("typed");
     let out_text = out.to_str().unwrap();
     let (ok, stdout, stderr) = wiggen(&[
-        "prim", "diffpair", "--dev", "pfet_01v8_lvt", "--w", "4", "--l", "0.5", "--fingers", "8", "--pattern", "abba",
-        "--dummies", "2", "--out", out_text,
+        "prim",
+        "diffpair",
+        "--dev",
+        "pfet_01v8_lvt",
+        "--w",
+        "4",
+        "--l",
+        "0.5",
+        "--fingers",
+        "8",
+        "--pattern",
+        "abba",
+        "--dummies",
+        "2",
+        "--out",
+        out_text,
     ]);
     assert!(ok, "{stderr}");
     assert_eq!(stdout.lines().count(), 3);
@@ -64,7 +78,8 @@ fn bad_pattern() {
 
 #[test]
 fn garbled_command_line() {
-    let (ok, _, stderr) = wiggen(&["prim", "diffpair", "--dev", "pfet_01v8_lvt", "--w", "four", "--l", "0.5", "--out", "x"]);
+    let (ok, _, stderr) =
+        wiggen(&["prim", "diffpair", "--dev", "pfet_01v8_lvt", "--w", "four", "--l", "0.5", "--out", "x"]);
     assert!(!ok);
     assert!(stderr.contains("invalid value 'four'"), "{stderr}");
     let (ok, _, _) = wiggen(&["prim", "diffpiar"]);

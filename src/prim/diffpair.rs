@@ -3,8 +3,8 @@ use std::fmt;
 use super::mos::{draw_tie, fill_vias, row_width, Gate, Row, Side, HEAD_MIN};
 use crate::cell::Cell;
 use crate::geometry::{nm_to_um, Rect};
-use crate::tech::rule::*;
 use crate::tech::device::Mos;
+use crate::tech::rule::*;
 use crate::tech::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -115,7 +115,7 @@ impl<K: MosKind> DiffPair<K> {
             return Err(format!("{}: wiggen draws thin-oxide rows only so far", kind.name));
         }
         let per_repeat = self.centroid.fingers_per_repeat();
-        if self.fingers == 0 || self.fingers % per_repeat != 0 {
+        if self.fingers == 0 || !self.fingers.is_multiple_of(per_repeat) {
             return Err(format!(
                 "pattern {} needs fingers per device in multiples of {per_repeat}, got {}",
                 self.centroid, self.fingers
@@ -239,11 +239,7 @@ impl<K: MosKind> DiffPair<K> {
 
         // GATE BUSES
         let bus = |side: Side| {
-            main.heads
-                .iter()
-                .filter(|(_, _, head)| *head == side)
-                .map(|(rect, _, _)| *rect)
-                .reduce(|a, b| a.union(&b))
+            main.heads.iter().filter(|(_, _, head)| *head == side).map(|(rect, _, _)| *rect).reduce(|a, b| a.union(&b))
         };
         let top_bus = bus(Side::Top).ok_or("pair has no A gate")?;
         let bottom_bus = bus(Side::Bottom).ok_or("pair has no B gate")?;
@@ -325,11 +321,8 @@ impl<K: MosKind> DiffPair<K> {
 
         // NITRIDE OVER POLY CONTACTS
         for top in [true, false] {
-            let licons: Vec<Rect> = cell
-                .shapes_on(LICON)
-                .filter(|rect| if top { rect.y0 > w } else { rect.y1 < 0 })
-                .copied()
-                .collect();
+            let licons: Vec<Rect> =
+                cell.shapes_on(LICON).filter(|rect| if top { rect.y0 > w } else { rect.y1 < 0 }).copied().collect();
             if let Some(span) = licons.into_iter().reduce(|a, b| a.union(&b)) {
                 cell.add(NPC, span.grow(LICON_15));
             }

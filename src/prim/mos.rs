@@ -110,7 +110,8 @@ impl Row {
                 licons[licons.len() - 1] + LICON_1 / 2 + LI_5,
             );
             cell.add(LI, li);
-            let mcons = cut_positions(li.y0.max(COLUMN_MCON_MARGIN), li.y1.min(self.w - COLUMN_MCON_MARGIN), CT_1, CT_2);
+            let mcons =
+                cut_positions(li.y0.max(COLUMN_MCON_MARGIN), li.y1.min(self.w - COLUMN_MCON_MARGIN), CT_1, CT_2);
             for &y in &mcons {
                 cell.add(MCON, cut(center, y, CT_1));
             }
@@ -128,10 +129,7 @@ impl Row {
         for (index, gate) in self.gates.iter().enumerate() {
             let (left, right) = gate_x[index];
             let (poly, licon_y) = match gate.side {
-                Side::Top => (
-                    Rect::new(left, -POLY_8, right, self.w + HEAD_REACH),
-                    self.w + HEAD_LICON + LICON_1 / 2,
-                ),
+                Side::Top => (Rect::new(left, -POLY_8, right, self.w + HEAD_REACH), self.w + HEAD_LICON + LICON_1 / 2),
                 Side::Bottom => (Rect::new(left, -HEAD_REACH, right, self.w + POLY_8), -HEAD_LICON - LICON_1 / 2),
             };
             cell.add(POLY, poly);
@@ -187,11 +185,17 @@ pub fn draw_tie(cell: &mut Cell, x0: i64, y0: i64, y1: i64) -> Rect {
     }
     let li_span = (licons[0] - LICON_1 / 2 - LI_5, licons[licons.len() - 1] + LICON_1 / 2 + LI_5);
     cell.add(LI, Rect::new(center - LICON_1 / 2, li_span.0, center + LICON_1 / 2, li_span.1));
-    let mcons = cut_positions(li_span.0.max(y0 + COLUMN_MCON_MARGIN), li_span.1.min(y1 - COLUMN_MCON_MARGIN), CT_1, CT_2);
+    let mcons =
+        cut_positions(li_span.0.max(y0 + COLUMN_MCON_MARGIN), li_span.1.min(y1 - COLUMN_MCON_MARGIN), CT_1, CT_2);
     for &y in &mcons {
         cell.add(MCON, cut(center, y, CT_1));
     }
-    Rect::new(center - COLUMN_M1 / 2, mcons[0] - CT_1 / 2 - M1_5, center + COLUMN_M1 / 2, mcons[mcons.len() - 1] + CT_1 / 2 + M1_5)
+    Rect::new(
+        center - COLUMN_M1 / 2,
+        mcons[0] - CT_1 / 2 - M1_5,
+        center + COLUMN_M1 / 2,
+        mcons[mcons.len() - 1] + CT_1 / 2 + M1_5,
+    )
 }
 
 /// Fills the overlap of a met1 and a met2 shape with vias. Each metal keeps the wide enclosure

@@ -91,7 +91,10 @@ impl DeviceKind {
     pub fn check_size(&self, w: i64, l: i64) -> Result<(), SizeError> {
         for (value, what) in [(w, "W"), (l, "L")] {
             if value % GRID != 0 {
-                return Err(SizeError::new(self, format!("{what} of {} um is off the {GRID} nm grid", nm_to_um(value))));
+                return Err(SizeError::new(
+                    self,
+                    format!("{what} of {} um is off the {GRID} nm grid", nm_to_um(value)),
+                ));
             }
         }
         if l < self.limits.l_min {

@@ -1,4 +1,5 @@
 pub mod device;
+#[rustfmt::skip]
 pub mod limits;
 
 pub use device::{Bin, DeviceKind, Limits, MosKind, Polarity, Threshold};

@@ -115,8 +115,8 @@ pub fn render(cell: &Cell) -> Result<Vec<u8>, String> {
         }));
     }
     for pin in &cell.pins {
-        let (label, pin_purpose) =
-            label_purpose(pin.layer).ok_or_else(|| format!("pin {} is on {}, which takes no label", pin.net, pin.layer.name))?;
+        let (label, pin_purpose) = label_purpose(pin.layer)
+            .ok_or_else(|| format!("pin {} is on {}, which takes no label", pin.net, pin.layer.name))?;
         structure.elems.push(boundary(pin_purpose, &pin.rect));
         let (x2, y2) = pin.rect.center_x2();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
