@@ -126,40 +126,6 @@ MACRO input_pair ;
             RECT 21.855 0.62 22.115 25.39 ; 
             RECT 23.135 0.62 23.395 25.39 ; 
             RECT 24.415 0.62 24.675 25.39 ; 
-            RECT 3.935 0.62 4.195 25.39 ; 
-            RECT 5.215 0.62 5.475 25.39 ; 
-            RECT 6.495 0.62 6.755 25.39 ; 
-            RECT 7.775 0.62 8.035 25.39 ; 
-            RECT 9.055 0.62 9.315 25.39 ; 
-            RECT 10.335 0.62 10.595 25.39 ; 
-            RECT 11.615 0.62 11.875 25.39 ; 
-            RECT 12.895 0.62 13.155 25.39 ; 
-            RECT 14.175 0.62 14.435 25.39 ; 
-            RECT 15.455 0.62 15.715 25.39 ; 
-            RECT 16.735 0.62 16.995 25.39 ; 
-            RECT 18.015 0.62 18.275 25.39 ; 
-            RECT 19.295 0.62 19.555 25.39 ; 
-            RECT 20.575 0.62 20.835 25.39 ; 
-            RECT 21.855 0.62 22.115 25.39 ; 
-            RECT 23.135 0.62 23.395 25.39 ; 
-            RECT 24.415 0.62 24.675 25.39 ; 
-            RECT 3.935 0.62 4.195 25.39 ; 
-            RECT 5.215 0.62 5.475 25.39 ; 
-            RECT 6.495 0.62 6.755 25.39 ; 
-            RECT 7.775 0.62 8.035 25.39 ; 
-            RECT 9.055 0.62 9.315 25.39 ; 
-            RECT 10.335 0.62 10.595 25.39 ; 
-            RECT 11.615 0.62 11.875 25.39 ; 
-            RECT 12.895 0.62 13.155 25.39 ; 
-            RECT 14.175 0.62 14.435 25.39 ; 
-            RECT 15.455 0.62 15.715 25.39 ; 
-            RECT 16.735 0.62 16.995 25.39 ; 
-            RECT 18.015 0.62 18.275 25.39 ; 
-            RECT 19.295 0.62 19.555 25.39 ; 
-            RECT 20.575 0.62 20.835 25.39 ; 
-            RECT 21.855 0.62 22.115 25.39 ; 
-            RECT 23.135 0.62 23.395 25.39 ; 
-            RECT 24.415 0.62 24.675 25.39 ; 
     END 
 END input_pair 
 END LIBRARY 

@@ -84,16 +84,6 @@ MACRO pair_nlvt_abab ;
             RECT 3.21 0.64 3.47 2.37 ; 
             RECT 3.84 0.64 4.1 2.37 ; 
             RECT 4.47 0.64 4.73 2.37 ; 
-            RECT 1.95 0.64 2.21 2.37 ; 
-            RECT 2.58 0.64 2.84 2.37 ; 
-            RECT 3.21 0.64 3.47 2.37 ; 
-            RECT 3.84 0.64 4.1 2.37 ; 
-            RECT 4.47 0.64 4.73 2.37 ; 
-            RECT 1.95 0.64 2.21 2.37 ; 
-            RECT 2.58 0.64 2.84 2.37 ; 
-            RECT 3.21 0.64 3.47 2.37 ; 
-            RECT 3.84 0.64 4.1 2.37 ; 
-            RECT 4.47 0.64 4.73 2.37 ; 
     END 
 END pair_nlvt_abab 
 END LIBRARY 

@@ -86,24 +86,6 @@ MACRO pair_pfet_bare ;
             RECT 4.155 0.545 4.415 2.275 ; 
             RECT 4.705 0.545 4.965 2.275 ; 
             RECT 5.255 0.545 5.515 2.275 ; 
-            RECT 0.855 0.545 1.115 2.275 ; 
-            RECT 1.405 0.545 1.665 2.275 ; 
-            RECT 1.955 0.545 2.215 2.275 ; 
-            RECT 2.505 0.545 2.765 2.275 ; 
-            RECT 3.055 0.545 3.315 2.275 ; 
-            RECT 3.605 0.545 3.865 2.275 ; 
-            RECT 4.155 0.545 4.415 2.275 ; 
-            RECT 4.705 0.545 4.965 2.275 ; 
-            RECT 5.255 0.545 5.515 2.275 ; 
-            RECT 0.855 0.545 1.115 2.275 ; 
-            RECT 1.405 0.545 1.665 2.275 ; 
-            RECT 1.955 0.545 2.215 2.275 ; 
-            RECT 2.505 0.545 2.765 2.275 ; 
-            RECT 3.055 0.545 3.315 2.275 ; 
-            RECT 3.605 0.545 3.865 2.275 ; 
-            RECT 4.155 0.545 4.415 2.275 ; 
-            RECT 4.705 0.545 4.965 2.275 ; 
-            RECT 5.255 0.545 5.515 2.275 ; 
     END 
 END pair_pfet_bare 
 END LIBRARY 

@@ -84,16 +84,6 @@ MACRO pair_phvt_l2 ;
             RECT 8.215 0.68 8.475 10.33 ; 
             RECT 10.495 0.68 10.755 10.33 ; 
             RECT 12.775 0.68 13.035 10.33 ; 
-            RECT 3.655 0.68 3.915 10.33 ; 
-            RECT 5.935 0.68 6.195 10.33 ; 
-            RECT 8.215 0.68 8.475 10.33 ; 
-            RECT 10.495 0.68 10.755 10.33 ; 
-            RECT 12.775 0.68 13.035 10.33 ; 
-            RECT 3.655 0.68 3.915 10.33 ; 
-            RECT 5.935 0.68 6.195 10.33 ; 
-            RECT 8.215 0.68 8.475 10.33 ; 
-            RECT 10.495 0.68 10.755 10.33 ; 
-            RECT 12.775 0.68 13.035 10.33 ; 
     END 
 END pair_phvt_l2 
 END LIBRARY 

@@ -126,40 +126,6 @@ MACRO pair_plvt_l0p5 ;
             RECT 13.855 0.74 14.115 4.27 ; 
             RECT 14.635 0.74 14.895 4.27 ; 
             RECT 15.415 0.74 15.675 4.27 ; 
-            RECT 2.935 0.74 3.195 4.27 ; 
-            RECT 3.715 0.74 3.975 4.27 ; 
-            RECT 4.495 0.74 4.755 4.27 ; 
-            RECT 5.275 0.74 5.535 4.27 ; 
-            RECT 6.055 0.74 6.315 4.27 ; 
-            RECT 6.835 0.74 7.095 4.27 ; 
-            RECT 7.615 0.74 7.875 4.27 ; 
-            RECT 8.395 0.74 8.655 4.27 ; 
-            RECT 9.175 0.74 9.435 4.27 ; 
-            RECT 9.955 0.74 10.215 4.27 ; 
-            RECT 10.735 0.74 10.995 4.27 ; 
-            RECT 11.515 0.74 11.775 4.27 ; 
-            RECT 12.295 0.74 12.555 4.27 ; 
-            RECT 13.075 0.74 13.335 4.27 ; 
-            RECT 13.855 0.74 14.115 4.27 ; 
-            RECT 14.635 0.74 14.895 4.27 ; 
-            RECT 15.415 0.74 15.675 4.27 ; 
-            RECT 2.935 0.74 3.195 4.27 ; 
-            RECT 3.715 0.74 3.975 4.27 ; 
-            RECT 4.495 0.74 4.755 4.27 ; 
-            RECT 5.275 0.74 5.535 4.27 ; 
-            RECT 6.055 0.74 6.315 4.27 ; 
-            RECT 6.835 0.74 7.095 4.27 ; 
-            RECT 7.615 0.74 7.875 4.27 ; 
-            RECT 8.395 0.74 8.655 4.27 ; 
-            RECT 9.175 0.74 9.435 4.27 ; 
-            RECT 9.955 0.74 10.215 4.27 ; 
-            RECT 10.735 0.74 10.995 4.27 ; 
-            RECT 11.515 0.74 11.775 4.27 ; 
-            RECT 12.295 0.74 12.555 4.27 ; 
-            RECT 13.075 0.74 13.335 4.27 ; 
-            RECT 13.855 0.74 14.115 4.27 ; 
-            RECT 14.635 0.74 14.895 4.27 ; 
-            RECT 15.415 0.74 15.675 4.27 ; 
     END 
 END pair_plvt_l0p5 
 END LIBRARY 

@@ -292,13 +292,15 @@ impl<K: MosKind> DiffPair<K> {
         let gap = (hi - lo - 3 * strap_height) / 2;
         let gap = gap - gap % 5;
         let strap_x = (first.x0 - (M2_5 - VIA_4A), last.x1 + (M2_5 - VIA_4A));
+        for (column, _) in &main.columns {
+            cell.add(MET1, *column);
+        }
         for (index, net) in ["da", "s", "db"].iter().enumerate() {
             let y0 = if index == 2 { hi - strap_height } else { lo + index as i64 * (strap_height + gap) };
             let strap = Rect::new(strap_x.0, y0, strap_x.1, y0 + strap_height);
             cell.add(MET2, strap);
             cell.add_pin(net, MET2, strap);
             for (column, column_net) in &main.columns {
-                cell.add(MET1, *column);
                 if column_net == net && fill_vias(&mut cell, column, &strap) == 0 {
                     return Err(format!("no via fits between a {net} column and its strap"));
                 }
