@@ -53,6 +53,19 @@ fn schematic_matches_hand_count() {
 }
 
 #[test]
+fn no_shape_is_drawn_twice() {
+    for pair in [input_pair(), input_pair().centroid(Centroid::Abab).dummies(0)] {
+        let cell = pair.build().unwrap();
+        let unique: BTreeSet<_> = cell
+            .shapes
+            .iter()
+            .map(|shape| (shape.layer, shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1))
+            .collect();
+        assert_eq!(unique.len(), cell.shapes.len());
+    }
+}
+
+#[test]
 fn views_stay_small() {
     for (file, bytes) in input_pair().build().unwrap().views().unwrap() {
         assert!(bytes.len() < MAX_VIEW_BYTES, "{file} is {} bytes", bytes.len());
