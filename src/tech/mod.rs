@@ -1,4 +1,5 @@
 pub mod device;
+// Kept as the generator writes it, so that gen_limits.py --check holds after cargo fmt.
 #[rustfmt::skip]
 pub mod limits;
 
