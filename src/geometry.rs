@@ -33,10 +33,6 @@ impl Rect {
         Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
     }
 
-    pub fn grow_xy(&self, dx: i64, dy: i64) -> Rect {
-        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
-    }
-
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
@@ -81,9 +77,4 @@ pub fn nm_to_um(nm: i64) -> String {
         let digits = format!("{fraction:03}");
         format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
     }
-}
-
-/// Rounds up to the kit grid.
-pub fn snap_up(nm: i64) -> i64 {
-    (nm + GRID - 1).div_euclid(GRID) * GRID
 }

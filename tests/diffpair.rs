@@ -66,6 +66,15 @@ fn no_shape_is_drawn_twice() {
 }
 
 #[test]
+fn every_shape_on_grid() {
+    for pair in [input_pair(), DiffPair::new(Pfet01v8Lvt, 4_005, 355).fingers(2).centroid(Centroid::Abab)] {
+        let cell = pair.build().unwrap();
+        assert!(cell.shapes.iter().all(|shape| shape.rect.on_grid()));
+        assert!(cell.pins.iter().all(|pin| pin.rect.on_grid()));
+    }
+}
+
+#[test]
 fn views_stay_small() {
     for (file, bytes) in input_pair().build().unwrap().views().unwrap() {
         assert!(bytes.len() < MAX_VIEW_BYTES, "{file} is {} bytes", bytes.len());

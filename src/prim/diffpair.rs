@@ -210,30 +210,30 @@ impl<K: MosKind> DiffPair<K> {
         // PLACEMENT, LEFT TO RIGHT
         let tie_width = LICON_1 + 2 * LICON_7;
         let mut x = 0;
-        let left_tie = draw_tie(&mut cell, x, 0, w);
+        let left_tie = draw_tie(&mut cell, x, 0, w)?;
         let left_tap = Rect::new(x, 0, x + tie_width, w);
         x += tie_width + DIFFTAP_3;
         let mut islands = Vec::new();
         let mut bulk_columns = vec![left_tie];
         let mut bulk_heads = Vec::new();
         if self.dummies > 0 {
-            let place = dummy_row(1).draw(&mut cell, x);
+            let place = dummy_row(1).draw(&mut cell, x)?;
             x = place.diff.x1 + DIFFTAP_3;
             bulk_columns.extend(place.columns.iter().map(|(rect, _)| *rect));
             bulk_heads.extend(place.heads.iter().map(|(rect, _, _)| *rect));
             islands.push(place.diff);
         }
-        let main = active.draw(&mut cell, x);
+        let main = active.draw(&mut cell, x)?;
         x = main.diff.x1 + DIFFTAP_3;
         islands.push(main.diff);
         if self.dummies > 0 {
-            let place = dummy_row(self.dummies + 1).draw(&mut cell, x);
+            let place = dummy_row(self.dummies + 1).draw(&mut cell, x)?;
             x = place.diff.x1 + DIFFTAP_3;
             bulk_columns.extend(place.columns.iter().map(|(rect, _)| *rect));
             bulk_heads.extend(place.heads.iter().map(|(rect, _, _)| *rect));
             islands.push(place.diff);
         }
-        let right_tie = draw_tie(&mut cell, x, 0, w);
+        let right_tie = draw_tie(&mut cell, x, 0, w)?;
         let right_tap = Rect::new(x, 0, x + tie_width, w);
         bulk_columns.push(right_tie);
 

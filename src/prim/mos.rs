@@ -35,14 +35,13 @@ pub struct RowPlace {
     pub diff: Rect,
     pub columns: Vec<(Rect, String)>,
     pub heads: Vec<(Rect, String, Side)>,
-    pub gate_x: Vec<(i64, i64)>,
 }
 
 // ROW GEOMETRY
 pub const GATE_GAP: i64 = LICON_11 + LICON_1 + LICON_11;
 pub const END_DIFF: i64 = LICON_11 + LICON_1 + LICON_5A;
-/// Poly licon above the diffusion edge: licon.9 to psdm plus the psdm enclosure of diff.
-pub const HEAD_LICON: i64 = 235;
+/// Poly licon above the diffusion edge, clear of the psdm that encloses the diffusion.
+pub const HEAD_LICON: i64 = LICON_9 + NSD_PSD_5;
 pub const HEAD_REACH: i64 = HEAD_LICON + LICON_1 + LICON_8A;
 pub const COLUMN_M1: i64 = VIA_1A + 2 * VIA_4A;
 pub const COLUMN_MCON_MARGIN: i64 = 100;
@@ -72,13 +71,21 @@ pub fn cut_positions(lo: i64, hi: i64, size: i64, space: i64) -> Vec<i64> {
     (0..count).map(|index| start + index * (size + space) + size / 2).collect()
 }
 
+/// First and last of a list of cut centres, or why none fits.
+fn ends(cuts: &[i64], what: &str) -> Result<(i64, i64), String> {
+    match (cuts.first(), cuts.last()) {
+        (Some(&first), Some(&last)) => Ok((first, last)),
+        _ => Err(format!("no {what} fits")),
+    }
+}
+
 fn cut(center_x: i64, center_y: i64, size: i64) -> Rect {
     Rect::new(center_x - size / 2, center_y - size / 2, center_x + size / 2, center_y + size / 2)
 }
 
 impl Row {
     /// Draws the row with its diffusion from x0 and from y = 0 to y = w.
-    pub fn draw(&self, cell: &mut Cell, x0: i64) -> RowPlace {
+    pub fn draw(&self, cell: &mut Cell, x0: i64) -> Result<RowPlace, String> {
         let gates = self.gates.len();
         let width = row_width(gates, self.l);
         let diff = Rect::new(x0, 0, x0 + width, self.w);
@@ -103,11 +110,12 @@ impl Row {
             for &y in &licons {
                 cell.add(LICON, cut(center, y, LICON_1));
             }
+            let (first, last) = ends(&licons, "diffusion contact")?;
             let li = Rect::new(
                 center - LICON_1 / 2,
-                licons[0] - LICON_1 / 2 - LI_5,
+                first - LICON_1 / 2 - LI_5,
                 center + LICON_1 / 2,
-                licons[licons.len() - 1] + LICON_1 / 2 + LI_5,
+                last + LICON_1 / 2 + LI_5,
             );
             cell.add(LI, li);
             let mcons =
@@ -115,11 +123,12 @@ impl Row {
             for &y in &mcons {
                 cell.add(MCON, cut(center, y, CT_1));
             }
+            let (first, last) = ends(&mcons, "column mcon")?;
             let metal = Rect::new(
                 center - COLUMN_M1 / 2,
-                mcons[0] - CT_1 / 2 - M1_5,
+                first - CT_1 / 2 - M1_5,
                 center + COLUMN_M1 / 2,
-                mcons[mcons.len() - 1] + CT_1 / 2 + M1_5,
+                last + CT_1 / 2 + M1_5,
             );
             columns.push((metal, net.clone()));
         }
@@ -137,10 +146,11 @@ impl Row {
             for &x in &licons {
                 cell.add(LICON, cut(x, licon_y, LICON_1));
             }
+            let (first, last) = ends(&licons, "poly contact")?;
             let li = Rect::new(
-                licons[0] - LICON_1 / 2 - LI_5,
+                first - LICON_1 / 2 - LI_5,
                 licon_y - LICON_1 / 2,
-                licons[licons.len() - 1] + LICON_1 / 2 + LI_5,
+                last + LICON_1 / 2 + LI_5,
                 licon_y + LICON_1 / 2,
             );
             cell.add(LI, li);
@@ -148,10 +158,11 @@ impl Row {
             for &x in &mcons {
                 cell.add(MCON, cut(x, licon_y, CT_1));
             }
+            let (first, last) = ends(&mcons, "gate mcon")?;
             let metal = Rect::new(
-                mcons[0] - CT_1 / 2 - M1_5,
+                first - CT_1 / 2 - M1_5,
                 licon_y - HEAD_M1 / 2,
-                mcons[mcons.len() - 1] + CT_1 / 2 + M1_5,
+                last + CT_1 / 2 + M1_5,
                 licon_y + HEAD_M1 / 2,
             );
             heads.push((metal, gate.net.clone(), gate.side));
@@ -170,12 +181,12 @@ impl Row {
             });
         }
 
-        RowPlace { diff, columns, heads, gate_x }
+        Ok(RowPlace { diff, columns, heads })
     }
 }
 
 /// A vertical well tie beside a row: tap, licons, li and a met1 column.
-pub fn draw_tie(cell: &mut Cell, x0: i64, y0: i64, y1: i64) -> Rect {
+pub fn draw_tie(cell: &mut Cell, x0: i64, y0: i64, y1: i64) -> Result<Rect, String> {
     let width = LICON_1 + 2 * LICON_7;
     cell.add(TAP, Rect::new(x0, y0, x0 + width, y1));
     let center = x0 + width / 2;
@@ -183,19 +194,16 @@ pub fn draw_tie(cell: &mut Cell, x0: i64, y0: i64, y1: i64) -> Rect {
     for &y in &licons {
         cell.add(LICON, cut(center, y, LICON_1));
     }
-    let li_span = (licons[0] - LICON_1 / 2 - LI_5, licons[licons.len() - 1] + LICON_1 / 2 + LI_5);
+    let (first, last) = ends(&licons, "tap contact")?;
+    let li_span = (first - LICON_1 / 2 - LI_5, last + LICON_1 / 2 + LI_5);
     cell.add(LI, Rect::new(center - LICON_1 / 2, li_span.0, center + LICON_1 / 2, li_span.1));
     let mcons =
         cut_positions(li_span.0.max(y0 + COLUMN_MCON_MARGIN), li_span.1.min(y1 - COLUMN_MCON_MARGIN), CT_1, CT_2);
     for &y in &mcons {
         cell.add(MCON, cut(center, y, CT_1));
     }
-    Rect::new(
-        center - COLUMN_M1 / 2,
-        mcons[0] - CT_1 / 2 - M1_5,
-        center + COLUMN_M1 / 2,
-        mcons[mcons.len() - 1] + CT_1 / 2 + M1_5,
-    )
+    let (first, last) = ends(&mcons, "tap mcon")?;
+    Ok(Rect::new(center - COLUMN_M1 / 2, first - CT_1 / 2 - M1_5, center + COLUMN_M1 / 2, last + CT_1 / 2 + M1_5))
 }
 
 /// Fills the overlap of a met1 and a met2 shape with vias. Each metal keeps the wide enclosure

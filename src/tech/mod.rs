@@ -15,7 +15,6 @@ pub struct Layer {
 macro_rules! layers {
     ($($ident:ident = $name:literal, $layer:literal / $datatype:literal;)*) => {
         $(pub const $ident: Layer = Layer { name: $name, gds: ($layer, $datatype) };)*
-        pub const ALL_LAYERS: &[Layer] = &[$($ident),*];
     };
 }
 
@@ -80,6 +79,7 @@ pub mod rule {
     pub const LICON_7: i64 = 120; // tap enclosure of licon, one direction
     pub const LICON_8: i64 = 50; // poly enclosure of licon
     pub const LICON_8A: i64 = 80; // poly enclosure of licon, one direction
+    pub const LICON_9: i64 = 110; // poly licon to psdm
     pub const LICON_11: i64 = 55; // diff licon to gate
     pub const LICON_14: i64 = 190; // poly licon to diff
     pub const LICON_15: i64 = 100; // npc enclosure of poly licon
