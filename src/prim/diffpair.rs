@@ -1,6 +1,6 @@
 use std::fmt;
 
-use super::mos::{draw_tie, fill_vias, row_width, Gate, Row, Side, HEAD_MIN};
+use super::mos::{draw_tie, fill_vias, Gate, Row, Side, HEAD_MIN};
 use crate::cell::Cell;
 use crate::geometry::{nm_to_um, Rect};
 use crate::tech::device::Mos;
@@ -24,12 +24,9 @@ impl Centroid {
         }
     }
 
-    /// Fingers of each device that one repeat of the pattern holds.
+    /// Fingers of each device that one repeat of the pattern holds: half its units, two fingers each.
     pub fn fingers_per_repeat(&self) -> usize {
-        match self {
-            Centroid::Abba => 4,
-            Centroid::Abab => 2,
-        }
+        self.repeat().len()
     }
 
     fn repeat(&self) -> &'static [char] {
@@ -99,13 +96,6 @@ impl<K: MosKind> DiffPair<K> {
         (0..self.fingers).map(|unit| repeat[unit % repeat.len()]).flat_map(|device| [device, device]).collect()
     }
 
-    /// Width from the inner edge of one end tie to the other.
-    fn span_between_ties(&self) -> i64 {
-        let active = row_width(2 * self.fingers, self.l);
-        let dummy = if self.dummies > 0 { row_width(self.dummies, self.l) + DIFFTAP_3 } else { 0 };
-        active + 2 * dummy + 2 * DIFFTAP_3
-    }
-
     fn check(&self) -> Result<(), String> {
         if let Some(error) = &self.error {
             return Err(error.clone());
@@ -129,23 +119,6 @@ impl<K: MosKind> DiffPair<K> {
                 "L of {} um is too short for the pair's gate contacts; {} um at least",
                 nm_to_um(self.l),
                 nm_to_um(HEAD_MIN)
-            ));
-        }
-        let reach = (self.span_between_ties() + 1) / 2;
-        if reach > TIE_REACH {
-            return Err(format!(
-                "the row is {} um between its end ties, so its middle is {} um from a tap, over the {} um that \
-                 latch-up allows; a guard ring is needed",
-                nm_to_um(self.span_between_ties()),
-                nm_to_um(reach),
-                nm_to_um(TIE_REACH)
-            ));
-        }
-        if self.w < MIN_PAIR_W {
-            return Err(format!(
-                "W of {} um per finger leaves no room for the pair's three straps; {} um at least",
-                nm_to_um(self.w),
-                nm_to_um(MIN_PAIR_W)
             ));
         }
         if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
@@ -210,32 +183,49 @@ impl<K: MosKind> DiffPair<K> {
         // PLACEMENT, LEFT TO RIGHT
         let tie_width = LICON_1 + 2 * LICON_7;
         let mut x = 0;
-        let left_tie = draw_tie(&mut cell, x, 0, w)?;
-        let left_tap = Rect::new(x, 0, x + tie_width, w);
-        x += tie_width + DIFFTAP_3;
+        let mut taps = Vec::new();
         let mut islands = Vec::new();
-        let mut bulk_columns = vec![left_tie];
+        let mut bulk_columns = Vec::new();
         let mut bulk_heads = Vec::new();
-        if self.dummies > 0 {
-            let place = dummy_row(1).draw(&mut cell, x)?;
-            x = place.diff.x1 + DIFFTAP_3;
-            bulk_columns.extend(place.columns.iter().map(|(rect, _)| *rect));
-            bulk_heads.extend(place.heads.iter().map(|(rect, _, _)| *rect));
-            islands.push(place.diff);
+        let mut main = None;
+        let dummies = |first| (self.dummies > 0).then(|| dummy_row(first));
+        let parts = [None, dummies(1), Some(active), dummies(self.dummies + 1), None];
+        for (index, part) in parts.into_iter().enumerate() {
+            match part {
+                None if index == 0 || index == 4 => {
+                    bulk_columns.push(draw_tie(&mut cell, x, 0, w)?);
+                    taps.push(Rect::new(x, 0, x + tie_width, w));
+                    x += tie_width + DIFFTAP_3;
+                }
+                None => {}
+                Some(row) => {
+                    let place = row.draw(&mut cell, x)?;
+                    x = place.diff.x1 + DIFFTAP_3;
+                    islands.push(place.diff);
+                    if index == 2 {
+                        main = Some(place);
+                    } else {
+                        bulk_columns.extend(place.columns.iter().map(|(rect, _)| *rect));
+                        bulk_heads.extend(place.heads.iter().map(|(rect, _, _)| *rect));
+                    }
+                }
+            }
         }
-        let main = active.draw(&mut cell, x)?;
-        x = main.diff.x1 + DIFFTAP_3;
-        islands.push(main.diff);
-        if self.dummies > 0 {
-            let place = dummy_row(self.dummies + 1).draw(&mut cell, x)?;
-            x = place.diff.x1 + DIFFTAP_3;
-            bulk_columns.extend(place.columns.iter().map(|(rect, _)| *rect));
-            bulk_heads.extend(place.heads.iter().map(|(rect, _, _)| *rect));
-            islands.push(place.diff);
+        let main = main.ok_or("pair has no active row")?;
+        let (left_tap, right_tap) = (taps[0], taps[1]);
+
+        // TIE REACH, LU.3
+        let span = right_tap.x0 - left_tap.x1;
+        let reach = (span + 1) / 2;
+        if reach > TIE_REACH {
+            return Err(format!(
+                "the row is {} um between its end ties, so its middle is {} um from a tap, over the {} um that \
+                 latch-up allows; a guard ring is needed",
+                nm_to_um(span),
+                nm_to_um(reach),
+                nm_to_um(TIE_REACH)
+            ));
         }
-        let right_tie = draw_tie(&mut cell, x, 0, w)?;
-        let right_tap = Rect::new(x, 0, x + tie_width, w);
-        bulk_columns.push(right_tie);
 
         // GATE BUSES
         let bus = |side: Side| {

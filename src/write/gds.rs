@@ -40,7 +40,6 @@ fn cut_structure(layer: Layer, size: i64) -> String {
 /// Folds columns and rows of cuts into arrays, so that a large device stays a small file.
 fn fold_cuts(cuts: Vec<(Layer, Rect)>) -> (Vec<CutRun>, Vec<(Layer, Rect)>) {
     let mut runs = Vec::new();
-    let mut singles = Vec::new();
     let mut remaining = cuts;
     for vertical in [true, false] {
         let mut lines: BTreeMap<(Layer, i64, i64), Vec<i64>> = BTreeMap::new();
@@ -74,8 +73,7 @@ fn fold_cuts(cuts: Vec<(Layer, Rect)>) -> (Vec<CutRun>, Vec<(Layer, Rect)>) {
             }
         }
     }
-    singles.append(&mut remaining);
-    (runs, singles)
+    (runs, remaining)
 }
 
 /// The cell's structure plus one structure for each cut size, nanometre units and fixed dates
