@@ -5,10 +5,11 @@ PRIMS := build/prims
 PYTHON ?= python3
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-PRIM_CELLS := input_pair pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2
+PRIM_CELLS := input_pair pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
+	pair_nlvt_min pair_nfet_long pair_nvt_l0p5
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
-.PHONY: all prims views signoff signoff-prims signoff-ota test limits-check clean
+.PHONY: all prims views pair-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check clean
 
 all: signoff
 
@@ -18,7 +19,7 @@ $(WIGGEN): $(SOURCES)
 # PRIMITIVES
 # The input pair of the OTA, then the pair at other kinds and sizes to exercise the generator.
 $(PRIMS)/input_pair.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abba --dummies 2 --name input_pair --out $(PRIMS)
+	$(WIGGEN) prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2 --name input_pair --out $(PRIMS)
 
 $(PRIMS)/pair_plvt_l0p5.gds: $(WIGGEN)
 	$(WIGGEN) prim diffpair --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2 --name pair_plvt_l0p5 --out $(PRIMS)
@@ -32,6 +33,17 @@ $(PRIMS)/pair_pfet_bare.gds: $(WIGGEN)
 $(PRIMS)/pair_phvt_l2.gds: $(WIGGEN)
 	$(WIGGEN) prim diffpair --dev pfet_01v8_hvt --w 10 --l 2 --fingers 2 --pattern abab --dummies 1 --name pair_phvt_l2 --out $(PRIMS)
 
+# Edge sizes: the narrowest finger and shortest gate of nfet_01v8_lvt, a long row in a tap ring, and a
+# native pair at the shortest length of its models.
+$(PRIMS)/pair_nlvt_min.gds: $(WIGGEN)
+	$(WIGGEN) prim diffpair --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 2 --pattern abab --dummies 1 --name pair_nlvt_min --out $(PRIMS)
+
+$(PRIMS)/pair_nfet_long.gds: $(WIGGEN)
+	$(WIGGEN) prim diffpair --dev nfet_01v8 --w 2 --l 1 --fingers 16 --pattern abba --dummies 2 --name pair_nfet_long --out $(PRIMS)
+
+$(PRIMS)/pair_nvt_l0p5.gds: $(WIGGEN)
+	$(WIGGEN) prim diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --pattern abba --dummies 1 --name pair_nvt_l0p5 --out $(PRIMS)
+
 prims: $(PRIM_VIEWS)
 
 # Copies the built abstracts and netlists to the committed views; signoff's rebuilt check compares them.
@@ -39,6 +51,30 @@ views: prims
 	mkdir -p lef/prims netlist/prims
 	cp $(PRIMS)/*.lef lef/prims/
 	cp $(PRIMS)/*.spice netlist/prims/
+
+# CHARACTERISATION
+# Offset of the input pair per mV of threshold shift, on one finger and on one side, at tt.
+CHAR ?= build/char
+PAIR_NETLIST ?= $(PRIMS)/input_pair.spice
+PDK_ROOT ?= /opt/pdk
+SENSITIVITY_FIGURES := offset_uv gm_over_id vth_mv finger_uv_per_mv side_uv_per_mv
+
+pair-sensitivity: prims
+	rm -rf $(CHAR)
+	mkdir -p $(CHAR)
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(CHAR)/.spiceinit
+	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > $(CHAR)/models.spice
+	cp $(PAIR_NETLIST) $(CHAR)/input_pair.spice
+	cp benches/prims/pair_vth_sensitivity.sp $(CHAR)/
+	cd $(CHAR) && ngspice -b pair_vth_sensitivity.sp > run.log 2>&1
+	! grep -iE 'error|no such' $(CHAR)/run.log
+	for figure in $(SENSITIVITY_FIGURES); do grep -E "^$$figure = " $(CHAR)/run.log || exit 1; done
+
+# The pair at 186 sizes over five kinds, judged for DRC and LVS alone. Not part of CI: about 30 minutes on one core.
+size-sweep: $(WIGGEN)
+	rm -rf build/sweep
+	$(PYTHON) benches/prims/size_sweep.py --out build/sweep
+	signoff run build/sweep.toml --only drc,lvs
 
 # SIGN-OFF
 signoff-prims: prims

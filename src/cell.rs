@@ -31,6 +31,9 @@ pub struct Device {
     pub model: &'static str,
     pub w: i64,
     pub l: i64,
+    /// Diffusion beyond the gate on each side, for the models' length-of-diffusion terms.
+    pub sa: i64,
+    pub sb: i64,
 }
 
 #[derive(Clone, Debug, Default)]

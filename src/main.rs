@@ -42,7 +42,8 @@ struct DiffpairArgs {
     /// Fingers of each device.
     #[arg(long, default_value_t = 4)]
     fingers: usize,
-    /// abba (common centroid) or abab (interdigitated).
+    /// abba (common centroid), abab (interdigitated) or abbabaab (common centroid, balanced in
+    /// diffusion length).
     #[arg(long, default_value = "abba")]
     pattern: String,
     /// Dummy fingers at each end.

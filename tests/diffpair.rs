@@ -2,9 +2,12 @@ use std::collections::BTreeSet;
 
 use gds21::{GdsElement, GdsLibrary};
 use wiggen::cell::MAX_VIEW_BYTES;
+use wiggen::geometry::Rect;
+use wiggen::prim::mos::tap_reach;
 use wiggen::prim::Centroid;
-use wiggen::tech::{LICON, MCON, VIA1};
-use wiggen::{DiffPair, Nfet03v3Nvt, Pfet01v8Lvt};
+use wiggen::prim::TIE_REACH;
+use wiggen::tech::{DIFF, HVI, HVNTM, LICON, LVID, LVTN, MCON, NWELL, TAP, VIA1};
+use wiggen::{DiffPair, Nfet01v8, Nfet01v8Lvt, Nfet03v3Nvt, Pfet01v8, Pfet01v8Lvt};
 
 fn input_pair() -> DiffPair<Pfet01v8Lvt> {
     DiffPair::new(Pfet01v8Lvt, 25_000, 1_000).fingers(8).centroid(Centroid::Abba).dummies(2).name("input_pair")
@@ -34,6 +37,29 @@ fn abab_centroids_differ_by_one_unit() {
 }
 
 #[test]
+fn abbabaab_shares_its_centroid_and_balances_diffusion_length() {
+    let pair = input_pair().centroid(Centroid::Abbabaab);
+    let order = pair.finger_order();
+    assert_eq!(order.iter().collect::<String>(), "AABBBBAABBAAAABB");
+    let (a, b) = centroids(&order);
+    assert_eq!(a, b);
+    let cell = pair.build().unwrap();
+    let stress = |prefix: char| -> f64 {
+        let devices = cell.devices.iter().filter(|device| device.name.starts_with(prefix));
+        devices.map(|device| 1.0 / (device.sa as f64 + 500.0) + 1.0 / (device.sb as f64 + 500.0)).sum()
+    };
+    assert!((stress('A') - stress('B')).abs() < 1e-12, "{} against {}", stress('A'), stress('B'));
+    let abba = input_pair().build().unwrap();
+    let unbalanced = |prefix: char| -> f64 {
+        let devices = abba.devices.iter().filter(|device| device.name.starts_with(prefix));
+        devices.map(|device| 1.0 / (device.sa as f64 + 500.0) + 1.0 / (device.sb as f64 + 500.0)).sum()
+    };
+    assert!(unbalanced('A') > unbalanced('B') * 1.01, "abba puts A at the row ends");
+    let err = input_pair().centroid(Centroid::Abbabaab).fingers(4).build().unwrap_err();
+    assert!(err.contains("multiples of 8"), "{err}");
+}
+
+#[test]
 fn schematic_matches_hand_count() {
     let cell = input_pair().build().unwrap();
     let width = |prefix: char| -> i64 {
@@ -47,7 +73,7 @@ fn schematic_matches_hand_count() {
         assert_eq!(device.l, 1_000);
         assert_eq!(device.model, "sky130_fd_pr__pfet_01v8_lvt");
         if device.name.starts_with('D') {
-            assert!(device.nets.iter().all(|net| net == "bulk"), "{device:?}");
+            assert_eq!(device.nets, ["s", "bulk", "s", "bulk"], "{device:?}");
         }
     }
 }
@@ -104,20 +130,88 @@ fn refused_builds() {
     assert!(input_pair().centroid(Centroid::Abab).fingers(6).build().is_ok());
     let err = DiffPair::new(Pfet01v8Lvt, 25_000, 345).build().unwrap_err();
     assert!(err.contains("drawn minimum of 0.35 um"), "{err}");
-    let err = DiffPair::new(Pfet01v8Lvt, 1_805, 1_000).build().unwrap_err();
-    assert!(err.contains("three straps"), "{err}");
-    DiffPair::new(Pfet01v8Lvt, 1_810, 1_000).build().unwrap();
-    let err = DiffPair::new(Nfet03v3Nvt, 4_000, 500).build().unwrap_err();
-    assert!(err.contains("thin-oxide"), "{err}");
     assert!(input_pair().name("bad name").build().is_err());
 }
 
 #[test]
-fn tie_reach_edge() {
+fn narrow_short_and_native_rows_build() {
+    let cell = DiffPair::new(Nfet01v8Lvt, 420, 150).fingers(2).centroid(Centroid::Abab).dummies(1).build().unwrap();
+    assert!(cell.devices.iter().all(|device| (device.w, device.l) == (420, 150)));
+    let cell = DiffPair::new(Nfet03v3Nvt, 420, 500).fingers(4).build().unwrap();
+    for layer in [HVI, HVNTM, LVID, LVTN] {
+        assert!(cell.shapes_on(layer).count() > 0, "native row has no {}", layer.name);
+    }
+    DiffPair::new(Nfet03v3Nvt, 420, 905).fingers(4).build().unwrap();
+}
+
+/// Dummies continue the one diffusion, so no active finger sits at its edge and the A and B
+/// fingers of a common-centroid row see the same summed distances to both edges.
+#[test]
+fn dummies_continue_the_diffusion() {
+    let cell = input_pair().build().unwrap();
+    assert_eq!(cell.shapes_on(DIFF).count(), 1);
+    let sums = |prefix: char| {
+        let devices = cell.devices.iter().filter(|device| device.name.starts_with(prefix));
+        devices.fold((0, 0), |(sa, sb), device| (sa + device.sa, sb + device.sb))
+    };
+    assert_eq!(sums('A'), sums('B'));
+    let nearest =
+        cell.devices.iter().filter(|device| !device.name.starts_with('D')).map(|device| device.sa.min(device.sb));
+    assert!(nearest.min().unwrap() > 2 * 1_000, "an active finger lies within two dummies of the edge");
+}
+
+#[test]
+fn narrow_pmos_row_keeps_nwell_width() {
+    for w in [420, 475, 480, 485] {
+        let cell = DiffPair::new(Pfet01v8, w, 150).fingers(2).centroid(Centroid::Abab).dummies(1).build().unwrap();
+        let well = cell.shapes_on(NWELL).next().unwrap();
+        assert!(well.height() >= 840 && well.width() >= 840, "W {w}: {well:?}");
+        assert!(well.on_grid(), "W {w}: {well:?}");
+    }
+}
+
+#[test]
+fn long_row_gets_a_ring() {
     let pair = |l| DiffPair::new(Pfet01v8Lvt, 4_000, l).fingers(2).centroid(Centroid::Abab).dummies(0);
-    pair(6_770).build().unwrap();
-    let err = pair(6_775).build().unwrap_err();
-    assert!(err.contains("14.505 um from a tap") && err.contains("guard ring"), "{err}");
+    let ends = pair(6_870).build().unwrap();
+    assert_eq!(ends.shapes_on(TAP).count(), 2);
+    assert!(tap_reach(&ends).unwrap() <= TIE_REACH);
+    let ring = pair(6_875).build().unwrap();
+    assert_eq!(ring.shapes_on(TAP).count(), 4);
+    assert!(ring.comment.ends_with("in a tap ring"), "{}", ring.comment);
+    let long = DiffPair::new(Nfet01v8, 2_000, 1_000).fingers(16).dummies(2).build().unwrap();
+    assert!(tap_reach(&long).unwrap() <= TIE_REACH);
+}
+
+#[test]
+fn wide_long_row_is_refused_by_reach() {
+    let pair = |w| DiffPair::new(Pfet01v8Lvt, w, 1_000).fingers(16).dummies(2);
+    assert!(tap_reach(&pair(28_090).build().unwrap()).unwrap() <= TIE_REACH);
+    let err = pair(28_100).build().unwrap_err();
+    assert!(err.starts_with("LU.3:") && err.contains("14.835 um from the nearest tap"), "{err}");
+    let err = DiffPair::new(Nfet01v8, 28_100, 1_000).fingers(16).dummies(2).build().unwrap_err();
+    assert!(err.starts_with("LU.2:"), "{err}");
+}
+
+#[test]
+fn reach_reads_the_farther_point() {
+    let mut cell = wiggen::cell::Cell::new("reach");
+    assert_eq!(tap_reach(&cell), Some(0));
+    cell.add(DIFF, Rect::new(0, 0, 1_000, 1_000));
+    assert_eq!(tap_reach(&cell), None, "diffusion without a tap");
+    cell.add(TAP, Rect::new(-500, 0, -200, 1_000));
+    cell.add(LICON, Rect::new(-435, 400, -265, 570));
+    let near = tap_reach(&cell).unwrap();
+    assert_eq!(near, 1_000 + 265 + 25);
+    cell.add(DIFF, Rect::new(0, 3_000, 1_000, 4_000));
+    let far = tap_reach(&cell).unwrap();
+    assert_eq!(far, 4_000 - 570 + 25);
+    let mut swapped = wiggen::cell::Cell::new("reach");
+    swapped.add(DIFF, Rect::new(0, 3_000, 1_000, 4_000));
+    swapped.add(DIFF, Rect::new(0, 0, 1_000, 1_000));
+    swapped.add(TAP, Rect::new(-500, 0, -200, 1_000));
+    swapped.add(LICON, Rect::new(-435, 400, -265, 570));
+    assert_eq!(tap_reach(&swapped), Some(far));
 }
 
 #[test]

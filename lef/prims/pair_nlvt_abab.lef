@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO pair_nlvt_abab ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 6.68 BY 3.01 ;
+    SIZE 5.64 BY 3.01 ;
     PIN da 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 1.92 0.67 4.76 1.04 ; 
+                RECT 0.77 0.67 4.87 1.04 ; 
         END 
     END da 
     PIN db 
@@ -16,7 +16,7 @@ MACRO pair_nlvt_abab ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 1.92 1.97 4.76 2.34 ; 
+                RECT 0.77 1.97 4.87 2.34 ; 
         END 
     END db 
     PIN ga 
@@ -24,7 +24,7 @@ MACRO pair_nlvt_abab ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 2.25 2.665 3.17 2.985 ; 
+                RECT 1.865 2.665 2.515 2.985 ; 
         END 
     END ga 
     PIN gb 
@@ -32,7 +32,7 @@ MACRO pair_nlvt_abab ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 3.51 0.025 4.43 0.345 ; 
+                RECT 3.125 0.025 3.775 0.345 ; 
         END 
     END gb 
     PIN s 
@@ -40,7 +40,7 @@ MACRO pair_nlvt_abab ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 1.92 1.32 4.76 1.69 ; 
+                RECT 0.77 1.32 4.87 1.69 ; 
         END 
     END s 
     PIN bulk 
@@ -48,42 +48,36 @@ MACRO pair_nlvt_abab ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.17 2.665 6.51 2.985 ; 
+                RECT 0.17 2.665 5.47 2.985 ; 
         END 
     END bulk 
     OBS 
         LAYER li1 ;
+            RECT 0.845 0.66 1.015 2.35 ; 
+            RECT 1.475 0.66 1.645 2.35 ; 
+            RECT 2.105 0.66 2.275 2.35 ; 
+            RECT 2.735 0.66 2.905 2.35 ; 
+            RECT 3.365 0.66 3.535 2.35 ; 
+            RECT 3.995 0.66 4.165 2.35 ; 
+            RECT 4.625 0.66 4.795 2.35 ; 
+            RECT 1.16 2.66 1.33 2.99 ; 
+            RECT 1.765 2.66 2.615 2.99 ; 
+            RECT 3.025 0.02 3.875 0.35 ; 
+            RECT 4.31 2.66 4.48 2.99 ; 
             RECT 0.245 0.66 0.415 2.35 ; 
-            RECT 0.845 0.49 1.015 2.52 ; 
-            RECT 1.475 0.49 1.645 2.52 ; 
-            RECT 1.08 2.74 1.41 2.91 ; 
-            RECT 1.995 0.49 2.165 2.52 ; 
-            RECT 2.625 0.49 2.795 2.52 ; 
-            RECT 3.255 0.49 3.425 2.52 ; 
-            RECT 3.885 0.49 4.055 2.52 ; 
-            RECT 4.515 0.49 4.685 2.52 ; 
-            RECT 2.23 2.74 2.56 2.91 ; 
-            RECT 2.86 2.74 3.19 2.91 ; 
-            RECT 3.49 0.1 3.82 0.27 ; 
-            RECT 4.12 0.1 4.45 0.27 ; 
-            RECT 5.035 0.49 5.205 2.52 ; 
-            RECT 5.665 0.49 5.835 2.52 ; 
-            RECT 5.27 2.74 5.6 2.91 ; 
-            RECT 6.265 0.66 6.435 2.35 ; 
+            RECT 5.225 0.66 5.395 2.35 ; 
         LAYER met1 ;
-            RECT 0.2 2.665 1.69 2.985 ; 
-            RECT 4.99 2.665 6.48 2.985 ; 
+            RECT 0.8 0.64 1.06 2.37 ; 
+            RECT 1.43 0.64 1.69 2.37 ; 
+            RECT 2.06 0.64 2.32 2.37 ; 
+            RECT 2.69 0.64 2.95 2.37 ; 
+            RECT 3.32 0.64 3.58 2.37 ; 
+            RECT 3.95 0.64 4.21 2.37 ; 
+            RECT 4.58 0.64 4.84 2.37 ; 
             RECT 0.2 0.64 0.46 2.985 ; 
-            RECT 0.8 0.64 1.06 2.985 ; 
-            RECT 1.43 0.64 1.69 2.985 ; 
-            RECT 4.99 0.64 5.25 2.985 ; 
-            RECT 5.62 0.64 5.88 2.985 ; 
-            RECT 6.22 0.64 6.48 2.985 ; 
-            RECT 1.95 0.64 2.21 2.37 ; 
-            RECT 2.58 0.64 2.84 2.37 ; 
-            RECT 3.21 0.64 3.47 2.37 ; 
-            RECT 3.84 0.64 4.1 2.37 ; 
-            RECT 4.47 0.64 4.73 2.37 ; 
+            RECT 5.18 0.64 5.44 2.985 ; 
+            RECT 0.2 2.665 1.39 2.985 ; 
+            RECT 4.25 2.665 5.44 2.985 ; 
     END 
 END pair_nlvt_abab 
 END LIBRARY 

@@ -24,7 +24,7 @@ MACRO pair_pfet_bare ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 1.115 2.475 5.255 2.795 ; 
+                RECT 1.39 2.475 4.98 2.795 ; 
         END 
     END ga 
     PIN gb 
@@ -32,7 +32,7 @@ MACRO pair_pfet_bare ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 2.215 0.025 4.155 0.345 ; 
+                RECT 2.5 0.025 3.87 0.345 ; 
         END 
     END gb 
     PIN s 
@@ -53,7 +53,6 @@ MACRO pair_pfet_bare ;
     END bulk 
     OBS 
         LAYER li1 ;
-            RECT 0.3 0.565 0.47 2.255 ; 
             RECT 0.9 0.565 1.07 2.255 ; 
             RECT 1.45 0.565 1.62 2.255 ; 
             RECT 2 0.565 2.17 2.255 ; 
@@ -63,20 +62,12 @@ MACRO pair_pfet_bare ;
             RECT 4.2 0.565 4.37 2.255 ; 
             RECT 4.75 0.565 4.92 2.255 ; 
             RECT 5.3 0.565 5.47 2.255 ; 
-            RECT 1.095 2.55 1.425 2.72 ; 
-            RECT 1.645 2.55 1.975 2.72 ; 
-            RECT 2.195 0.1 2.525 0.27 ; 
-            RECT 2.745 0.1 3.075 0.27 ; 
-            RECT 3.295 0.1 3.625 0.27 ; 
-            RECT 3.845 0.1 4.175 0.27 ; 
-            RECT 4.395 2.55 4.725 2.72 ; 
-            RECT 4.945 2.55 5.275 2.72 ; 
+            RECT 1.28 2.47 1.79 2.8 ; 
+            RECT 2.42 0.02 3.95 0.35 ; 
+            RECT 4.58 2.47 5.09 2.8 ; 
+            RECT 0.3 0.565 0.47 2.255 ; 
             RECT 5.9 0.565 6.07 2.255 ; 
         LAYER met1 ;
-            RECT 0.255 2.475 0.515 2.795 ; 
-            RECT 5.855 2.475 6.115 2.795 ; 
-            RECT 0.255 0.545 0.515 2.795 ; 
-            RECT 5.855 0.545 6.115 2.795 ; 
             RECT 0.855 0.545 1.115 2.275 ; 
             RECT 1.405 0.545 1.665 2.275 ; 
             RECT 1.955 0.545 2.215 2.275 ; 
@@ -86,6 +77,10 @@ MACRO pair_pfet_bare ;
             RECT 4.155 0.545 4.415 2.275 ; 
             RECT 4.705 0.545 4.965 2.275 ; 
             RECT 5.255 0.545 5.515 2.275 ; 
+            RECT 0.255 0.545 0.515 2.795 ; 
+            RECT 5.855 0.545 6.115 2.795 ; 
+            RECT 0.255 2.475 0.515 2.795 ; 
+            RECT 5.855 2.475 6.115 2.795 ; 
     END 
 END pair_pfet_bare 
 END LIBRARY 

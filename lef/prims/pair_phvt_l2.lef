@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO pair_phvt_l2 ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 16.69 BY 11.01 ;
+    SIZE 15.65 BY 11.01 ;
     PIN da 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 3.625 0.71 13.065 3.7 ; 
+                RECT 0.825 0.71 14.825 3.7 ; 
         END 
     END da 
     PIN db 
@@ -16,7 +16,7 @@ MACRO pair_phvt_l2 ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 3.625 7.31 13.065 10.3 ; 
+                RECT 0.825 7.31 14.825 10.3 ; 
         END 
     END db 
     PIN ga 
@@ -24,7 +24,7 @@ MACRO pair_phvt_l2 ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 3.88 10.665 8.25 10.985 ; 
+                RECT 3.6 10.665 7.49 10.985 ; 
         END 
     END ga 
     PIN gb 
@@ -32,7 +32,7 @@ MACRO pair_phvt_l2 ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 8.44 0.025 12.81 0.345 ; 
+                RECT 8.16 0.025 12.05 0.345 ; 
         END 
     END gb 
     PIN s 
@@ -40,7 +40,7 @@ MACRO pair_phvt_l2 ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 3.625 4.01 13.065 7 ; 
+                RECT 0.825 4.01 14.825 7 ; 
         END 
     END s 
     PIN bulk 
@@ -48,42 +48,36 @@ MACRO pair_phvt_l2 ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.225 10.665 16.465 10.985 ; 
+                RECT 0.225 10.665 15.425 10.985 ; 
         END 
     END bulk 
     OBS 
         LAYER li1 ;
-            RECT 0.3 0.58 0.47 10.43 ; 
             RECT 0.9 0.58 1.07 10.43 ; 
             RECT 3.18 0.58 3.35 10.43 ; 
-            RECT 1.11 10.74 3.14 10.91 ; 
-            RECT 3.7 0.58 3.87 10.43 ; 
-            RECT 5.98 0.58 6.15 10.43 ; 
-            RECT 8.26 0.58 8.43 10.43 ; 
-            RECT 10.54 0.58 10.71 10.43 ; 
-            RECT 12.82 0.58 12.99 10.43 ; 
-            RECT 3.91 10.74 5.94 10.91 ; 
-            RECT 6.19 10.74 8.22 10.91 ; 
-            RECT 8.47 0.1 10.5 0.27 ; 
-            RECT 10.75 0.1 12.78 0.27 ; 
-            RECT 13.34 0.58 13.51 10.43 ; 
-            RECT 15.62 0.58 15.79 10.43 ; 
-            RECT 13.55 10.74 15.58 10.91 ; 
-            RECT 16.22 0.58 16.39 10.43 ; 
+            RECT 5.46 0.58 5.63 10.43 ; 
+            RECT 7.74 0.58 7.91 10.43 ; 
+            RECT 10.02 0.58 10.19 10.43 ; 
+            RECT 12.3 0.58 12.47 10.43 ; 
+            RECT 14.58 0.58 14.75 10.43 ; 
+            RECT 1.19 10.66 3.06 10.99 ; 
+            RECT 3.59 10.66 7.5 10.99 ; 
+            RECT 8.15 0.02 12.06 0.35 ; 
+            RECT 12.59 10.66 14.46 10.99 ; 
+            RECT 0.3 0.58 0.47 10.43 ; 
+            RECT 15.18 0.58 15.35 10.43 ; 
         LAYER met1 ;
-            RECT 0.255 10.665 3.395 10.985 ; 
-            RECT 13.295 10.665 16.435 10.985 ; 
+            RECT 0.855 0.68 1.115 10.33 ; 
+            RECT 3.135 0.68 3.395 10.33 ; 
+            RECT 5.415 0.68 5.675 10.33 ; 
+            RECT 7.695 0.68 7.955 10.33 ; 
+            RECT 9.975 0.68 10.235 10.33 ; 
+            RECT 12.255 0.68 12.515 10.33 ; 
+            RECT 14.535 0.68 14.795 10.33 ; 
             RECT 0.255 0.68 0.515 10.985 ; 
-            RECT 0.855 0.68 1.115 10.985 ; 
-            RECT 3.135 0.68 3.395 10.985 ; 
-            RECT 13.295 0.68 13.555 10.985 ; 
-            RECT 15.575 0.68 15.835 10.985 ; 
-            RECT 16.175 0.68 16.435 10.985 ; 
-            RECT 3.655 0.68 3.915 10.33 ; 
-            RECT 5.935 0.68 6.195 10.33 ; 
-            RECT 8.215 0.68 8.475 10.33 ; 
-            RECT 10.495 0.68 10.755 10.33 ; 
-            RECT 12.775 0.68 13.035 10.33 ; 
+            RECT 15.135 0.68 15.395 10.985 ; 
+            RECT 0.255 10.665 2.99 10.985 ; 
+            RECT 12.66 10.665 15.395 10.985 ; 
     END 
 END pair_phvt_l2 
 END LIBRARY 

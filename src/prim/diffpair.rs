@@ -1,6 +1,9 @@
 use std::fmt;
 
-use super::mos::{draw_tie, fill_vias, Gate, Row, Side, HEAD_MIN};
+use super::mos::{
+    column_cuts, draw_tie, fill_vias, tap_reach, Gate, HeadLevels, Row, Side, COLUMN_M1, END_DIFF, HEAD_LICON, HEAD_M1,
+    TIE_WIDTH,
+};
 use crate::cell::Cell;
 use crate::geometry::{nm_to_um, Rect};
 use crate::tech::device::Mos;
@@ -13,6 +16,10 @@ pub enum Centroid {
     Abba,
     /// Interdigitated: units A B, repeated. The centroids differ by one unit.
     Abab,
+    /// Common centroid whose mirror image swaps A and B: units A B B A B A A B, repeated. Every
+    /// A finger has a B finger at the same distances from the two diffusion ends, so the kit's
+    /// length-of-diffusion stress shifts both devices alike.
+    Abbabaab,
 }
 
 impl Centroid {
@@ -20,7 +27,8 @@ impl Centroid {
         match text.to_ascii_lowercase().as_str() {
             "abba" => Ok(Centroid::Abba),
             "abab" => Ok(Centroid::Abab),
-            _ => Err(format!("unknown pattern '{text}' (known: abba, abab)")),
+            "abbabaab" => Ok(Centroid::Abbabaab),
+            _ => Err(format!("unknown pattern '{text}' (known: abba, abab, abbabaab)")),
         }
     }
 
@@ -33,22 +41,48 @@ impl Centroid {
         match self {
             Centroid::Abba => &['A', 'B', 'B', 'A'],
             Centroid::Abab => &['A', 'B'],
+            Centroid::Abbabaab => &['A', 'B', 'B', 'A', 'B', 'A', 'A', 'B'],
         }
     }
 }
 
 impl fmt::Display for Centroid {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "{}", if *self == Centroid::Abba { "abba" } else { "abab" })
+        let name = match self {
+            Centroid::Abba => "abba",
+            Centroid::Abab => "abab",
+            Centroid::Abbabaab => "abbabaab",
+        };
+        write!(f, "{name}")
     }
 }
 
 /// Ports of the pair, in subcircuit order.
 pub const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "bulk"];
 
-/// Differential pair on one diffusion. A unit is two fingers around a shared drain, so the
-/// outer diffusions and every A-B boundary are the common source. Dummies sit on their own
-/// diffusion at both ends with every terminal on the bulk rail, then a well tie.
+/// Farthest that diffusion may lie from a tap contact. The reach is measured to the box around a
+/// tie's licons, which can be up to half a licon space nearer than the licon itself, so one whole
+/// space comes off LU.2 and LU.3.
+pub const TIE_REACH: i64 = LU_REACH - LICON_2;
+/// Straps over the diffusion stay under the 3 um width at which met2 needs its wide spacing.
+pub const STRAP_MAX: i64 = 2990;
+/// Narrowest strap that holds a via.
+pub const STRAP_MIN: i64 = VIA_1A + 2 * M2_4;
+
+/// How the row reaches its well or substrate ties.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Taps {
+    /// A tie beside each end of the row.
+    Ends,
+    /// A closed ring of tap around the row.
+    Ring,
+}
+
+/// Differential pair on one diffusion. A unit is two fingers around a shared drain, so every A-B
+/// boundary is the common source. Dummies continue the diffusion at both ends, with their gates on
+/// the bulk rail and their diffusions on the common source, so that every active finger has
+/// diffusion on both sides. Ties stand beside the row ends, or a ring of tap surrounds the row
+/// when the ends alone are too far from its middle.
 #[derive(Clone, Debug)]
 pub struct DiffPair<K: MosKind> {
     kind: K,
@@ -100,25 +134,11 @@ impl<K: MosKind> DiffPair<K> {
         if let Some(error) = &self.error {
             return Err(error.clone());
         }
-        let kind = self.kind.kind();
-        if kind.thick_oxide {
-            return Err(format!("{}: wiggen draws thin-oxide rows only so far", kind.name));
-        }
         let per_repeat = self.centroid.fingers_per_repeat();
         if self.fingers == 0 || !self.fingers.is_multiple_of(per_repeat) {
             return Err(format!(
                 "pattern {} needs fingers per device in multiples of {per_repeat}, got {}",
                 self.centroid, self.fingers
-            ));
-        }
-        if self.fingers > 64 || self.dummies > 8 {
-            return Err(format!("at most 64 fingers and 8 dummies, got {} and {}", self.fingers, self.dummies));
-        }
-        if self.l < HEAD_MIN {
-            return Err(format!(
-                "L of {} um is too short for the pair's gate contacts; {} um at least",
-                nm_to_um(self.l),
-                nm_to_um(HEAD_MIN)
             ));
         }
         if self.name.is_empty() || !self.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
@@ -127,29 +147,60 @@ impl<K: MosKind> DiffPair<K> {
         Ok(())
     }
 
+    /// Draws the pair with end ties, or inside a ring of tap where the ends do not reach the
+    /// middle of the row.
     pub fn build(&self) -> Result<Cell, String> {
         self.check()?;
+        let kind = self.kind.kind();
+        let mut reach = 0;
+        for taps in [Taps::Ends, Taps::Ring] {
+            let cell = self.draw(taps)?;
+            reach = tap_reach(&cell).ok_or("pair has diffusion but no tap contact")?;
+            if reach <= TIE_REACH {
+                return Ok(cell);
+            }
+        }
+        let rule = kind.latchup_rule();
+        Err(format!(
+            "{rule}: W of {} um per finger leaves a diffusion point {} um from the nearest tap contact even \
+             inside a ring, over the {} um that wiggen allows ({rule} is {} um); wiggen draws no taps \
+             inside a row, so narrower fingers are needed",
+            nm_to_um(self.w),
+            nm_to_um(reach),
+            nm_to_um(TIE_REACH),
+            nm_to_um(LU_REACH)
+        ))
+    }
+
+    fn draw(&self, taps: Taps) -> Result<Cell, String> {
         let kind = self.kind.kind();
         let (w, l) = (self.w, self.l);
         let mut cell = Cell::new(&self.name);
         cell.ports = PORTS.iter().map(|port| port.to_string()).collect();
         cell.comment = format!(
-            "{}: generated by wiggen prim diffpair, {} w={} l={} fingers={} pattern={} dummies={}",
+            "{}: generated by wiggen prim diffpair, {} w={} l={} fingers={} pattern={} dummies={}{}",
             self.name,
             kind.name,
             nm_to_um(w),
             nm_to_um(l),
             self.fingers,
             self.centroid,
-            self.dummies
+            self.dummies,
+            if taps == Taps::Ring { ", in a tap ring" } else { "" }
         );
 
-        // ACTIVE ROW
-        let order = self.finger_order();
-        let mut diffusions = vec!["s".to_string()];
-        let mut gates = Vec::new();
+        // ROW, DUMMIES AT BOTH ENDS
+        let dummy = |index: usize| Gate {
+            net: "bulk".into(),
+            side: Side::Top,
+            device: format!("D{index}"),
+            source: "s".into(),
+            bulk: "bulk".into(),
+        };
+        let mut gates: Vec<Gate> = (1..=self.dummies).map(dummy).collect();
+        let mut diffusions = vec!["s".to_string(); self.dummies + 1];
         let mut count = [0usize; 2];
-        for (index, &device) in order.iter().enumerate() {
+        for (index, &device) in self.finger_order().iter().enumerate() {
             let side = usize::from(device == 'B');
             count[side] += 1;
             let (gate, drain, head) = if side == 0 { ("ga", "da", Side::Top) } else { ("gb", "db", Side::Bottom) };
@@ -162,100 +213,129 @@ impl<K: MosKind> DiffPair<K> {
             });
             diffusions.push(if index % 2 == 0 { drain.into() } else { "s".into() });
         }
-        let active = Row { kind, w, l, gates, diffusions };
+        gates.extend((self.dummies + 1..=2 * self.dummies).map(dummy));
+        diffusions.extend(vec!["s".to_string(); self.dummies]);
 
-        let dummy_row = |first: usize| Row {
-            kind,
-            w,
-            l,
-            gates: (0..self.dummies)
-                .map(|index| Gate {
-                    net: "bulk".into(),
-                    side: Side::Top,
-                    device: format!("D{}", first + index),
-                    source: "bulk".into(),
-                    bulk: "bulk".into(),
-                })
-                .collect(),
-            diffusions: vec!["bulk".to_string(); self.dummies + 1],
+        // STRAPS, OVER THE DIFFUSION WHERE THREE FIT, ELSE IN BANDS ABOVE AND BELOW IT
+        let cuts = column_cuts(w)?;
+        let (lo, hi) = (cuts.metal.0 + VIA_5A - M2_4, cuts.metal.1 - VIA_5A + M2_4);
+        let inside = ((hi - lo - 2 * M2_3AB) / 3).min(STRAP_MAX);
+        let inside = inside - inside % 5;
+        let column_reach = VIA_5A - M2_4;
+        let (straps, levels): (Vec<(&str, i64, i64)>, HeadLevels) = if inside >= STRAP_MIN {
+            let gap = (hi - lo - 3 * inside) / 2;
+            let gap = gap - gap % 5;
+            let middle = lo + inside + gap;
+            (
+                vec![("da", lo, lo + inside), ("s", middle, middle + inside), ("db", hi - inside, hi)],
+                HeadLevels::close(w),
+            )
+        } else {
+            let outer = STRAP_MIN + M2_2;
+            let band = outer + STRAP_MIN;
+            let head = band + column_reach + M1_2 + HEAD_M1 / 2;
+            (
+                vec![("s", w, w + STRAP_MIN), ("da", w + outer, w + band), ("s", -STRAP_MIN, 0), ("db", -band, -outer)],
+                HeadLevels { top: w + head, bottom: -head },
+            )
         };
+        let row = Row { kind, w, l, gates, diffusions };
+        let place = row.draw(&mut cell, 0, levels)?;
+        let diff = place.diff;
 
-        // PLACEMENT, LEFT TO RIGHT
-        let tie_width = LICON_1 + 2 * LICON_7;
-        let mut x = 0;
-        let mut taps = Vec::new();
-        let mut islands = Vec::new();
-        let mut bulk_columns = Vec::new();
-        let mut bulk_heads = Vec::new();
-        let mut main = None;
-        let dummies = |first| (self.dummies > 0).then(|| dummy_row(first));
-        let parts = [None, dummies(1), Some(active), dummies(self.dummies + 1), None];
-        for (index, part) in parts.into_iter().enumerate() {
-            match part {
-                None if index == 0 || index == 4 => {
-                    bulk_columns.push(draw_tie(&mut cell, x, 0, w)?);
-                    taps.push(Rect::new(x, 0, x + tie_width, w));
-                    x += tie_width + DIFFTAP_3;
-                }
-                None => {}
-                Some(row) => {
-                    let place = row.draw(&mut cell, x)?;
-                    x = place.diff.x1 + DIFFTAP_3;
-                    islands.push(place.diff);
-                    if index == 2 {
-                        main = Some(place);
-                    } else {
-                        bulk_columns.extend(place.columns.iter().map(|(rect, _)| *rect));
-                        bulk_heads.extend(place.heads.iter().map(|(rect, _, _)| *rect));
-                    }
+        // COLUMNS AND STRAPS
+        let first = place.columns.first().map(|(rect, _)| *rect).ok_or("pair has no columns")?;
+        let last = place.columns.last().map(|(rect, _)| *rect).ok_or("pair has no columns")?;
+        let strap_x = (first.x0 - (M2_5 - VIA_4A), last.x1 + (M2_5 - VIA_4A));
+        let straps: Vec<(&str, Rect)> =
+            straps.iter().map(|&(net, y0, y1)| (net, Rect::new(strap_x.0, y0, strap_x.1, y1))).collect();
+        for (net, strap) in &straps {
+            cell.add(MET2, *strap);
+            cell.add_pin(net, MET2, *strap);
+        }
+        for (metal, net) in &place.columns {
+            let own: Vec<&Rect> = straps.iter().filter(|(strap_net, _)| strap_net == net).map(|(_, r)| r).collect();
+            let y0 = own.iter().map(|strap| strap.y0 - column_reach).fold(metal.y0, i64::min);
+            let y1 = own.iter().map(|strap| strap.y1 + column_reach).fold(metal.y1, i64::max);
+            let column = Rect::new(metal.x0, y0, metal.x1, y1);
+            cell.add(MET1, column);
+            for strap in own {
+                if fill_vias(&mut cell, &column, strap) == 0 {
+                    return Err(format!("no via fits between a {net} column and its strap"));
                 }
             }
         }
-        let main = main.ok_or("pair has no active row")?;
-        let (left_tap, right_tap) = (taps[0], taps[1]);
-
-        // TIE REACH, LU.3
-        let span = right_tap.x0 - left_tap.x1;
-        let reach = (span + 1) / 2;
-        if reach > TIE_REACH {
-            return Err(format!(
-                "the row is {} um between its end ties, so its middle is {} um from a tap, over the {} um that \
-                 latch-up allows; a guard ring is needed",
-                nm_to_um(span),
-                nm_to_um(reach),
-                nm_to_um(TIE_REACH)
-            ));
-        }
 
         // GATE BUSES
-        let bus = |side: Side| {
-            main.heads.iter().filter(|(_, _, head)| *head == side).map(|(rect, _, _)| *rect).reduce(|a, b| a.union(&b))
-        };
-        let top_bus = bus(Side::Top).ok_or("pair has no A gate")?;
-        let bottom_bus = bus(Side::Bottom).ok_or("pair has no B gate")?;
-        cell.add(MET1, top_bus);
-        cell.add(MET1, bottom_bus);
-        cell.add_pin("ga", MET1, top_bus);
-        cell.add_pin("gb", MET1, bottom_bus);
+        for (net, side) in [("ga", Side::Top), ("gb", Side::Bottom)] {
+            let bus = place
+                .heads
+                .iter()
+                .filter(|head| head.net == net && head.side == side)
+                .map(|head| head.metal)
+                .reduce(|a, b| a.union(&b))
+                .ok_or_else(|| format!("pair has no {net} gate"))?;
+            cell.add(MET1, bus);
+            cell.add_pin(net, MET1, bus);
+        }
+
+        // TIES
+        let spacing = kind.tap_spacing();
+        let bar_y = (levels.top - HEAD_M1 / 2, levels.top + HEAD_M1 / 2);
+        let mut tap_rects = Vec::new();
+        let mut tie_metal = Vec::new();
+        match taps {
+            Taps::Ends => {
+                for x0 in [diff.x0 - spacing - TIE_WIDTH, diff.x1 + spacing] {
+                    let tap = Rect::new(x0, 0, x0 + TIE_WIDTH, w);
+                    let metal = draw_tie(&mut cell, tap, LICON_7)?;
+                    let column = Rect::new(metal.x0, metal.y0, metal.x1, bar_y.1);
+                    cell.add(MET1, column);
+                    tap_rects.push(tap);
+                    tie_metal.push(column);
+                }
+            }
+            Taps::Ring => {
+                let inner = Rect::new(
+                    diff.x0 - spacing,
+                    levels.bottom - LICON_1 / 2 - HEAD_LICON,
+                    diff.x1 + spacing,
+                    levels.top + LICON_1 / 2 + HEAD_LICON,
+                );
+                let outer = inner.grow(TIE_WIDTH);
+                for tap in [
+                    Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+                    Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+                ] {
+                    let metal = draw_tie(&mut cell, tap, LICON_7)?;
+                    cell.add(MET1, metal);
+                    tap_rects.push(tap);
+                }
+                for x0 in [outer.x0, inner.x1] {
+                    let tap = Rect::new(x0, outer.y0, x0 + TIE_WIDTH, outer.y1);
+                    draw_tie(&mut cell, tap, TIE_WIDTH + CT_2)?;
+                    let margin = (TIE_WIDTH - COLUMN_M1) / 2;
+                    let strip = Rect::new(x0 + margin, outer.y0 + margin, x0 + TIE_WIDTH - margin, outer.y1 - margin);
+                    cell.add(MET1, strip);
+                    tap_rects.push(tap);
+                    tie_metal.push(strip);
+                }
+            }
+        }
 
         // BULK BARS AND STRAP
-        let bar_y = (top_bus.y0, top_bus.y1);
         let mut bars = Vec::new();
-        let split = main.diff.x0;
-        for left_side in [true, false] {
-            let members: Vec<Rect> = bulk_columns
+        for (index, tie) in tie_metal.iter().enumerate() {
+            let left = index == 0;
+            let reach = place
+                .heads
                 .iter()
-                .chain(bulk_heads.iter())
-                .filter(|rect| (rect.x1 < split) == left_side)
-                .copied()
-                .collect();
-            let span = members.iter().copied().reduce(|a, b| a.union(&b)).ok_or("bulk bar has no member")?;
-            let bar = Rect::new(span.x0, bar_y.0, span.x1, bar_y.1);
+                .filter(|head| head.net == "bulk" && (head.metal.x1 < diff.x0 + diff.width() / 2) == left)
+                .map(|head| head.metal)
+                .fold(*tie, |a, b| a.union(&b));
+            let bar = Rect::new(reach.x0, bar_y.0, reach.x1, bar_y.1);
             cell.add(MET1, bar);
             bars.push(bar);
-        }
-        for column in &bulk_columns {
-            cell.add(MET1, Rect::new(column.x0, column.y0, column.x1, bar_y.1));
         }
         let bulk_strap = Rect::new(bars[0].x0 - (M2_5 - VIA_4A), bar_y.0, bars[1].x1 + (M2_5 - VIA_4A), bar_y.1);
         cell.add(MET2, bulk_strap);
@@ -266,57 +346,43 @@ impl<K: MosKind> DiffPair<K> {
             }
         }
 
-        // SOURCE AND DRAIN STRAPS
-        let first = main.columns.first().map(|(rect, _)| *rect).ok_or("pair has no columns")?;
-        let last = main.columns.last().map(|(rect, _)| *rect).ok_or("pair has no columns")?;
-        let (lo, hi) = (first.y0 + VIA_5A - M2_4, first.y1 - VIA_5A + M2_4);
-        let strap_height = ((hi - lo - 2 * M2_3AB) / 3).min(STRAP_MAX);
-        let strap_height = strap_height - strap_height % 5;
-        if strap_height < VIA_1A + 2 * M2_4 {
-            return Err(format!(
-                "W of {} um per finger leaves no room for the pair's three straps; {} um at least",
-                nm_to_um(w),
-                nm_to_um(MIN_PAIR_W)
-            ));
-        }
-        let gap = (hi - lo - 3 * strap_height) / 2;
-        let gap = gap - gap % 5;
-        let strap_x = (first.x0 - (M2_5 - VIA_4A), last.x1 + (M2_5 - VIA_4A));
-        for (column, _) in &main.columns {
-            cell.add(MET1, *column);
-        }
-        for (index, net) in ["da", "s", "db"].iter().enumerate() {
-            let y0 = if index == 2 { hi - strap_height } else { lo + index as i64 * (strap_height + gap) };
-            let strap = Rect::new(strap_x.0, y0, strap_x.1, y0 + strap_height);
-            cell.add(MET2, strap);
-            cell.add_pin(net, MET2, strap);
-            for (column, column_net) in &main.columns {
-                if column_net == net && fill_vias(&mut cell, column, &strap) == 0 {
-                    return Err(format!("no via fits between a {net} column and its strap"));
+        // IMPLANTS
+        let boundary = spacing / 2 / 5 * 5;
+        let diff_cover = Rect::new(diff.x0 - boundary, -NSD_PSD_5, diff.x1 + boundary, w + NSD_PSD_5);
+        cell.add(kind.diff_implant(), diff_cover);
+        for tap in &tap_rects {
+            let mut cover = tap.grow(NSD_PSD_5);
+            if tap.height() > tap.width() {
+                if tap.x1 <= diff.x0 {
+                    cover.x1 = cover.x1.max(diff_cover.x0);
+                } else {
+                    cover.x0 = cover.x0.min(diff_cover.x1);
                 }
             }
+            cell.add(kind.tap_implant(), cover);
         }
 
-        // WELL AND IMPLANTS
-        let diffusion = islands.iter().copied().reduce(|a, b| a.union(&b)).ok_or("pair has no diffusion")?;
-        let boundary = (DIFFTAP_3 + 1) / 2 / 5 * 5;
-        let diff_cover = Rect::new(diffusion.x0 - boundary, -NSD_PSD_5, diffusion.x1 + boundary, w + NSD_PSD_5);
-        cell.add(kind.diff_implant(), diff_cover);
-        cell.add(kind.tap_implant(), Rect::new(left_tap.x0 - NSD_PSD_5, -NSD_PSD_5, diff_cover.x0, w + NSD_PSD_5));
-        cell.add(kind.tap_implant(), Rect::new(diff_cover.x1, -NSD_PSD_5, right_tap.x1 + NSD_PSD_5, w + NSD_PSD_5));
-        if let Some(layer) = kind.threshold_layer() {
-            cell.add(layer, diffusion.grow(LVTN_4B.max(HVTP_4)));
+        // GATE MARKERS
+        let gate_span = Rect::new(diff.x0 + END_DIFF, 0, diff.x1 - END_DIFF, w);
+        for (layer, enclosure) in kind.gate_layers() {
+            cell.add(layer, gate_span.grow(enclosure));
         }
+
+        // WELL AND THICK OXIDE
+        let active = tap_rects.iter().fold(diff, |a, b| a.union(b));
         if let Some(well) = kind.well() {
-            cell.add(well, left_tap.union(&right_tap).union(&diffusion).grow(DIFFTAP_8.max(DIFFTAP_10)));
+            let mut cover = active.grow(DIFFTAP_8.max(DIFFTAP_10));
+            let short = (NWELL_1 - cover.height()).max(0);
+            let short = (short + 9) / 10 * 5;
+            cover.y0 -= short;
+            cover.y1 += short;
+            cell.add(well, cover);
         }
-
-        // NITRIDE OVER POLY CONTACTS
-        for top in [true, false] {
-            let licons: Vec<Rect> =
-                cell.shapes_on(LICON).filter(|rect| if top { rect.y0 > w } else { rect.y1 < 0 }).copied().collect();
-            if let Some(span) = licons.into_iter().reduce(|a, b| a.union(&b)) {
-                cell.add(NPC, span.grow(LICON_15));
+        if kind.thick_oxide {
+            let everything = cell.bbox().ok_or("pair has no shapes")?;
+            cell.add(HVI, everything.grow(HVDIFFTAP_22));
+            if kind.polarity == Polarity::N {
+                cell.add(HVNTM, diff.grow(HVNTM_3));
             }
         }
 
@@ -324,10 +390,3 @@ impl<K: MosKind> DiffPair<K> {
         Ok(cell)
     }
 }
-
-/// Farthest that diffusion may lie from a well tie (LU.3 is 15 um), with a margin.
-pub const TIE_REACH: i64 = 14_500;
-/// Narrowest finger that holds the pair's three straps over its columns.
-pub const MIN_PAIR_W: i64 = 1810;
-/// Straps stay under the 3 um width at which met2 needs its wide spacing.
-pub const STRAP_MAX: i64 = 2990;

@@ -1,4 +1,4 @@
 pub mod diffpair;
 pub mod mos;
 
-pub use diffpair::{Centroid, DiffPair};
+pub use diffpair::{Centroid, DiffPair, TIE_REACH};

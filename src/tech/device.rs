@@ -1,7 +1,8 @@
 use std::fmt;
 
 use super::limits;
-use super::{Layer, HVTP, LVTN, NSDM, NWELL, PSDM};
+use super::rule::{DIFFTAP_3, HVDIFFTAP_15B, HVTP_4, LVID_GATE, LVTN_4B};
+use super::{Layer, HVTP, LVID, LVTN, NSDM, NWELL, PSDM};
 use crate::geometry::{nm_to_um, GRID};
 
 /// One model bin of the kit, half-open in both lengths, in nm.
@@ -78,12 +79,30 @@ impl DeviceKind {
         }
     }
 
-    /// Threshold-adjust layer over the gates, if the kind has one.
-    pub fn threshold_layer(&self) -> Option<Layer> {
+    /// Threshold and native markers over the gates, each with its enclosure of the gates.
+    pub fn gate_layers(&self) -> Vec<(Layer, i64)> {
         match self.threshold {
-            Threshold::Low => Some(LVTN),
-            Threshold::High => Some(HVTP),
-            Threshold::Standard | Threshold::Native => None,
+            Threshold::Low => vec![(LVTN, LVTN_4B)],
+            Threshold::High => vec![(HVTP, HVTP_4)],
+            Threshold::Native => vec![(LVTN, LVTN_4B), (LVID, LVID_GATE)],
+            Threshold::Standard => Vec::new(),
+        }
+    }
+
+    /// Least spacing from the device's diffusion to its own well or substrate tie.
+    pub fn tap_spacing(&self) -> i64 {
+        if self.thick_oxide && self.polarity == Polarity::N {
+            HVDIFFTAP_15B
+        } else {
+            DIFFTAP_3
+        }
+    }
+
+    /// The latch-up rule that bounds the distance from this diffusion to a tie.
+    pub fn latchup_rule(&self) -> &'static str {
+        match self.polarity {
+            Polarity::N => "LU.2",
+            Polarity::P => "LU.3",
         }
     }
 

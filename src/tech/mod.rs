@@ -31,6 +31,8 @@ layers! {
     LVTN = "lvtn", 125 / 44;
     HVTP = "hvtp", 78 / 44;
     HVI = "hvi", 75 / 20;
+    HVNTM = "hvntm", 125 / 20;
+    LVID = "lvid", 81 / 60; // native marker, by the kit's Magic name
     LI = "li1", 67 / 20;
     MCON = "mcon", 67 / 44;
     MET1 = "met1", 68 / 20;
@@ -67,6 +69,10 @@ pub mod rule {
     pub const DIFFTAP_8: i64 = 180; // nwell enclosure of p+ diff
     pub const DIFFTAP_10: i64 = 180; // nwell enclosure of n+ tap
     pub const DIFFTAP_9: i64 = 340; // n+ diff to nwell
+    pub const HVDIFFTAP_15B: i64 = 370; // n+ diff to p+ tap inside hvi
+    pub const HVDIFFTAP_22: i64 = 180; // hvi enclosure of diff or tap
+    pub const HVNTM_3: i64 = 185; // hvntm enclosure of n+ diff inside hvi
+    pub const LVID_GATE: i64 = 100; // lvid beyond a native gate, as the kit's Magic output draws it
     pub const NWELL_1: i64 = 840;
     pub const POLY_2: i64 = 210;
     pub const POLY_4: i64 = 75; // poly to diff
@@ -108,4 +114,5 @@ pub mod rule {
     pub const M2_3AB: i64 = 280; // spacing beside metal wider than 3 um
     pub const M2_4: i64 = 55; // met2 enclosure of via
     pub const M2_5: i64 = 85; // met2 enclosure of via, adjacent edges
+    pub const LU_REACH: i64 = 15_000; // LU.2 and LU.3: diffusion to a tap contact
 }

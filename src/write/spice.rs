@@ -8,12 +8,14 @@ pub fn render(cell: &Cell) -> String {
     text.push_str(&format!(".subckt {} {}\n", cell.name, cell.ports.join(" ")));
     for device in &cell.devices {
         text.push_str(&format!(
-            "X{} {} {} w={} l={}\n",
+            "X{} {} {} w={} l={} sa={} sb={}\n",
             device.name,
             device.nets.join(" "),
             device.model,
             nm_to_um(device.w),
-            nm_to_um(device.l)
+            nm_to_um(device.l),
+            nm_to_um(device.sa),
+            nm_to_um(device.sb)
         ));
     }
     text.push_str(&format!(".ends {}\n", cell.name));
