@@ -6,8 +6,9 @@ work started, and its findings are kept in "Design review of the plan". The tabl
 of its twelve findings, the answer that the design carries and the test or run that will cover it.
 
 So far only the foundation is built: the wiggen crate, the SKY130 device tables and the input pair
-cell ``input_pair`` (pfet_01v8_lvt, 8 fingers of W = 25 µm per side at L = 1 µm, ABBA with two
-dummies at each end), signed off alone in the primitives' configuration. Nearly every covering test
+cell ``input_pair`` (pfet_01v8_lvt, 8 fingers of W = 25 µm per side at L = 1 µm, ABBA BAAB with two
+dummies at each end that continue the diffusion), signed off alone in the primitives' configuration
+with seven more pairs at other kinds and edge sizes. Nearly every covering test
 therefore belongs to a later step of the order of work in the plan, and the table names that step.
 A test marked "not run yet" has not been run in any form.
 
@@ -112,9 +113,11 @@ Findings of the first review
      - At least 200 µm² per input device. T0, the pair area and the filter are chosen together,
        and σ is predicted per corner.
      - Partly served now. ``input_pair`` is drawn with W·L = 200 µm² per side, and its offset σ from
-       40 mismatch samples is a characterisation row of the primitives' sign-off. The Pelgrom estimate
-       is 1.09 mV; the extracted pair gave 0.78 mV and the schematic 1.03 mV. Steps 5 and 6:
-       ``offset_sigma``, ``offset_sigma_stretch`` and the 500-sample run at tt. Not run yet.
+       40 mismatch samples is a characterisation row of the primitives' sign-off. The kit's threshold
+       mismatch gives 1.09 mV between the sides, and the pair's operating point turns this into an
+       offset σ of 998 µV (see the third finding of the first step's review below). The schematic
+       gave 1005 µV over 3000 samples. Steps 5 and 6: ``offset_sigma``, ``offset_sigma_stretch`` and
+       the 500-sample run at tt. Not run yet.
    * - 11
      - CI did not fit its hour. The plan asked for 544 ngspice runs at about 3.5 s of library
        reading each, with 120-sample spec faults and twin samples at three corners, on top of DRC,
@@ -132,6 +135,51 @@ Findings of the first review
      - About 10 µA per input device at W of 200 to 400 µm. GBW is checked at ss 125 °C and
        ff −40 °C, and the tail's temperature law is stated.
      - Step 4: sizing tables, ``ugf`` at three corners. Not run yet.
+
+Findings of the review of the first step
+-----------------------------------------
+
+A review of the first step fed the pair generator with sizes drawn at random from the ranges of the
+kit's models, and read the row's drawing against the models' stress terms. Each finding below was
+answered in the generator or the input pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Finding
+     - Change
+     - Run
+   * - Of 153 modelled sizes, 43 were drawn. Fingers below 1.81 µm, gates below 0.27 µm, rows
+       whose middle lay more than 14.5 µm from a tie and every nfet_03v3_nvt size were refused.
+     - Narrow fingers get their straps in bands above and below the channel, short gates get a
+       0.27 µm poly pad at their contact, and a long row sits in a closed tap ring. Native rows
+       carry lvid, hvntm and hvi with the thick-oxide tap spacing. Three refusals of the generator's
+       own remain in the pending list: odd finger counts, fingers wider than about 28 µm in a long
+       row, and views over 50 KB.
+     - ``make size-sweep``: 186 sizes over the five kinds were drawn and passed DRC and LVS.
+       ``tests/sizes.rs`` tries the W and L edges of every kind. Three edge cells are signed off in
+       the primitives' configuration.
+   * - In ABBA the dummies sat on diffusion of their own, so the outer A fingers had their source at
+       the diffusion edge while no B finger did. The models' length-of-diffusion terms shift A more.
+     - Dummies continue the diffusion, and the schematic carries each finger's sa and sb. The input
+       pair moves to ABBA BAAB, whose mirror image swaps A and B, so both sides see the same
+       distances.
+     - Systematic offset of the input pair's size on its schematic at tt: 5140 µV for the first
+       step's row, 671 µV for ABBA with continuous diffusion, below 0.001 µV for ABBA BAAB.
+       Magic's extraction carries no sa or sb, so only the schematic shows this. The extracted
+       input pair reads 0.0003 µV.
+   * - The measured offset σ (948 µV over 1000 samples) was 12% below the 1.09 mV of the Pelgrom
+       constant, with no explanation, and the row's bounds (650 to 1300 µV) were not derived.
+     - With mobmod = 0 the model's mobility depends on Vth, so 1 mV of threshold moves the input
+       offset by 0.916 mV at the pair's operating point. The explained σ is 998 µV. The row now takes
+       the 99% interval of a 40-sample σ around it, 715 to 1290 µV.
+     - ``make pair-sensitivity`` gives 0.9164 against the hand calculation's 0.916. The schematic
+       gave 1005 µV over 3000 samples, 0.7% above the explained figure, and the extracted pair
+       1000 µV over the row's 40 samples.
+
+The third refusal of the first finding, the 50 KB bound, is reached beyond 70 fingers per side in
+ABAB and 80 in ABBA. Cut layers are written as two-dimensional arrays to keep it that far out.
 
 Cases from a second review of the plan
 --------------------------------------

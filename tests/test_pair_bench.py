@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pair"
 DECK = ROOT / "benches" / "prims" / "pair_offset.sp"
 WIGGEN = ROOT / "target" / "release" / "wiggen"
-COMMAND = "prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abba --dummies 2 --name input_pair".split()
+COMMAND = "prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2 --name input_pair".split()
 FIGURE = re.compile(r"(?m)^offset_uv = (\S+)$")
 
 
@@ -53,6 +53,26 @@ def refused(text):
 def test_known_offset_reads_back_with_opposite_sign(pair, tmp_path, source_uv):
     cells = wrapped(pair, f"Vknown gate_a ga dc {source_uv}u\nXcore da db gate_a gb s bulk input_pair_core")
     assert offset(run_deck(tmp_path, cells)) == pytest.approx(-source_uv, rel=0.02)
+
+
+# DIFFUSION LENGTH
+
+# The first step's row put the outer A fingers at the diffusion edge. The bench must see the stress
+# that this gives on the schematic, and no offset on the row whose mirror image swaps A and B.
+def test_first_step_row_reads_stress_offset(tmp_path):
+    first = offset(run_deck(tmp_path, (CASES / "input_pair_first_step.spice").read_text()))
+    assert first == pytest.approx(5140, rel=0.02)
+
+
+def test_abba_row_reads_smaller_stress_offset(tmp_path):
+    abba = [word if word != "abbabaab" else "abba" for word in COMMAND]
+    subprocess.run([WIGGEN, *abba, "--out", tmp_path / "abba"], check=True, timeout=120)
+    netlist = (tmp_path / "abba" / "input_pair.spice").read_text()
+    assert offset(run_deck(tmp_path, netlist)) == pytest.approx(671, rel=0.02)
+
+
+def test_balanced_row_reads_no_stress_offset(pair, tmp_path):
+    assert abs(offset(run_deck(tmp_path, pair))) < 1
 
 
 # TAIL WINDOW

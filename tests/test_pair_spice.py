@@ -7,10 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 WIGGEN = ROOT / "target" / "release" / "wiggen"
-COMMAND = "prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abba --dummies 2 --name input_pair".split()
+COMMAND = "prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2 --name input_pair".split()
 HAND = {"a": (8, 200), "b": (8, 200), "dummy": (4, 100)}  # devices and um of width that COMMAND asks for
 MODEL = "sky130_fd_pr__pfet_01v8_lvt"
-SIDES = {("da", "ga", "s", "bulk"): "a", ("db", "gb", "s", "bulk"): "b", ("bulk",) * 4: "dummy"}
+SIDES = {("da", "ga", "s", "bulk"): "a", ("db", "gb", "s", "bulk"): "b", ("s", "bulk", "s", "bulk"): "dummy"}
 
 
 @pytest.fixture(scope="module")

@@ -9,6 +9,9 @@ compensation (FDSFI) at 1.2 V with its beta-multiplier bias.
 wiggen prim diffpair --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2 --out build/
 ```
 
+The patterns are abba, abab and abbabaab. The last is common-centroid and gives both devices the same
+distances to the ends of the diffusion, which the kit's stress terms need for a zero systematic offset.
+
 `--w` is the width of one finger and `--l` the gate length, in um on the 5 nm grid. `--fingers` counts the
 fingers of each device. A size that the kit cannot model or draw is refused with one line that names the
 limit, and no file is written.
@@ -18,6 +21,8 @@ limit, and no file is written.
 ```
 make          # build every layout and netlist from source, then run sign-off
 make test     # run every test (cargo test and pytest)
+make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
+make size-sweep         # the pair at 186 sizes, DRC and LVS of each (about 30 minutes, not in CI)
 ```
 
 The build needs Rust (cargo), Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and the sky130A
