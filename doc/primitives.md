@@ -68,6 +68,12 @@ longest gate at the narrowest finger (9 lengths, 5 for nfet_03v3_nvt), finger co
 two sizes, and two long rows at the longest gate. All 186 were drawn and passed both checks, Magic's LU.2
 and LU.3 among them, in the run made for this version.
 
+The reach figure was held once to the kit's own latch-up check. In a scratch copy whose generator keeps the
+ring past its limit, pfet_01v8_lvt rows of 16 fingers per side at L = 1 um passed Magic's LU.3 at W = 28.30 um
+and failed it at 28.33 um. The middle of the diffusion then lies 14.910 and 14.925 um from the edge of the
+ring's contacts, and the kit's deck grows the contacts by 14.915 um. wiggen's figure for W = 28.30 um reads
+14.935 um (it adds half its sampling step), so it keeps below the kit's rule by refusing W above 28.09 um.
+
 ## Input pair of the OTA
 
 `input_pair` is pfet_01v8_lvt, W = 25 um per finger, L = 1 um, 8 fingers per device (W·L = 200 um^2 per
