@@ -18,31 +18,20 @@ $(WIGGEN): $(SOURCES)
 
 # PRIMITIVES
 # The input pair of the OTA, then the pair at other kinds and sizes to exercise the generator.
-$(PRIMS)/input_pair.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2 --name input_pair --out $(PRIMS)
-
-$(PRIMS)/pair_plvt_l0p5.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2 --name pair_plvt_l0p5 --out $(PRIMS)
-
-$(PRIMS)/pair_nlvt_abab.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev nfet_01v8_lvt --w 2 --l 0.35 --fingers 2 --pattern abab --dummies 1 --name pair_nlvt_abab --out $(PRIMS)
-
-$(PRIMS)/pair_pfet_bare.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev pfet_01v8 --w 1.81 --l 0.27 --fingers 4 --pattern abba --dummies 0 --name pair_pfet_bare --out $(PRIMS)
-
-$(PRIMS)/pair_phvt_l2.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev pfet_01v8_hvt --w 10 --l 2 --fingers 2 --pattern abab --dummies 1 --name pair_phvt_l2 --out $(PRIMS)
-
+PAIR_input_pair := --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2
+PAIR_pair_plvt_l0p5 := --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2
+PAIR_pair_nlvt_abab := --dev nfet_01v8_lvt --w 2 --l 0.35 --fingers 2 --pattern abab --dummies 1
+PAIR_pair_pfet_bare := --dev pfet_01v8 --w 1.81 --l 0.27 --fingers 4 --pattern abba --dummies 0
+PAIR_pair_phvt_l2 := --dev pfet_01v8_hvt --w 10 --l 2 --fingers 2 --pattern abab --dummies 1
 # Edge sizes: the narrowest finger and shortest gate of nfet_01v8_lvt, a long row in a tap ring, and a
 # native pair at the shortest length of its models.
-$(PRIMS)/pair_nlvt_min.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 2 --pattern abab --dummies 1 --name pair_nlvt_min --out $(PRIMS)
+PAIR_pair_nlvt_min := --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 2 --pattern abab --dummies 1
+PAIR_pair_nfet_long := --dev nfet_01v8 --w 2 --l 1 --fingers 16 --pattern abba --dummies 2
+PAIR_pair_nvt_l0p5 := --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --pattern abba --dummies 1
 
-$(PRIMS)/pair_nfet_long.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev nfet_01v8 --w 2 --l 1 --fingers 16 --pattern abba --dummies 2 --name pair_nfet_long --out $(PRIMS)
-
-$(PRIMS)/pair_nvt_l0p5.gds: $(WIGGEN)
-	$(WIGGEN) prim diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --pattern abba --dummies 1 --name pair_nvt_l0p5 --out $(PRIMS)
+$(PRIMS)/%.gds: $(WIGGEN)
+	$(if $(PAIR_$*),,$(error no PAIR_$* sizes for cell $*))
+	$(WIGGEN) prim diffpair $(PAIR_$*) --name $* --out $(PRIMS)
 
 prims: $(PRIM_VIEWS)
 

@@ -158,7 +158,7 @@ answered in the generator or the input pair.
        own remain in the pending list: odd finger counts, fingers wider than about 28 µm in a long
        row, and views over 50 KB.
      - ``make size-sweep``: 186 sizes over the five kinds were drawn and passed DRC and LVS.
-       ``tests/sizes.rs`` tries the W and L edges of every kind. Three edge cells are signed off in
+       ``tests/command.rs`` tries the W and L edges of every kind. Three edge cells are signed off in
        the primitives' configuration.
    * - In ABBA the dummies sat on diffusion of their own, so the outer A fingers had their source at
        the diffusion edge while no B finger did. The models' length-of-diffusion terms shift A more.

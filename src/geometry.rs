@@ -3,6 +3,16 @@ use std::fmt;
 /// Kit manufacturing grid in nm.
 pub const GRID: i64 = 5;
 
+/// Rounds down to the grid.
+pub fn snap_down(nm: i64) -> i64 {
+    nm - nm.rem_euclid(GRID)
+}
+
+/// Half of `nm`, rounded up to the grid: what each side takes when a shape grows by `nm` about its centre.
+pub fn half_up(nm: i64) -> i64 {
+    (nm + 2 * GRID - 1).div_euclid(2 * GRID) * GRID
+}
+
 /// Axis-aligned rectangle in integer nanometres.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub struct Rect {

@@ -87,3 +87,62 @@ fn garbled_command_line() {
     let (ok, _, _) = wiggen(&[]);
     assert!(!ok);
 }
+
+// EDGE SIZES OF EACH KIND
+/// Edge sizes of each kind, as typed on the command line: the narrowest finger and one 5 nm step under
+/// it, the shortest gate and one step under it, the longest gate and one step over it.
+/// (device, W min, W under, L min, L under, L max, L over)
+type Edges = (&'static str, &'static str, &'static str, &'static str, &'static str, &'static str, &'static str);
+
+#[rustfmt::skip]
+const KINDS: [Edges; 6] = [
+    ("pfet_01v8_lvt", "0.42", "0.415", "0.35", "0.345", "20.195", "20.2"),
+    ("nfet_01v8_lvt", "0.42", "0.415", "0.15", "0.145", "20.195", "20.2"),
+    ("pfet_01v8", "0.42", "0.415", "0.15", "0.145", "20.195", "20.2"),
+    ("nfet_01v8", "0.42", "0.415", "0.15", "0.145", "20.195", "20.2"),
+    ("pfet_01v8_hvt", "0.42", "0.415", "0.15", "0.145", "20.195", "20.2"),
+    ("nfet_03v3_nvt", "0.42", "0.415", "0.5", "0.495", "0.905", "0.91"),
+];
+
+/// The sampler's pair: 2 fingers, abab, 1 dummy.
+fn sampler<'a>(device: &'a str, w: &'a str, l: &'a str) -> [&'a str; 12] {
+    ["--dev", device, "--w", w, "--l", l, "--fingers", "2", "--pattern", "abab", "--dummies", "1"]
+}
+
+fn builds(device: &str, w: &str, l: &str) {
+    let out = scratch(&format!("edge-{device}-{w}-{l}"));
+    let mut full = vec!["prim", "diffpair"];
+    full.extend_from_slice(&sampler(device, w, l));
+    let out_text = out.to_str().unwrap().to_string();
+    full.extend_from_slice(&["--name", "edge", "--out", &out_text]);
+    let (ok, _, stderr) = wiggen(&full);
+    assert!(ok, "{device} W {w} L {l}: {stderr}");
+    let netlist = std::fs::read_to_string(out.join("edge.spice")).unwrap();
+    std::fs::remove_dir_all(&out).unwrap();
+    let size = format!("sky130_fd_pr__{device} w={w} l={l} ");
+    assert_eq!(netlist.matches(&size).count(), 6, "{device} W {w} L {l}:\n{netlist}");
+}
+
+#[test]
+fn width_minimum_of_each_kind() {
+    for (device, w_min, w_under, l_min, ..) in KINDS {
+        refused(&sampler(device, w_under, l_min), &format!("{device}: W of {w_under} um is below the drawn minimum"));
+        builds(device, w_min, l_min);
+    }
+}
+
+#[test]
+fn length_minimum_of_each_kind() {
+    for (device, _, _, l_min, l_under, ..) in KINDS {
+        refused(&sampler(device, "1", l_under), &format!("{device}: L of {l_under} um is below the drawn minimum"));
+        builds(device, "1", l_min);
+    }
+}
+
+#[test]
+fn length_maximum_of_each_kind() {
+    for (device, .., l_max, l_over) in KINDS {
+        builds(device, "1", l_max);
+        refused(&sampler(device, "1", l_over), &format!("{device}: W 1 um, L {l_over} um is in no model bin"));
+    }
+}

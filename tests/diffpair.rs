@@ -1,7 +1,7 @@
 use std::collections::BTreeSet;
 
 use gds21::{GdsElement, GdsLibrary};
-use wiggen::cell::MAX_VIEW_BYTES;
+use wiggen::cell::{Cell, MAX_VIEW_BYTES};
 use wiggen::geometry::Rect;
 use wiggen::prim::mos::tap_reach;
 use wiggen::prim::Centroid;
@@ -44,17 +44,14 @@ fn abbabaab_shares_its_centroid_and_balances_diffusion_length() {
     let (a, b) = centroids(&order);
     assert_eq!(a, b);
     let cell = pair.build().unwrap();
-    let stress = |prefix: char| -> f64 {
+    let stress = |cell: &Cell, prefix: char| -> f64 {
         let devices = cell.devices.iter().filter(|device| device.name.starts_with(prefix));
         devices.map(|device| 1.0 / (device.sa as f64 + 500.0) + 1.0 / (device.sb as f64 + 500.0)).sum()
     };
-    assert!((stress('A') - stress('B')).abs() < 1e-12, "{} against {}", stress('A'), stress('B'));
+    let (a, b) = (stress(&cell, 'A'), stress(&cell, 'B'));
+    assert!((a - b).abs() < 1e-12, "{a} against {b}");
     let abba = input_pair().build().unwrap();
-    let unbalanced = |prefix: char| -> f64 {
-        let devices = abba.devices.iter().filter(|device| device.name.starts_with(prefix));
-        devices.map(|device| 1.0 / (device.sa as f64 + 500.0) + 1.0 / (device.sb as f64 + 500.0)).sum()
-    };
-    assert!(unbalanced('A') > unbalanced('B') * 1.01, "abba puts A at the row ends");
+    assert!(stress(&abba, 'A') > stress(&abba, 'B') * 1.01, "abba puts A at the row ends");
     let err = input_pair().centroid(Centroid::Abbabaab).fingers(4).build().unwrap_err();
     assert!(err.contains("multiples of 8"), "{err}");
 }
@@ -195,7 +192,7 @@ fn wide_long_row_is_refused_by_reach() {
 
 #[test]
 fn reach_reads_the_farther_point() {
-    let mut cell = wiggen::cell::Cell::new("reach");
+    let mut cell = Cell::new("reach");
     assert_eq!(tap_reach(&cell), Some(0));
     cell.add(DIFF, Rect::new(0, 0, 1_000, 1_000));
     assert_eq!(tap_reach(&cell), None, "diffusion without a tap");
@@ -206,7 +203,7 @@ fn reach_reads_the_farther_point() {
     cell.add(DIFF, Rect::new(0, 3_000, 1_000, 4_000));
     let far = tap_reach(&cell).unwrap();
     assert_eq!(far, 4_000 - 570 + 25);
-    let mut swapped = wiggen::cell::Cell::new("reach");
+    let mut swapped = Cell::new("reach");
     swapped.add(DIFF, Rect::new(0, 3_000, 1_000, 4_000));
     swapped.add(DIFF, Rect::new(0, 0, 1_000, 1_000));
     swapped.add(TAP, Rect::new(-500, 0, -200, 1_000));

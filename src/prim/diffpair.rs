@@ -5,7 +5,7 @@ use super::mos::{
     TIE_WIDTH,
 };
 use crate::cell::Cell;
-use crate::geometry::{nm_to_um, Rect};
+use crate::geometry::{half_up, nm_to_um, snap_down, Rect};
 use crate::tech::device::Mos;
 use crate::tech::rule::*;
 use crate::tech::*;
@@ -219,13 +219,10 @@ impl<K: MosKind> DiffPair<K> {
         // STRAPS, OVER THE DIFFUSION WHERE THREE FIT, ELSE IN BANDS ABOVE AND BELOW IT
         let cuts = column_cuts(w)?;
         let (lo, hi) = (cuts.metal.0 + VIA_5A - M2_4, cuts.metal.1 - VIA_5A + M2_4);
-        let inside = ((hi - lo - 2 * M2_3AB) / 3).min(STRAP_MAX);
-        let inside = inside - inside % 5;
+        let inside = snap_down(((hi - lo - 2 * M2_3AB) / 3).min(STRAP_MAX));
         let column_reach = VIA_5A - M2_4;
         let (straps, levels): (Vec<(&str, i64, i64)>, HeadLevels) = if inside >= STRAP_MIN {
-            let gap = (hi - lo - 3 * inside) / 2;
-            let gap = gap - gap % 5;
-            let middle = lo + inside + gap;
+            let middle = lo + inside + snap_down((hi - lo - 3 * inside) / 2);
             (
                 vec![("da", lo, lo + inside), ("s", middle, middle + inside), ("db", hi - inside, hi)],
                 HeadLevels::close(w),
@@ -347,7 +344,7 @@ impl<K: MosKind> DiffPair<K> {
         }
 
         // IMPLANTS
-        let boundary = spacing / 2 / 5 * 5;
+        let boundary = snap_down(spacing / 2);
         let diff_cover = Rect::new(diff.x0 - boundary, -NSD_PSD_5, diff.x1 + boundary, w + NSD_PSD_5);
         cell.add(kind.diff_implant(), diff_cover);
         for tap in &tap_rects {
@@ -372,8 +369,7 @@ impl<K: MosKind> DiffPair<K> {
         let active = tap_rects.iter().fold(diff, |a, b| a.union(b));
         if let Some(well) = kind.well() {
             let mut cover = active.grow(DIFFTAP_8.max(DIFFTAP_10));
-            let short = (NWELL_1 - cover.height()).max(0);
-            let short = (short + 9) / 10 * 5;
+            let short = half_up((NWELL_1 - cover.height()).max(0));
             cover.y0 -= short;
             cover.y1 += short;
             cell.add(well, cover);

@@ -1,5 +1,5 @@
 use crate::cell::{Cell, Device};
-use crate::geometry::{nm_to_um, Rect};
+use crate::geometry::{half_up, nm_to_um, snap_down, Rect};
 use crate::tech::rule::*;
 use crate::tech::*;
 
@@ -94,7 +94,7 @@ pub fn cut_positions(lo: i64, hi: i64, size: i64, space: i64) -> Vec<i64> {
     let count = (span + space) / (size + space);
     let used = count * size + (count - 1) * space;
     let offset = (span - used) / 2;
-    let start = lo + offset - offset.rem_euclid(5);
+    let start = lo + snap_down(offset);
     (0..count).map(|index| start + index * (size + space) + size / 2).collect()
 }
 
@@ -174,8 +174,7 @@ impl Row {
                 end += 1;
             }
             let (left, right) = (gate_x[start].0, gate_x[end - 1].1);
-            let widen = (HEAD_POLY - (right - left)).max(0);
-            let widen = (widen + 9) / 10 * 5;
+            let widen = half_up((HEAD_POLY - (right - left)).max(0));
             let licon_y = if gate.side == Side::Top { levels.top } else { levels.bottom };
             let reach = LICON_1 / 2 + LICON_8A;
             let poly = Rect::new(left - widen, licon_y - reach, right + widen, licon_y + reach);
@@ -205,13 +204,13 @@ impl Row {
                 last + CT_1 / 2 + M1_5,
                 licon_y + HEAD_M1 / 2,
             );
-            let licons = Rect::new(
+            let contacts = Rect::new(
                 first_licon - LICON_1 / 2,
                 licon_y - LICON_1 / 2,
                 last_licon + LICON_1 / 2,
                 licon_y + LICON_1 / 2,
             );
-            heads.push(Head { poly, licons, metal, net: gate.net.clone(), side: gate.side });
+            heads.push(Head { poly, licons: contacts, metal, net: gate.net.clone(), side: gate.side });
             start = end;
         }
 
@@ -319,9 +318,8 @@ const REACH_SAMPLES: i64 = 4_000_000;
 /// diffusion is sampled on a grid, and half the grid step is added, so the figure never reads
 /// low. None when the cell has diffusion but no contacted tap.
 pub fn tap_reach(cell: &Cell) -> Option<i64> {
-    let taps: Vec<Rect> = cell.shapes_on(TAP).copied().collect();
-    let contacts: Vec<Rect> = taps
-        .iter()
+    let contacts: Vec<Rect> = cell
+        .shapes_on(TAP)
         .filter_map(|tap| {
             cell.shapes_on(LICON)
                 .filter(|licon| {
@@ -332,11 +330,11 @@ pub fn tap_reach(cell: &Cell) -> Option<i64> {
                 .reduce(|a, b| a.union(&b))
         })
         .collect();
+    if contacts.is_empty() && cell.shapes_on(DIFF).next().is_some() {
+        return None;
+    }
     let mut farthest = 0;
     for diff in cell.shapes_on(DIFF) {
-        if contacts.is_empty() {
-            return None;
-        }
         let area = diff.width().max(1) * diff.height().max(1);
         let mut step = 50;
         while area / (step * step) > REACH_SAMPLES {
