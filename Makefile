@@ -5,11 +5,12 @@ PRIMS := build/prims
 PYTHON ?= python3
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
-PRIM_CELLS := input_pair pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
-	pair_nlvt_min pair_nfet_long pair_nvt_l0p5
+PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
+	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
-.PHONY: all prims views pair-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check clean
+.PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
+	clean
 
 all: signoff
 
@@ -17,21 +18,32 @@ $(WIGGEN): $(SOURCES)
 	cargo build --release --locked
 
 # PRIMITIVES
-# The input pair of the OTA, then the pair at other kinds and sizes to exercise the generator.
-PAIR_input_pair := --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2
-PAIR_pair_plvt_l0p5 := --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2
-PAIR_pair_nlvt_abab := --dev nfet_01v8_lvt --w 2 --l 0.35 --fingers 2 --pattern abab --dummies 1
-PAIR_pair_pfet_bare := --dev pfet_01v8 --w 1.81 --l 0.27 --fingers 4 --pattern abba --dummies 0
-PAIR_pair_phvt_l2 := --dev pfet_01v8_hvt --w 10 --l 2 --fingers 2 --pattern abab --dummies 1
+# The OTA's input pair in its n-well ring and its first-stage load mirror in a p-tap ring. Both sizes
+# stand until the sizing of the OTA replaces them.
+PRIM_input_pair := diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2 \
+	--guard nwell --rail bulk
+PRIM_load_mirror := mirror --dev nfet_01v8_lvt --w 3 --l 2 --ratio 4:4 --dummies 2 --guard pwell --rail vss
+
+# The pair at other kinds and sizes to exercise the generator.
+PRIM_pair_plvt_l0p5 := diffpair --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2
+PRIM_pair_nlvt_abab := diffpair --dev nfet_01v8_lvt --w 2 --l 0.35 --fingers 2 --pattern abab --dummies 1
+PRIM_pair_pfet_bare := diffpair --dev pfet_01v8 --w 1.81 --l 0.27 --fingers 4 --pattern abba --dummies 0
+PRIM_pair_phvt_l2 := diffpair --dev pfet_01v8_hvt --w 10 --l 2 --fingers 2 --pattern abab --dummies 1
 # Edge sizes: the narrowest finger and shortest gate of nfet_01v8_lvt, a long row in a tap ring, and a
 # native pair at the shortest length of its models.
-PAIR_pair_nlvt_min := --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 2 --pattern abab --dummies 1
-PAIR_pair_nfet_long := --dev nfet_01v8 --w 2 --l 1 --fingers 16 --pattern abba --dummies 2
-PAIR_pair_nvt_l0p5 := --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --pattern abba --dummies 1
+PRIM_pair_nlvt_min := diffpair --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 2 --pattern abab --dummies 1
+PRIM_pair_nfet_long := diffpair --dev nfet_01v8 --w 2 --l 1 --fingers 16 --pattern abba --dummies 2
+PRIM_pair_nvt_l0p5 := diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --pattern abba --dummies 1
 
-$(PRIMS)/%.gds: $(WIGGEN)
-	$(if $(PAIR_$*),,$(error no PAIR_$* sizes for cell $*))
-	$(WIGGEN) prim diffpair $(PAIR_$*) --name $* --out $(PRIMS)
+# The mirror as the command's help types it, a PMOS mirror with two outputs in an n-well ring, and a
+# native mirror whose two odd unit counts put one device at the middle and one at the ends.
+PRIM_mirror_1to4 := mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell
+PRIM_mirror_plvt_tail := mirror --dev pfet_01v8_lvt --w 4 --l 2 --ratio 1:4:2 --dummies 2 --guard nwell
+PRIM_mirror_nvt_split := mirror --dev nfet_03v3_nvt --w 1 --l 0.5 --ratio 1:1 --dummies 1
+
+$(PRIMS)/%.gds: $(WIGGEN) Makefile
+	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))
+	$(WIGGEN) prim $(PRIM_$*) --name $* --out $(PRIMS)
 
 prims: $(PRIM_VIEWS)
 
@@ -41,25 +53,50 @@ views: prims
 	cp $(PRIMS)/*.lef lef/prims/
 	cp $(PRIMS)/*.spice netlist/prims/
 
+# LAYOUT RULE CHECK
+# Dummies, centroids and guard rings of every built primitive, held to the intent of each cell. The intent
+# moves into the OTA's sizing file once it exists.
+LAYOUT_INTENT := tests/cases/check/prims_layout.toml
+
+check-layout: prims
+	$(WIGGEN) check $(PRIM_VIEWS) --sizing $(LAYOUT_INTENT)
+
 # CHARACTERISATION
+PDK_ROOT ?= /opt/pdk
+
+# Runs a sensitivity deck of benches/prims on a cell's netlist in a folder of its own, at tt, one thread,
+# and fails unless every figure is printed. Arguments: folder, netlist, cell, deck, figures, and the
+# pattern of a line that reports an error.
+define sensitivity
+	rm -rf $(1)
+	mkdir -p $(1)
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(1)/.spiceinit
+	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > $(1)/models.spice
+	cp $(2) $(1)/$(3).spice
+	cp benches/prims/$(4) $(1)/
+	cd $(1) && ngspice -b $(4) > run.log 2>&1
+	! grep -iE '$(6)' $(1)/run.log
+	for figure in $(5); do grep -E "^$$figure = " $(1)/run.log || exit 1; done
+endef
+
 # Offset of the input pair per mV of threshold shift, on one finger and on one side, at tt.
 CHAR ?= build/char
 PAIR_NETLIST ?= $(PRIMS)/input_pair.spice
-PDK_ROOT ?= /opt/pdk
 SENSITIVITY_FIGURES := offset_uv gm_over_id vth_mv finger_uv_per_mv side_uv_per_mv
 
 pair-sensitivity: prims
-	rm -rf $(CHAR)
-	mkdir -p $(CHAR)
-	printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(CHAR)/.spiceinit
-	echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' > $(CHAR)/models.spice
-	cp $(PAIR_NETLIST) $(CHAR)/input_pair.spice
-	cp benches/prims/pair_vth_sensitivity.sp $(CHAR)/
-	cd $(CHAR) && ngspice -b pair_vth_sensitivity.sp > run.log 2>&1
-	! grep -iE 'error|no such' $(CHAR)/run.log
-	for figure in $(SENSITIVITY_FIGURES); do grep -E "^$$figure = " $(CHAR)/run.log || exit 1; done
+	$(call sensitivity,$(CHAR),$(PAIR_NETLIST),input_pair,pair_vth_sensitivity.sp,$(SENSITIVITY_FIGURES),error|no such)
 
-# The pair at 186 sizes over five kinds, judged for DRC and LVS alone. Not part of CI: about 30 minutes on one core.
+# Ratio error of the load mirror per mV of threshold shift, on one finger and on each side, at tt. The
+# figures' names hold the word error, so only a line that begins with it is one.
+MIRROR_CHAR ?= build/char_mirror
+MIRROR_NETLIST ?= $(PRIMS)/load_mirror.spice
+MIRROR_FIGURES := ratio_error_pct gm_over_id vth_mv vgs_mv finger_pct_per_mv output_pct_per_mv reference_pct_per_mv
+
+mirror-sensitivity: prims
+	$(call sensitivity,$(MIRROR_CHAR),$(MIRROR_NETLIST),load_mirror,mirror_vth_sensitivity.sp,$(MIRROR_FIGURES),^ *error|no such)
+
+# Pairs and mirrors at 226 sizes over five kinds, judged for DRC and LVS alone. Not part of CI.
 size-sweep: $(WIGGEN)
 	rm -rf build/sweep
 	$(PYTHON) benches/prims/size_sweep.py --out build/sweep

@@ -5,12 +5,14 @@ The plan of the FDSFI OTA ("wiggen architecture") went through a design review b
 work started, and its findings are kept in "Design review of the plan". The table below lists each
 of its twelve findings, the answer that the design carries and the test or run that will cover it.
 
-So far only the foundation is built: the wiggen crate, the SKY130 device tables and the input pair
-cell ``input_pair`` (pfet_01v8_lvt, 8 fingers of W = 25 µm per side at L = 1 µm, ABBA BAAB with two
-dummies at each end that continue the diffusion), signed off alone in the primitives' configuration
-with seven more pairs at other kinds and edge sizes. Nearly every covering test
-therefore belongs to a later step of the order of work in the plan, and the table names that step.
-A test marked "not run yet" has not been run in any form.
+The first two steps of the order of work are built: the wiggen crate, the SKY130 device tables, the
+pair and mirror generators, the guard ring and the layout rule check. The OTA's input pair
+``input_pair`` (pfet_01v8_lvt, 8 fingers of W = 25 µm per side at L = 1 µm, ABBA BAAB with two
+dummies at each end that continue the diffusion) sits in its n-well ring, and its first-stage load
+``load_mirror`` (nfet_01v8_lvt, 8 fingers of 3 by 2 µm per side) in a p-tap ring. Both are signed off
+alone in the primitives' configuration, beside other pairs and mirrors at other kinds and edge sizes.
+Nearly every covering test therefore belongs to a later step of the order of work in the plan, and
+the table names that step. A test marked "not run yet" has not been run in any form.
 
 Findings of the first review
 ----------------------------
@@ -180,6 +182,43 @@ answered in the generator or the input pair.
 
 The third refusal of the first finding, the 50 KB bound, is reached beyond 70 fingers per side in
 ABAB and 80 in ABBA. Cut layers are written as two-dimensional arrays to keep it that far out.
+
+What the second step adds
+-------------------------
+
+No finding of either review concerns guard rings or dummies directly. The plan's own reason for them
+is that extraction gives only R and C, so a missing ring or dummy changes no simulation. The second
+step answers it with a check of its own and three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Hazard
+     - Change
+     - Run
+   * - A pair drawn without its ring or its dummies passes DRC, LVS and every bench.
+     - ``wiggen check`` reads the GDS back and holds each matched group to its intent: dummies at
+       both row ends, a common centroid, and a ring closed on tap, licon, li1 and met1 on the right
+       rail. ``make check-layout`` runs it on every primitive in CI.
+     - ``tests/check.rs`` (24 tests), with rings open on each layer, on the wrong rail or tap, dummies
+       missing at each end and centroids one grid step apart. The faults ``guard_ring_removed`` and
+       ``dummy_missing`` fail ``make check-layout`` with "guard ring missing" and "dummy missing".
+   * - A ring drawn nearer its diffusion than the kit allows.
+     - The ring is drawn at the row's tap spacing, 0.27 µm (difftap.3) or 0.37 µm for native rows.
+     - The fault ``guard_ring_spacing`` moves it 10 nm nearer and fails DRC on difftap.3.
+   * - A mirror whose outputs do not share the reference's centroid carries a gradient into the
+       first stage's offset.
+     - Mirror fingers form a palindrome, so every device's centroid is the row's middle.
+     - ``tests/mirror.rs`` over nine ratios, and ``make check-layout`` on four mirrors.
+   * - Drawn as a palindrome, an equal mirror puts d1 at both row ends, where the kit's
+       length-of-diffusion term raises its threshold by 0.231 mV more than d2's. The load mirror's
+       schematic read a ratio error of +0.41%, about 240 µV at the input, which extraction cannot show.
+     - Two equal devices in multiples of four units take the pair's ABBA BAAB units, so both see the
+       same distances to the diffusion ends.
+     - ``tests/test_mirror_bench.py`` holds the palindrome's netlist at 0.408% and ``load_mirror`` at
+       zero. ``signoff sim signoff/prims.toml mirror_ratio --schematic`` reads below 1e-9 % at all
+       three corners.
 
 Cases from a second review of the plan
 --------------------------------------

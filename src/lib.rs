@@ -1,4 +1,5 @@
 pub mod cell;
+pub mod check;
 pub mod geometry;
 pub mod prim;
 pub mod tech;

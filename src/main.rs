@@ -4,7 +4,8 @@ use std::process::ExitCode;
 use clap::{Args, Parser, Subcommand};
 
 use wiggen::geometry::um_to_nm;
-use wiggen::prim::Centroid;
+use wiggen::prim::mirror::Mirror;
+use wiggen::prim::{Centroid, GuardRing, RingTap};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -20,12 +21,55 @@ enum Action {
     /// Build one primitive cell: SPICE, GDS and LEF.
     #[command(subcommand)]
     Prim(Prim),
+    /// Hold a GDS to the layout intent of a sizing file: dummies, centroids and guard rings.
+    Check(CheckArgs),
+}
+
+#[derive(Args)]
+struct CheckArgs {
+    /// GDS files to check, read as one library.
+    #[arg(required = true)]
+    gds: Vec<PathBuf>,
+    /// Sizing file (TOML) whose [[group]] tables give the layout intent.
+    #[arg(long)]
+    sizing: PathBuf,
 }
 
 #[derive(Subcommand)]
 enum Prim {
     /// Differential pair with a common-centroid or interdigitated pattern and dummies.
     Diffpair(DiffpairArgs),
+    /// Current mirror array: unit devices about a common centroid, with dummies.
+    Mirror(MirrorArgs),
+    /// Closed guard ring of tap, licon, li1 and met1 around an empty space.
+    Guardring(GuardringArgs),
+}
+
+/// A guard ring around a cell, and the rail that it ties.
+#[derive(Args)]
+struct GuardArgs {
+    /// Guard ring: pwell (p-tap, for NMOS) or nwell (n-tap, for PMOS).
+    #[arg(long)]
+    guard: Option<String>,
+    /// Net of the guard ring and the body, a port of the cell [default: vss for pwell, vdd for nwell].
+    #[arg(long, requires = "guard")]
+    rail: Option<String>,
+}
+
+impl GuardArgs {
+    fn ring(&self) -> Result<Option<(RingTap, String)>, String> {
+        let Some(guard) = &self.guard else { return Ok(None) };
+        let tap = RingTap::parse(guard)?;
+        let rail = self.rail.clone().unwrap_or_else(|| default_rail(tap).to_string());
+        Ok(Some((tap, rail)))
+    }
+}
+
+fn default_rail(tap: RingTap) -> &'static str {
+    match tap {
+        RingTap::Ptap => "vss",
+        RingTap::Ntap => "vdd",
+    }
 }
 
 #[derive(Args)]
@@ -49,8 +93,59 @@ struct DiffpairArgs {
     /// Dummy fingers at each end.
     #[arg(long, default_value_t = 2)]
     dummies: usize,
+    #[command(flatten)]
+    guard: GuardArgs,
     /// Cell name.
     #[arg(long, default_value = "diffpair")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct MirrorArgs {
+    /// Device kind, for example nfet_01v8_lvt.
+    #[arg(long)]
+    dev: String,
+    /// Width of one finger in um.
+    #[arg(long, default_value_t = 2.0)]
+    w: f64,
+    /// Gate length in um.
+    #[arg(long, default_value_t = 1.0)]
+    l: f64,
+    /// Units of each device, the reference first, for example 1:4. A unit is two fingers.
+    #[arg(long, default_value = "1:1")]
+    ratio: String,
+    /// Dummy fingers at each end.
+    #[arg(long, default_value_t = 2)]
+    dummies: usize,
+    #[command(flatten)]
+    guard: GuardArgs,
+    /// Cell name.
+    #[arg(long, default_value = "mirror")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct GuardringArgs {
+    /// ptap (in the substrate) or ntap (in an n-well).
+    #[arg(long)]
+    tap: String,
+    /// Width of the space inside the ring, in um.
+    #[arg(long)]
+    width: f64,
+    /// Height of the space inside the ring, in um.
+    #[arg(long)]
+    height: f64,
+    /// Net of the ring [default: vss for ptap, vdd for ntap].
+    #[arg(long)]
+    rail: Option<String>,
+    /// Cell name.
+    #[arg(long, default_value = "guardring")]
     name: String,
     /// Folder for the cell's files.
     #[arg(long)]
@@ -62,12 +157,41 @@ fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let w = um_to_nm(args.w, "W")?;
     let l = um_to_nm(args.l, "L")?;
     let pattern = Centroid::parse(&args.pattern)?;
-    let cell = DiffPair::new(AnyMos(kind), w, l)
-        .fingers(args.fingers)
-        .centroid(pattern)
-        .dummies(args.dummies)
-        .name(&args.name)
-        .build()?;
+    let mut pair = DiffPair::new(AnyMos(kind), w, l).fingers(args.fingers).centroid(pattern).dummies(args.dummies);
+    if let Some((tap, rail)) = args.guard.ring()? {
+        pair = pair.guard(tap, &rail);
+    }
+    let cell = pair.name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
+fn parse_ratio(text: &str) -> Result<Vec<usize>, String> {
+    text.split(':')
+        .map(|units| {
+            units.trim().parse::<usize>().map_err(|_| format!("ratio '{text}' must be unit counts such as 1:4"))
+        })
+        .collect()
+}
+
+fn mirror(args: &MirrorArgs) -> Result<Vec<PathBuf>, String> {
+    let kind = by_name(&args.dev)?;
+    let w = um_to_nm(args.w, "W")?;
+    let l = um_to_nm(args.l, "L")?;
+    let ratio = parse_ratio(&args.ratio)?;
+    let mut mirror = Mirror::new(AnyMos(kind), w, l).ratio(&ratio).dummies(args.dummies);
+    if let Some((tap, rail)) = args.guard.ring()? {
+        mirror = mirror.guard(tap, &rail);
+    }
+    let cell = mirror.name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
+fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
+    let tap = RingTap::parse(&args.tap)?;
+    let width = um_to_nm(args.width, "width")?;
+    let height = um_to_nm(args.height, "height")?;
+    let rail = args.rail.clone().unwrap_or_else(|| default_rail(tap).to_string());
+    let cell = GuardRing::new(tap, width, height).rail(&rail).name(&args.name).build()?;
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
@@ -75,6 +199,9 @@ fn main() -> ExitCode {
     let command = Command::parse();
     let result = match &command.action {
         Action::Prim(Prim::Diffpair(args)) => diffpair(args),
+        Action::Prim(Prim::Mirror(args)) => mirror(args),
+        Action::Prim(Prim::Guardring(args)) => guardring(args),
+        Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {
         Ok(files) => {

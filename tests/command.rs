@@ -146,3 +146,61 @@ fn length_maximum_of_each_kind() {
         refused(&sampler(device, "1", l_over), &format!("{device}: W 1 um, L {l_over} um is in no model bin"));
     }
 }
+
+// MIRROR AND GUARD RING
+/// Runs a prim command into a scratch folder: whether it passed, its stderr, and the files written.
+fn prim(tag: &str, args: &[&str]) -> (bool, String, Vec<String>) {
+    let out = scratch(tag);
+    let out_text = out.to_str().unwrap().to_string();
+    let mut full: Vec<&str> = vec!["prim"];
+    full.extend_from_slice(args);
+    full.extend_from_slice(&["--out", &out_text]);
+    let (ok, _, stderr) = wiggen(&full);
+    let mut files: Vec<String> = match std::fs::read_dir(&out) {
+        Ok(entries) => entries.map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect(),
+        Err(_) => Vec::new(),
+    };
+    files.sort();
+    if out.exists() {
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+    (ok, stderr, files)
+}
+
+#[test]
+fn mirror_as_typed() {
+    let (ok, stderr, files) =
+        prim("mirror", &["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1:4", "--guard", "pwell"]);
+    assert!(ok, "{stderr}");
+    assert_eq!(files, ["mirror.gds", "mirror.lef", "mirror.spice"]);
+}
+
+#[test]
+fn guardring_as_typed() {
+    let args = ["guardring", "--tap", "ptap", "--width", "10", "--height", "8", "--rail", "vss"];
+    let (ok, stderr, files) = prim("ring", &args);
+    assert!(ok, "{stderr}");
+    assert_eq!(files, ["guardring.gds", "guardring.lef", "guardring.spice"]);
+}
+
+#[test]
+fn refused_mirrors_and_rings() {
+    let cases: [(&[&str], &str); 7] = [
+        (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1:x"], "ratio '1:x' must be unit counts"),
+        (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1-4"], "ratio '1-4' must be unit counts"),
+        (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1:3:5"], "3 devices with an odd unit count"),
+        (&["mirror", "--dev", "pfet_01v8_lvt", "--ratio", "1:4", "--guard", "pwell"], "ring of ntap, not of ptap"),
+        (&["mirror", "--dev", "nfet_01v8_lvt", "--guard", "deepwell"], "unknown ring 'deepwell'"),
+        (&["guardring", "--tap", "ptap", "--width", "0.265", "--height", "8"], "closer than difftap.3"),
+        (&["guardring", "--tap", "ptap", "--width", "1", "--height", "8", "--rail", "v-ss"], "rail name 'v-ss'"),
+    ];
+    for (args, says) in cases {
+        let (ok, stderr, files) = prim("refused-prim", args);
+        assert!(!ok, "{args:?} was accepted");
+        assert!(stderr.contains(says), "{args:?}: {stderr}");
+        assert_eq!(stderr.trim().lines().count(), 1, "{stderr}");
+        assert!(files.is_empty(), "{args:?} wrote {files:?}");
+    }
+    let (ok, stderr, _) = prim("rail-alone", &["mirror", "--dev", "nfet_01v8_lvt", "--rail", "vss"]);
+    assert!(!ok && stderr.contains("--guard"), "{stderr}");
+}

@@ -1,50 +1,35 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import benchdeck
+from benchdeck import build_netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pair"
 DECK = ROOT / "benches" / "prims" / "pair_offset.sp"
-WIGGEN = ROOT / "target" / "release" / "wiggen"
 COMMAND = "prim diffpair --dev pfet_01v8_lvt --w 25 --l 1 --fingers 8 --pattern abbabaab --dummies 2 --name input_pair".split()
-FIGURE = re.compile(r"(?m)^offset_uv = (\S+)$")
 
 
 @pytest.fixture(scope="module")
 def pair(tmp_path_factory):
-    assert WIGGEN.is_file(), f"{WIGGEN.relative_to(ROOT)} is not built"
-    out = tmp_path_factory.mktemp("pair")
-    subprocess.run([WIGGEN, *COMMAND, "--out", out], check=True, timeout=120)
-    return (out / "input_pair.spice").read_text()
+    return build_netlist(tmp_path_factory.mktemp("pair"), COMMAND, "input_pair")
 
 
 def run_deck(folder, cells):
-    models = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    title, *rest = DECK.read_text().split("\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "bench.sp").write_text("\n".join([title, models, ".param vdd=1.2", cells, *rest]))
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    return done.stdout + done.stderr
+    return benchdeck.run_deck(DECK, folder, cells)
 
 
-def wrapped(pair, inside):
-    """The generated pair renamed, under an input_pair that adds the lines given."""
-    core = pair.replace("input_pair", "input_pair_core")
-    return "\n".join([core, ".subckt input_pair da db ga gb s bulk", inside, ".ends input_pair"])
+def wrapped(netlist, inside):
+    return benchdeck.wrapped(netlist, "input_pair", "da db ga gb s bulk", inside)
 
 
 def offset(text):
-    assert not re.search(r"(?m)^Error", text), text[-2000:]
-    found = FIGURE.findall(text)
-    assert len(found) == 1, text[-2000:]
-    return float(found[0])
+    return benchdeck.figure("offset_uv", text)
 
 
 def refused(text):
-    return not FIGURE.search(text) and re.search(r"(?m)^Error", text)
+    return benchdeck.refused("offset_uv", text)
 
 
 # KNOWN OFFSET
@@ -66,8 +51,7 @@ def test_first_step_row_reads_stress_offset(tmp_path):
 
 def test_abba_row_reads_smaller_stress_offset(tmp_path):
     abba = [word if word != "abbabaab" else "abba" for word in COMMAND]
-    subprocess.run([WIGGEN, *abba, "--out", tmp_path / "abba"], check=True, timeout=120)
-    netlist = (tmp_path / "abba" / "input_pair.spice").read_text()
+    netlist = build_netlist(tmp_path, abba, "input_pair")
     assert offset(run_deck(tmp_path, netlist)) == pytest.approx(671, rel=0.02)
 
 

@@ -26,15 +26,16 @@ def sweep(tmp_path, wiggen):
 def test_every_size_listed(tmp_path):
     done, config = sweep(tmp_path, fake_wiggen(tmp_path, refuse=False))
     assert done.returncode == 0, done.stderr
-    assert "186 built, 0 refused" in done.stdout
+    assert "226 built, 0 refused" in done.stdout
     cells = tomllib.loads(config.read_text())["library"]["cells"]
-    assert len(cells) == len(set(cells)) == 186
+    assert len(cells) == len(set(cells)) == 226
 
 
 def test_refused_size_fails(tmp_path):
     done, config = sweep(tmp_path, fake_wiggen(tmp_path, refuse=True))
     assert done.returncode != 0
-    assert "refused: nfet_03v3_nvt W 0.42 L 0.905 fingers 2: L of 0.905 um is refused" in done.stdout
+    refusal = "refused: diffpair nfet_03v3_nvt W 0.42 L 0.905 --fingers 2 --pattern abab --dummies 1: L of 0.905 um"
+    assert refusal in done.stdout
 
 
 def test_missing_wiggen_fails(tmp_path):

@@ -16,19 +16,45 @@ KINDS = {
 }
 WIDTHS = [0.42, 0.5, 0.55, 0.75, 1, 1.3, 1.5, 1.81, 2, 3, 5, 7, 10, 15, 20, 25, 28]
 ROWS = [(2, "abab", 1), (4, "abba", 2), (8, "abba", 2), (16, "abba", 2), (32, "abba", 2), (64, "abba", 2)]
+# MIRRORS: W, length, ratio, dummies, guarded. Three drains in bands at the narrowest finger, the
+# reference between the halves of an output, and a long wide row in its ring.
+MIRRORS = [
+    (0.42, "shortest", "1:2:3", 1, True),
+    (0.42, "shortest", "1:1", 1, False),
+    (1.81, "shortest", "1:4", 2, True),
+    (2, "middle", "1:4:2", 2, True),
+    (5, "middle", "4:4", 2, True),
+    (28, "longest", "1:8", 2, True),
+]
 
 
 def sizes():
-    """(device, w, l, fingers, pattern, dummies), each once, in a fixed order."""
+    """(prim, device, w, l, arrangement), each once, in a fixed order. The arrangement is the rest of
+    the command line: fingers, pattern and dummies of a pair, or ratio and dummies of a mirror, and
+    the guard ring where one is asked."""
     cases = []
     for device, (shortest, longest, lengths) in KINDS.items():
-        cases += [(device, w, shortest, 2, "abab", 1) for w in WIDTHS]
-        cases += [(device, 0.42, l, 2, "abab", 1) for l in lengths]
+        pair = lambda w, l, fingers, pattern, dummies: (
+            "diffpair", device, w, l, ("--fingers", str(fingers), "--pattern", pattern, "--dummies", str(dummies)))
+        cases += [pair(w, shortest, 2, "abab", 1) for w in WIDTHS]
+        cases += [pair(0.42, l, 2, "abab", 1) for l in lengths]
         for fingers, pattern, dummies in ROWS:
-            cases.append((device, 0.42, shortest, fingers, pattern, dummies))
-            cases.append((device, 5, longest if device == "nfet_03v3_nvt" else 1, fingers, pattern, dummies))
-        cases.append((device, 28, longest, 16, "abba", 2))
-        cases.append((device, 10, longest, 32, "abba", 2))
+            cases.append(pair(0.42, shortest, fingers, pattern, dummies))
+            cases.append(pair(5, longest if device == "nfet_03v3_nvt" else 1, fingers, pattern, dummies))
+        cases.append(pair(28, longest, 16, "abba", 2))
+        cases.append(pair(10, longest, 32, "abba", 2))
+
+        # GUARDED PAIRS AND MIRRORS
+        guard = ("--guard", "nwell" if device.startswith("pfet") else "pwell")
+        middle = 0.5 if device == "nfet_03v3_nvt" else 1
+        cases.append(("diffpair", device, 0.42, shortest, ("--fingers", "2", "--pattern", "abab", "--dummies", "1")
+                      + guard))
+        cases.append(("diffpair", device, 25, middle, ("--fingers", "8", "--pattern", "abbabaab", "--dummies", "2")
+                      + guard))
+        for w, l, ratio, dummies, guarded in MIRRORS:
+            l = {"shortest": shortest, "middle": middle, "longest": longest}[l]
+            cases.append(("mirror", device, w, l, ("--ratio", ratio, "--dummies", str(dummies))
+                          + (guard if guarded else ())))
     return list(dict.fromkeys(cases))
 
 
@@ -61,20 +87,19 @@ def main():
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
     cells, refused = [], []
-    for index, (device, w, l, fingers, pattern, dummies) in enumerate(sizes()):
+    for index, (prim, device, w, l, arrangement) in enumerate(sizes()):
         name = f"s{index}_{device}"
-        command = [args.wiggen, "prim", "diffpair", "--dev", device, "--w", str(w), "--l", str(l),
-                   "--fingers", str(fingers), "--pattern", pattern, "--dummies", str(dummies),
+        command = [args.wiggen, "prim", prim, "--dev", device, "--w", str(w), "--l", str(l), *arrangement,
                    "--name", name, "--out", str(out)]
         done = subprocess.run(command, capture_output=True, text=True, timeout=120)
         if done.returncode == 0:
             cells.append(name)
         else:
-            refused.append(f"{device} W {w} L {l} fingers {fingers}: {done.stderr.strip()}")
+            refused.append(f"{prim} {device} W {w} L {l} {' '.join(arrangement)}: {done.stderr.strip()}")
 
     config = CONFIG.format(cells=json.dumps(cells), out=args.out)
     (ROOT / f"{args.out}.toml").write_text(config)
-    per_kind = {device: sum(1 for case in sizes() if case[0] == device) for device in KINDS}
+    per_kind = {device: sum(1 for case in sizes() if case[1] == device) for device in KINDS}
     for device, count in per_kind.items():
         print(f"{device}: {count} sizes")
     print(f"{len(cells)} built, {len(refused)} refused; configuration {args.out}.toml")

@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO input_pair ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 27.57 BY 26.01 ;
+    SIZE 27.57 BY 27.46 ;
     PIN da 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.825 0.65 26.745 3.64 ; 
+                RECT 0.825 1.375 26.745 4.365 ; 
         END 
     END da 
     PIN db 
@@ -16,7 +16,7 @@ MACRO input_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.825 22.37 26.745 25.36 ; 
+                RECT 0.825 23.095 26.745 26.085 ; 
         END 
     END db 
     PIN ga 
@@ -24,7 +24,7 @@ MACRO input_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 3.96 25.665 21.21 25.985 ; 
+                RECT 3.96 26.39 21.21 26.71 ; 
         END 
     END ga 
     PIN gb 
@@ -32,7 +32,7 @@ MACRO input_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met1 ;
-                RECT 6.36 0.025 23.61 0.345 ; 
+                RECT 6.36 0.75 23.61 1.07 ; 
         END 
     END gb 
     PIN s 
@@ -40,7 +40,7 @@ MACRO input_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.825 11.51 26.745 14.5 ; 
+                RECT 0.825 12.235 26.745 15.225 ; 
         END 
     END s 
     PIN bulk 
@@ -48,68 +48,72 @@ MACRO input_pair ;
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.225 25.665 27.345 25.985 ; 
+                RECT 0.225 26.39 27.345 26.71 ; 
         END 
     END bulk 
     OBS 
         LAYER li1 ;
-            RECT 0.9 0.6 1.07 25.41 ; 
-            RECT 2.18 0.6 2.35 25.41 ; 
-            RECT 3.46 0.6 3.63 25.41 ; 
-            RECT 4.74 0.6 4.91 25.41 ; 
-            RECT 6.02 0.6 6.19 25.41 ; 
-            RECT 7.3 0.6 7.47 25.41 ; 
-            RECT 8.58 0.6 8.75 25.41 ; 
-            RECT 9.86 0.6 10.03 25.41 ; 
-            RECT 11.14 0.6 11.31 25.41 ; 
-            RECT 12.42 0.6 12.59 25.41 ; 
-            RECT 13.7 0.6 13.87 25.41 ; 
-            RECT 14.98 0.6 15.15 25.41 ; 
-            RECT 16.26 0.6 16.43 25.41 ; 
-            RECT 17.54 0.6 17.71 25.41 ; 
-            RECT 18.82 0.6 18.99 25.41 ; 
-            RECT 20.1 0.6 20.27 25.41 ; 
-            RECT 21.38 0.6 21.55 25.41 ; 
-            RECT 22.66 0.6 22.83 25.41 ; 
-            RECT 23.94 0.6 24.11 25.41 ; 
-            RECT 25.22 0.6 25.39 25.41 ; 
-            RECT 26.5 0.6 26.67 25.41 ; 
-            RECT 1.33 25.66 3.2 25.99 ; 
-            RECT 3.89 25.66 5.76 25.99 ; 
-            RECT 6.37 0.02 10.96 0.35 ; 
-            RECT 11.57 25.66 13.44 25.99 ; 
-            RECT 14.13 0.02 16 0.35 ; 
-            RECT 16.61 25.66 21.2 25.99 ; 
-            RECT 21.81 0.02 23.68 0.35 ; 
-            RECT 24.37 25.66 26.24 25.99 ; 
-            RECT 0.3 0.6 0.47 25.41 ; 
-            RECT 27.1 0.6 27.27 25.41 ; 
+            RECT 0.9 1.325 1.07 26.135 ; 
+            RECT 2.18 1.325 2.35 26.135 ; 
+            RECT 3.46 1.325 3.63 26.135 ; 
+            RECT 4.74 1.325 4.91 26.135 ; 
+            RECT 6.02 1.325 6.19 26.135 ; 
+            RECT 7.3 1.325 7.47 26.135 ; 
+            RECT 8.58 1.325 8.75 26.135 ; 
+            RECT 9.86 1.325 10.03 26.135 ; 
+            RECT 11.14 1.325 11.31 26.135 ; 
+            RECT 12.42 1.325 12.59 26.135 ; 
+            RECT 13.7 1.325 13.87 26.135 ; 
+            RECT 14.98 1.325 15.15 26.135 ; 
+            RECT 16.26 1.325 16.43 26.135 ; 
+            RECT 17.54 1.325 17.71 26.135 ; 
+            RECT 18.82 1.325 18.99 26.135 ; 
+            RECT 20.1 1.325 20.27 26.135 ; 
+            RECT 21.38 1.325 21.55 26.135 ; 
+            RECT 22.66 1.325 22.83 26.135 ; 
+            RECT 23.94 1.325 24.11 26.135 ; 
+            RECT 25.22 1.325 25.39 26.135 ; 
+            RECT 26.5 1.325 26.67 26.135 ; 
+            RECT 1.33 26.385 3.2 26.715 ; 
+            RECT 3.89 26.385 5.76 26.715 ; 
+            RECT 6.37 0.745 10.96 1.075 ; 
+            RECT 11.57 26.385 13.44 26.715 ; 
+            RECT 14.13 0.745 16 1.075 ; 
+            RECT 16.61 26.385 21.2 26.715 ; 
+            RECT 21.81 0.745 23.68 1.075 ; 
+            RECT 24.37 26.385 26.24 26.715 ; 
+            RECT 0.22 0.3 27.35 0.47 ; 
+            RECT 0.22 26.99 27.35 27.16 ; 
+            RECT 0.3 0.22 0.47 27.24 ; 
+            RECT 27.1 0.22 27.27 27.24 ; 
         LAYER met1 ;
-            RECT 0.855 0.62 1.115 25.39 ; 
-            RECT 2.135 0.62 2.395 25.39 ; 
-            RECT 3.415 0.62 3.675 25.39 ; 
-            RECT 4.695 0.62 4.955 25.39 ; 
-            RECT 5.975 0.62 6.235 25.39 ; 
-            RECT 7.255 0.62 7.515 25.39 ; 
-            RECT 8.535 0.62 8.795 25.39 ; 
-            RECT 9.815 0.62 10.075 25.39 ; 
-            RECT 11.095 0.62 11.355 25.39 ; 
-            RECT 12.375 0.62 12.635 25.39 ; 
-            RECT 13.655 0.62 13.915 25.39 ; 
-            RECT 14.935 0.62 15.195 25.39 ; 
-            RECT 16.215 0.62 16.475 25.39 ; 
-            RECT 17.495 0.62 17.755 25.39 ; 
-            RECT 18.775 0.62 19.035 25.39 ; 
-            RECT 20.055 0.62 20.315 25.39 ; 
-            RECT 21.335 0.62 21.595 25.39 ; 
-            RECT 22.615 0.62 22.875 25.39 ; 
-            RECT 23.895 0.62 24.155 25.39 ; 
-            RECT 25.175 0.62 25.435 25.39 ; 
-            RECT 26.455 0.62 26.715 25.39 ; 
-            RECT 0.255 0.62 0.515 25.985 ; 
-            RECT 27.055 0.62 27.315 25.985 ; 
-            RECT 0.255 25.665 3.13 25.985 ; 
-            RECT 24.44 25.665 27.315 25.985 ; 
+            RECT 0.855 1.345 1.115 26.115 ; 
+            RECT 2.135 1.345 2.395 26.115 ; 
+            RECT 3.415 1.345 3.675 26.115 ; 
+            RECT 4.695 1.345 4.955 26.115 ; 
+            RECT 5.975 1.345 6.235 26.115 ; 
+            RECT 7.255 1.345 7.515 26.115 ; 
+            RECT 8.535 1.345 8.795 26.115 ; 
+            RECT 9.815 1.345 10.075 26.115 ; 
+            RECT 11.095 1.345 11.355 26.115 ; 
+            RECT 12.375 1.345 12.635 26.115 ; 
+            RECT 13.655 1.345 13.915 26.115 ; 
+            RECT 14.935 1.345 15.195 26.115 ; 
+            RECT 16.215 1.345 16.475 26.115 ; 
+            RECT 17.495 1.345 17.755 26.115 ; 
+            RECT 18.775 1.345 19.035 26.115 ; 
+            RECT 20.055 1.345 20.315 26.115 ; 
+            RECT 21.335 1.345 21.595 26.115 ; 
+            RECT 22.615 1.345 22.875 26.115 ; 
+            RECT 23.895 1.345 24.155 26.115 ; 
+            RECT 25.175 1.345 25.435 26.115 ; 
+            RECT 26.455 1.345 26.715 26.115 ; 
+            RECT 0.255 0.255 27.315 0.515 ; 
+            RECT 0.255 26.945 27.315 27.205 ; 
+            RECT 0.255 0.255 0.515 27.205 ; 
+            RECT 27.055 0.255 27.315 27.205 ; 
+            RECT 0.255 26.39 3.13 26.71 ; 
+            RECT 24.44 26.39 27.315 26.71 ; 
     END 
 END input_pair 
 END LIBRARY 

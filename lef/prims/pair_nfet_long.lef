@@ -101,10 +101,10 @@ MACRO pair_nfet_long ;
             RECT 37.035 0.69 41.625 1.02 ; 
             RECT 42.235 3.33 44.105 3.66 ; 
             RECT 44.795 3.33 46.665 3.66 ; 
-            RECT 0.175 0.245 47.765 0.415 ; 
-            RECT 0.175 3.935 47.765 4.105 ; 
-            RECT 0.245 0.65 0.415 3.7 ; 
-            RECT 47.525 0.65 47.695 3.7 ; 
+            RECT 0.165 0.245 47.775 0.415 ; 
+            RECT 0.165 3.935 47.775 4.105 ; 
+            RECT 0.245 0.165 0.415 4.185 ; 
+            RECT 47.525 0.165 47.695 4.185 ; 
         LAYER met1 ;
             RECT 0.8 1.31 1.06 3.04 ; 
             RECT 2.08 1.31 2.34 3.04 ; 
@@ -143,8 +143,8 @@ MACRO pair_nfet_long ;
             RECT 44.32 1.31 44.58 3.04 ; 
             RECT 45.6 1.31 45.86 3.04 ; 
             RECT 46.88 1.31 47.14 3.04 ; 
-            RECT 0.245 0.2 47.695 0.46 ; 
-            RECT 0.245 3.89 47.695 4.15 ; 
+            RECT 0.2 0.2 47.74 0.46 ; 
+            RECT 0.2 3.89 47.74 4.15 ; 
             RECT 0.2 0.2 0.46 4.15 ; 
             RECT 47.48 0.2 47.74 4.15 ; 
             RECT 0.2 3.335 3.075 3.655 ; 

@@ -1,4 +1,8 @@
 pub mod diffpair;
+pub mod guardring;
+pub mod mirror;
 pub mod mos;
 
-pub use diffpair::{Centroid, DiffPair, TIE_REACH};
+pub use diffpair::{Centroid, DiffPair};
+pub use guardring::{GuardRing, RingTap};
+pub use mos::TIE_REACH;

@@ -1,3 +1,4 @@
+use super::guardring::{check_name, draw_ring, RingTap};
 use crate::cell::{Cell, Device};
 use crate::geometry::{half_up, nm_to_um, snap_down, Rect};
 use crate::tech::rule::*;
@@ -106,7 +107,7 @@ fn ends(cuts: &[i64], what: &str) -> Result<(i64, i64), String> {
     }
 }
 
-fn cut(center_x: i64, center_y: i64, size: i64) -> Rect {
+pub fn cut(center_x: i64, center_y: i64, size: i64) -> Rect {
     Rect::new(center_x - size / 2, center_y - size / 2, center_x + size / 2, center_y + size / 2)
 }
 
@@ -362,4 +363,286 @@ pub fn tap_reach(cell: &Cell) -> Option<i64> {
         }
     }
     Some(farthest)
+}
+
+// ROW CELLS
+/// Straps over the diffusion stay under the 3 um width at which met2 needs its wide spacing.
+pub const STRAP_MAX: i64 = 2990;
+/// Narrowest strap that holds a via.
+pub const STRAP_MIN: i64 = VIA_1A + 2 * M2_4;
+/// Farthest that diffusion may lie from a tap contact. The reach is measured to the box around a
+/// tie's licons, which can be up to half a licon space nearer than the licon itself, so one whole
+/// space comes off LU.2 and LU.3.
+pub const TIE_REACH: i64 = LU_REACH - LICON_2;
+
+/// How a row reaches its well or substrate.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Taps {
+    /// A tie beside each end of the row.
+    Ends,
+    /// A closed ring of tap around the row.
+    Ring,
+}
+
+/// The body of a row cell: the guard ring asked for, if any, and the name of the bulk port, which is
+/// the ring's rail.
+#[derive(Clone, Debug)]
+pub struct Body {
+    pub guard: Option<RingTap>,
+    pub bulk: String,
+}
+
+impl Default for Body {
+    fn default() -> Body {
+        Body { guard: None, bulk: "bulk".into() }
+    }
+}
+
+impl Body {
+    pub fn guarded(tap: RingTap, rail: &str) -> Body {
+        Body { guard: Some(tap), bulk: rail.to_string() }
+    }
+
+    /// The rail must be a new port, and the ring must be the tap that ties the device's body.
+    pub fn check(&self, kind: &DeviceKind, cell: &str, ports: &[String]) -> Result<(), String> {
+        check_name(&self.bulk, "rail")?;
+        if ports.contains(&self.bulk) {
+            return Err(format!("rail '{}' is already a port of the {cell}", self.bulk));
+        }
+        let body = RingTap::for_body(kind.polarity);
+        match self.guard {
+            Some(tap) if tap != body => {
+                Err(format!("a {} {cell} ties its body with a ring of {body}, not of {tap}", kind.name))
+            }
+            _ => Ok(()),
+        }
+    }
+
+    /// End of the cell's comment line for the taps drawn.
+    pub fn note(&self, taps: Taps) -> String {
+        match (taps, self.guard) {
+            (Taps::Ring, Some(tap)) => format!(", in a guard ring of {tap} on {}", self.bulk),
+            (Taps::Ring, None) => ", in a tap ring".to_string(),
+            (Taps::Ends, _) => String::new(),
+        }
+    }
+}
+
+/// A met2 strap of one net, from y0 to y1.
+pub type Strap = (String, i64, i64);
+
+/// Straps of the drains and the source, over the diffusion when all fit there, else in bands beyond
+/// the channel's width: the first half of the drains above, the rest below, each band with a source
+/// strap nearest the diffusion. Also gives the heights of the gate contacts that clear the straps.
+pub fn plan_straps(w: i64, drains: &[&str], source: &str) -> Result<(Vec<Strap>, HeadLevels), String> {
+    let cuts = column_cuts(w)?;
+    let (lo, hi) = (cuts.metal.0 + VIA_5A - M2_4, cuts.metal.1 - VIA_5A + M2_4);
+    let count = drains.len() as i64 + 1;
+    let inside = snap_down(((hi - lo - (count - 1) * M2_3AB) / count).min(STRAP_MAX));
+    if inside >= STRAP_MIN {
+        let gap = snap_down((hi - lo - count * inside) / (count - 1));
+        let middle = drains.len().div_ceil(2);
+        let mut nets: Vec<&str> = drains[..middle].to_vec();
+        nets.push(source);
+        nets.extend_from_slice(&drains[middle..]);
+        let straps = nets
+            .iter()
+            .enumerate()
+            .map(|(index, net)| {
+                let y0 = if index as i64 == count - 1 { hi - inside } else { lo + index as i64 * (inside + gap) };
+                (net.to_string(), y0, y0 + inside)
+            })
+            .collect();
+        return Ok((straps, HeadLevels::close(w)));
+    }
+
+    let (above, below) = drains.split_at(drains.len().div_ceil(2));
+    let band = |straps: usize| straps as i64 * STRAP_MIN + (straps as i64 - 1) * M2_2;
+    let head = |straps: usize| band(straps) + (VIA_5A - M2_4) + M1_2 + HEAD_M1 / 2;
+    let mut straps = Vec::new();
+    for (index, net) in [source].iter().chain(above).enumerate() {
+        let y0 = w + index as i64 * (STRAP_MIN + M2_2);
+        straps.push((net.to_string(), y0, y0 + STRAP_MIN));
+    }
+    for (index, net) in [source].iter().chain(below).enumerate() {
+        let y1 = -(index as i64) * (STRAP_MIN + M2_2);
+        straps.push((net.to_string(), y1 - STRAP_MIN, y1));
+    }
+    Ok((straps, HeadLevels { top: w + head(above.len() + 1), bottom: -head(below.len() + 1) }))
+}
+
+/// Draws the straps across the row's columns, runs each column out to the straps of its net and
+/// joins them with vias. Each strap is a pin of its net.
+pub fn draw_straps(cell: &mut Cell, place: &RowPlace, straps: &[Strap]) -> Result<(), String> {
+    let first = place.columns.first().map(|(rect, _)| *rect).ok_or("row has no columns")?;
+    let last = place.columns.last().map(|(rect, _)| *rect).ok_or("row has no columns")?;
+    let strap_x = (first.x0 - (M2_5 - VIA_4A), last.x1 + (M2_5 - VIA_4A));
+    let straps: Vec<(&str, Rect)> =
+        straps.iter().map(|(net, y0, y1)| (net.as_str(), Rect::new(strap_x.0, *y0, strap_x.1, *y1))).collect();
+    for (net, strap) in &straps {
+        cell.add(MET2, *strap);
+        cell.add_pin(net, MET2, *strap);
+    }
+    let column_reach = VIA_5A - M2_4;
+    for (metal, net) in &place.columns {
+        let own: Vec<&Rect> = straps.iter().filter(|(strap_net, _)| strap_net == net).map(|(_, r)| r).collect();
+        let y0 = own.iter().map(|strap| strap.y0 - column_reach).fold(metal.y0, i64::min);
+        let y1 = own.iter().map(|strap| strap.y1 + column_reach).fold(metal.y1, i64::max);
+        let column = Rect::new(metal.x0, y0, metal.x1, y1);
+        cell.add(MET1, column);
+        for strap in own {
+            if fill_vias(cell, &column, strap) == 0 {
+                return Err(format!("no via fits between a {net} column and its strap"));
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Joins the gate contacts of one net on one side with a met1 bus, which is the net's pin.
+pub fn draw_gate_bus(cell: &mut Cell, place: &RowPlace, net: &str, side: Side) -> Result<(), String> {
+    let bus = place
+        .heads
+        .iter()
+        .filter(|head| head.net == net && head.side == side)
+        .map(|head| head.metal)
+        .reduce(|a, b| a.union(&b))
+        .ok_or_else(|| format!("row has no {net} gate"))?;
+    cell.add(MET1, bus);
+    cell.add_pin(net, MET1, bus);
+    Ok(())
+}
+
+/// Ties or ring, the bars that join them to the dummy gates on `bulk` above the row, the met2 bulk
+/// strap, implants, threshold markers, well and thick oxide: everything of a row cell beyond its
+/// row, straps and gate buses.
+pub fn draw_body(
+    cell: &mut Cell,
+    kind: &DeviceKind,
+    place: &RowPlace,
+    levels: HeadLevels,
+    taps: Taps,
+    bulk: &str,
+) -> Result<(), String> {
+    let diff = place.diff;
+    let w = diff.height();
+
+    // TIES
+    let spacing = kind.tap_spacing();
+    let bar_y = (levels.top - HEAD_M1 / 2, levels.top + HEAD_M1 / 2);
+    let mut tap_rects = Vec::new();
+    let mut tie_metal = Vec::new();
+    match taps {
+        Taps::Ends => {
+            for x0 in [diff.x0 - spacing - TIE_WIDTH, diff.x1 + spacing] {
+                let tap = Rect::new(x0, diff.y0, x0 + TIE_WIDTH, diff.y1);
+                let metal = draw_tie(cell, tap, LICON_7)?;
+                let column = Rect::new(metal.x0, metal.y0, metal.x1, bar_y.1);
+                cell.add(MET1, column);
+                tap_rects.push(tap);
+                tie_metal.push(column);
+            }
+        }
+        Taps::Ring => {
+            let inner = Rect::new(
+                diff.x0 - spacing,
+                levels.bottom - LICON_1 / 2 - HEAD_LICON,
+                diff.x1 + spacing,
+                levels.top + LICON_1 / 2 + HEAD_LICON,
+            );
+            let ring = draw_ring(cell, inner)?;
+            tap_rects.extend(ring.taps);
+            tie_metal.extend_from_slice(&ring.metal[2..]);
+        }
+    }
+
+    // BULK BARS AND STRAP
+    let mut bars = Vec::new();
+    for (index, tie) in tie_metal.iter().enumerate() {
+        let left = index == 0;
+        let reach = place
+            .heads
+            .iter()
+            .filter(|head| head.net == bulk && (head.metal.x1 < diff.x0 + diff.width() / 2) == left)
+            .map(|head| head.metal)
+            .fold(*tie, |a, b| a.union(&b));
+        let bar = Rect::new(reach.x0, bar_y.0, reach.x1, bar_y.1);
+        cell.add(MET1, bar);
+        bars.push(bar);
+    }
+    let bulk_strap = Rect::new(bars[0].x0 - (M2_5 - VIA_4A), bar_y.0, bars[1].x1 + (M2_5 - VIA_4A), bar_y.1);
+    cell.add(MET2, bulk_strap);
+    cell.add_pin(bulk, MET2, bulk_strap);
+    for bar in &bars {
+        if fill_vias(cell, bar, &bulk_strap) == 0 {
+            return Err(format!("no via fits between a {bulk} bar and the {bulk} strap"));
+        }
+    }
+
+    // IMPLANTS
+    let boundary = snap_down(spacing / 2);
+    let diff_cover = Rect::new(diff.x0 - boundary, -NSD_PSD_5, diff.x1 + boundary, w + NSD_PSD_5);
+    cell.add(kind.diff_implant(), diff_cover);
+    for tap in &tap_rects {
+        let mut cover = tap.grow(NSD_PSD_5);
+        if tap.height() > tap.width() {
+            if tap.x1 <= diff.x0 {
+                cover.x1 = cover.x1.max(diff_cover.x0);
+            } else {
+                cover.x0 = cover.x0.min(diff_cover.x1);
+            }
+        }
+        cell.add(kind.tap_implant(), cover);
+    }
+
+    // GATE MARKERS
+    let gate_span = Rect::new(diff.x0 + END_DIFF, 0, diff.x1 - END_DIFF, w);
+    for (layer, enclosure) in kind.gate_layers() {
+        cell.add(layer, gate_span.grow(enclosure));
+    }
+
+    // WELL AND THICK OXIDE
+    let active = tap_rects.iter().fold(diff, |a, b| a.union(b));
+    if let Some(well) = kind.well() {
+        let mut cover = active.grow(DIFFTAP_8.max(DIFFTAP_10));
+        let short = half_up((NWELL_1 - cover.height()).max(0));
+        cover.y0 -= short;
+        cover.y1 += short;
+        cell.add(well, cover);
+    }
+    if kind.thick_oxide {
+        let everything = cell.bbox().ok_or("row cell has no shapes")?;
+        cell.add(HVI, everything.grow(HVDIFFTAP_22));
+        if kind.polarity == Polarity::N {
+            cell.add(HVNTM, diff.grow(HVNTM_3));
+        }
+    }
+    Ok(())
+}
+
+/// Tries end ties, then a ring, and keeps the first whose tap contacts reach every point of the
+/// diffusion. A guarded cell always takes the ring.
+pub fn with_reach<F>(kind: &DeviceKind, w: i64, guarded: bool, draw: F) -> Result<Cell, String>
+where
+    F: Fn(Taps) -> Result<Cell, String>,
+{
+    let choices: &[Taps] = if guarded { &[Taps::Ring] } else { &[Taps::Ends, Taps::Ring] };
+    let mut reach = 0;
+    for &taps in choices {
+        let cell = draw(taps)?;
+        reach = tap_reach(&cell).ok_or("row has diffusion but no tap contact")?;
+        if reach <= TIE_REACH {
+            return Ok(cell);
+        }
+    }
+    let rule = kind.latchup_rule();
+    Err(format!(
+        "{rule}: W of {} um per finger leaves a diffusion point {} um from the nearest tap contact even \
+         inside a ring, over the {} um that wiggen allows ({rule} is {} um); wiggen draws no taps \
+         inside a row, so narrower fingers are needed",
+        nm_to_um(w),
+        nm_to_um(reach),
+        nm_to_um(TIE_REACH),
+        nm_to_um(LU_REACH)
+    ))
 }

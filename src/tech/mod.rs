@@ -74,6 +74,7 @@ pub mod rule {
     pub const HVNTM_3: i64 = 185; // hvntm enclosure of n+ diff inside hvi
     pub const LVID_GATE: i64 = 100; // lvid beyond a native gate, as the kit's Magic output draws it
     pub const NWELL_1: i64 = 840;
+    pub const NWELL_2A: i64 = 1270; // nwell spacing
     pub const POLY_2: i64 = 210;
     pub const POLY_4: i64 = 75; // poly to diff
     pub const POLY_7: i64 = 250; // diff beyond gate

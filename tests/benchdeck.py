@@ -1,0 +1,43 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WIGGEN = ROOT / "target" / "release" / "wiggen"
+
+
+def build_netlist(folder, command, cell):
+    """The netlist that wiggen writes for `command` into `folder`."""
+    assert WIGGEN.is_file(), f"{WIGGEN.relative_to(ROOT)} is not built"
+    subprocess.run([WIGGEN, *command, "--out", folder], check=True, timeout=120)
+    return (folder / f"{cell}.spice").read_text()
+
+
+def run_deck(deck, folder, cells):
+    """Runs a bench deck at tt and 1.2 V on the netlist text `cells`, one thread, in `folder`."""
+    models = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    title, *rest = deck.read_text().split("\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / "bench.sp").write_text("\n".join([title, models, ".param vdd=1.2", cells, *rest]))
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    return done.stdout + done.stderr
+
+
+def wrapped(netlist, cell, ports, inside):
+    """The netlist's cell renamed to CELL_core, under a cell of the old name that adds the lines given."""
+    core = netlist.replace(cell, f"{cell}_core")
+    return "\n".join([core, f".subckt {cell} {ports}", inside, f".ends {cell}"])
+
+
+def figure(name, text):
+    """The one value that a run printed for `name`; an error line or any other count fails."""
+    assert not re.search(r"(?m)^Error", text), text[-2000:]
+    found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+    assert len(found) == 1, text[-2000:]
+    return float(found[0])
+
+
+def refused(name, text):
+    """True when the run printed an error line and no value for `name`."""
+    return not re.search(rf"(?m)^{name} = ", text) and bool(re.search(r"(?m)^Error", text))

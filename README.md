@@ -7,22 +7,31 @@ compensation (FDSFI) at 1.2 V with its beta-multiplier bias.
 
 ```
 wiggen prim diffpair --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2 --out build/
+wiggen prim mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell --out build/
+wiggen prim guardring --tap ptap --width 10 --height 8 --rail vss --out build/
+wiggen check build/prims/*.gds --sizing tests/cases/check/prims_layout.toml
 ```
 
 The patterns are abba, abab and abbabaab. The last is common-centroid and gives both devices the same
 distances to the ends of the diffusion, which the kit's stress terms need for a zero systematic offset.
 
 `--w` is the width of one finger and `--l` the gate length, in um on the 5 nm grid. `--fingers` counts the
-fingers of each device. A size that the kit cannot model or draw is refused with one line that names the
-limit, and no file is written.
+fingers of each device. A mirror's `--ratio` counts units of two fingers, the reference first. `--guard`
+puts a pair or a mirror in a closed ring of tap tied to `--rail`. A size that the kit cannot model or draw
+is refused with one line that names the limit, and no file is written.
+
+`wiggen check` reads GDS files back and holds them to a layout intent: dummies at both row ends, a common
+centroid and a closed guard ring on the right rail. It prints one line per finding and exits non-zero on
+any.
 
 ## Set-up
 
 ```
 make          # build every layout and netlist from source, then run sign-off
 make test     # run every test (cargo test and pytest)
+make check-layout       # wiggen check on every primitive that make prims built
 make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
-make size-sweep         # the pair at 186 sizes, DRC and LVS of each (about 30 minutes, not in CI)
+make size-sweep         # pairs and mirrors at 226 sizes, DRC and LVS of each (11 minutes on two cores, not in CI)
 ```
 
 The build needs Rust (cargo), Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and the sky130A
@@ -34,12 +43,12 @@ the specification and the faults. Only a last line of `SIGNOFF PASS` from `signo
 
 | path | contents |
 |---|---|
-| src/ | the crate: tech/ (layers, rules, device kinds and the generated limits table), prim/, writers, the command |
+| src/ | the crate: tech/ (layers, rules, device kinds and the generated limits table), prim/, check/, writers, the command |
 | benches/ | ngspice decks, benches/prims/ for the primitives' characterisation |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | lef/, netlist/ | committed abstracts and netlists, compared with each build |
 | doc/ | design notes, including the table of review findings |
-| tests/ | cargo and pytest tests, with their inputs in tests/cases/ |
+| tests/ | cargo and pytest tests, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
 
 The device limits in src/tech/limits.rs are generated from the kit's model files by
 `python3 src/tech/gen_limits.py`; `make limits-check` compares the committed table with the kit.

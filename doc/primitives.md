@@ -33,8 +33,8 @@ the pattern:
   `db`. Narrower fingers have their straps in bands beyond the channel's width, `s` and `da` above,
   `s` and `db` below, and the columns run out to them.
 - A tie of tap stands beside each end of the row: n-tap in the n-well for a PMOS pair, p-tap for an
-  NMOS pair. Where the ends leave a point of diffusion more than 14.83 um from a tap contact, a closed
-  ring of tap surrounds the row instead. The reach is measured on the drawn tap contacts, growing them
+  NMOS pair. Where the ends leave a point of diffusion more than 14.83 um from a tap contact, or where
+  `.guard(...)` asks for it, the guard ring below surrounds the row instead. The reach is measured on the drawn tap contacts, growing them
   square as the kit's latch-up rules LU.2 and LU.3 (15 um) do, less one licon space because the
   contacts of a tie are measured as one box. Ties, ring and dummy gates join on a met2 bulk strap
   above the A gate bus (pin `bulk`).
@@ -62,11 +62,15 @@ cases of its own, which stand in the pending list:
 - a cell whose GDS, LEF or SPICE view passes 50 KB. The GDS reaches it first, beyond 70 fingers per
   side in abab and beyond 80 in abba (nfet_01v8, W = 2 um, L = 1 um, two dummies).
 
-`make size-sweep` builds the pair at 186 sizes and runs DRC and LVS on each. For every kind that the block
-uses it takes 17 widths from 0.42 um to 28 um at the shortest gate, the lengths from the shortest to the
-longest gate at the narrowest finger (9 lengths, 5 for nfet_03v3_nvt), finger counts from 2 to 64 per side at
-two sizes, and two long rows at the longest gate. All 186 were drawn and passed both checks, Magic's LU.2
-and LU.3 among them, in the run made for this version.
+`make size-sweep` builds pairs and mirrors at 226 sizes and runs DRC and LVS on each. For every kind that
+the block uses it takes 17 widths from 0.42 um to 28 um at the shortest gate, the lengths from the shortest
+to the longest gate at the narrowest finger (9 lengths, 5 for nfet_03v3_nvt), finger counts from 2 to 64 per
+side at two sizes, and two long rows at the longest gate. Eight more sizes per kind have guard rings or are
+mirrors: a ringed pair at the narrowest finger and one of the input pair's size, and mirrors of 1:2:3 and
+1:1 at the narrowest finger, 1:4 at W = 1.81 um, 1:4:2 and 4:4 at W of 2 and 5 um, and 1:8 at W = 28 um and
+the longest gate. All 226 were drawn and passed both checks, Magic's LU.2 and LU.3 among them, in 11
+minutes on two cores. Equal mirrors were palindromes in that run. They now take ABBA BAAB units (see the
+mirror array below), which `load_mirror` carries through the primitives' sign-off.
 
 The reach figure was held once to the kit's own latch-up check. In a scratch copy whose generator keeps the
 ring past its limit, pfet_01v8_lvt rows of 16 fingers per side at L = 1 um passed Magic's LU.3 at W = 28.30 um
@@ -74,11 +78,161 @@ and failed it at 28.33 um. The middle of the diffusion then lies 14.910 and 14.9
 ring's contacts, and the kit's deck grows the contacts by 14.915 um. wiggen's figure for W = 28.30 um reads
 14.935 um (it adds half its sampling step), so it keeps below the kit's rule by refusing W above 28.09 um.
 
+## Guard ring
+
+A guard ring is a closed loop of tap with licon, li1, mcon and met1 on every side. Each of tap, li1
+and met1 is drawn as four overlapping sides, so the loop has no gap on any of them. A licon sits in
+each corner and the sides are filled at the minimum licon pitch, so no two neighbouring contacts are
+more than two licon spaces apart. Mcons keep 0.41 um from the corners. The met1 loop is the ring's
+pin.
+
+| option | ring | tied to |
+|---|---|---|
+| `--guard pwell` or `--tap ptap` | p-tap in the substrate, psdm | vss unless `--rail` names another net |
+| `--guard nwell` or `--tap ntap` | n-tap in the n-well, nsdm | vdd unless `--rail` names another net |
+
+`.guard(RingTap::Ntap, "bulk")` on a pair or a mirror draws the ring at the kit's tap spacing from the
+row's diffusion (0.27 um, difftap.3, or 0.37 um for native rows), and far enough above and below the
+gate contacts that poly, li1 and met1 keep their spacings. The ring then is the body tie, and the
+bulk port takes the rail's name. The device's polarity fixes the tap, so a PMOS row refuses a p-tap
+ring.
+
+`wiggen prim guardring --tap ptap --width 10 --height 8` draws a ring alone around an empty space of
+that size, with its implant and, for n-tap, an n-well loop at least 0.84 um wide (a solid well where
+the hole would be under the 1.27 um of nwell.2a). The space must be at least 0.27 um across
+(difftap.3). signoff's LVS refuses a cell without devices, so the ring alone is not in
+`signoff/prims.toml` and stands in the pending list. Its drawing routine is the one that draws the
+rings of `input_pair` and `load_mirror`, which are signed off.
+
+## Mirror array
+
+`Mirror::new(Nfet01v8Lvt, w, l).ratio(&[1, 4]).dummies(2).guard(RingTap::Ptap, "vss")` draws every
+device of a current mirror on one diffusion. The devices share the gate `g` and the source `s`, and
+device i has its own drain `d<i>` (d1 is the reference). The reference is not diode-connected in the
+cell. A unit is two fingers of W, so 1:4 gives the reference two fingers and the output eight.
+
+The fingers form a palindrome, so every device has its centroid at the middle of the row. Inside the
+row a run of one device's fingers lies between two source diffusions and must be even. One device
+with an odd unit count therefore takes the middle of the row, where its run doubles, and a second
+one takes the two row ends, where the outer diffusion is its drain. The reference goes to the middle
+when its count is odd. The other fingers go in twos, spread evenly along each half. A ratio with
+three or more odd counts is refused and stands in the pending list. Two equal devices in multiples of
+four units take the pair's ABBA BAAB units instead, which are common-centroid too and give both
+devices the same distances to the diffusion ends.
+
+| ratio | fingers, left to right |
+|---|---|
+| 1:4 | 2 2 2 2 1 1 2 2 2 2 |
+| 4:4 | 1 1 2 2 2 2 1 1 2 2 1 1 1 1 2 2 |
+| 1:1 | 2 1 1 2 |
+| 1:2:3 | 3 2 2 3 3 1 1 3 3 2 2 3 |
+
+Dummies, straps, gate contacts, ties and ring are drawn by the pair's routines. The gates are
+contacted below the diffusion and joined by the `g` bus. The dummies are contacted above it, their
+gates on the bulk and their outer diffusions on `s`. A dummy next to a device whose run ends the row
+has that device's drain on its inner side. Over the diffusion there is one met2 strap per drain and
+one for the source. Fingers too narrow for them put the source and the first half of the drains
+above the channel and the source and the rest below.
+
+| port | function |
+|---|---|
+| d1, d2, ... | drains, the reference first |
+| g | common gate |
+| s | common source, and the outer diffusion of every dummy |
+| bulk, or the rail's name | substrate or n-well tie, ring and every dummy gate |
+
+`load_mirror`, the first stage's NMOS load of the OTA, is nfet_01v8_lvt, W = 3 um and L = 2 um per
+finger, ratio 4:4 (8 fingers per side), two dummies at each end, in a p-tap ring on `vss`. The cell
+is 47.46 by 5.35 um. Its size stands until the sizing of the OTA replaces it.
+
+### Ratio of the load mirror
+
+The bench `benches/prims/mirror_ratio.sp` feeds 10 uA into d1, which is tied to g, holds d2 at the
+voltage of d1 and prints I(d2)/I(d1) - 1 in percent. It prints an error in place of the figure unless
+the reference enters d1 and leaves through s within 2%. A source inside the cell that draws 1% of the
+reference more into d2 reads back as +1.000% (`tests/test_mirror_bench.py`), which fixes the bench's sign
+and scale.
+
+Without mismatch only the diffusion lengths can move the ratio. We first drew equal mirrors as
+palindromes, where d1 holds both ends of the row. Its fingers then sit 0.231 mV higher in threshold on
+average from the bin's kvth0 term, which gives +0.408% at gm/Id = 17.66 /V, and the schematic read
+0.408% at tt, 0.346% at ss and 0.473% at ff. Referred to the OTA's input through the pair's gm/Id of
+17.02 /V, 0.408% is 240 uV, over twice the 100 uV systematic offset limit. Equal devices in multiples of
+four units therefore take the pair's ABBA BAAB units, and the schematic of `load_mirror` reads below
+1e-9 % at all three corners (`signoff sim signoff/prims.toml mirror_ratio --schematic`). The palindrome's
+netlist is kept as `tests/cases/mirror/load_mirror_palindrome.spice`, and the test holds both figures.
+Magic's extraction carries no sa or sb and reads zero either way. Mirrors of unequal ratio, or of equal
+counts that are not multiples of four, stay palindromes and keep a stress term of this size.
+
+The kit's wrapper gives nfet_01v8_lvt a threshold shift of sw_mm_vth0 / sqrt(W·L) per finger, with
+sw_mm_vth0 = 5.456 mV·um. This is 2.23 mV for a 3 by 2 um finger, 0.79 mV for a device of 8 fingers and
+1.11 mV between the devices. In this bin ua + 2·ub·E nearly cancels at E = 2.38e8 V/m, so the mobility
+term is -0.0015 /V, and 1 mV of threshold moves the ratio by gm/Id, 1.766%. `make mirror-sensitivity`
+gives 1.764% per mV for d2 and 1.767% for d1, and `tests/test_mirror_sensitivity.py` holds both to
+gm/Id within 1%. The explained sigma is 1.97%.
+
+| figure | value | run |
+|---|---|---|
+| explained ratio sigma | 1.97% | hand calculation |
+| sigma, 1000 samples at tt, schematic | 2.05% | `signoff sim signoff/prims.toml mirror_ratio --schematic --samples 1000 --corner tt` |
+| sigma, 1000 samples at tt, schematic of the palindrome | 1.99% | the same on the palindrome's netlist |
+| sigma, 40 samples at tt, schematic | 1.83% | `signoff sim signoff/prims.toml mirror_ratio --schematic` |
+| sigma, 40 samples at tt, extracted | 2.12% | `signoff run signoff/prims.toml` |
+
+Over 1000 samples the measured sigma is 4.1% above the explained one, against a relative spread of 2.2%
+for a sigma of that many samples, and the palindrome's fingers, drawn by other seeds, gave 1.2% above.
+The characterisation row takes the 99% interval of a 40-sample sigma around 1.97%, 1.41% to 2.54%,
+and the nominal row holds the extracted ratio error within 0.02%, a hundredth of the sigma. A finger
+missing from one side (12.5%) fails it.
+
+## Layout rule check
+
+Extraction gives only R and C, so a missing guard ring or dummy changes no simulation. `wiggen check`
+reads the GDS back and holds each group of matched devices to the intent of a sizing or cell file.
+
+```
+wiggen check build/prims/*.gds --sizing tests/cases/check/prims_layout.toml
+```
+
+Several GDS files are read as one library, and a structure that two files hold must be the same in
+both. Each `[[group]]` names its cell, the dummies asked at each row end, whether its devices share a
+centroid, and the ring and rail, where a ring is asked. Each `[[group.device]]` gives a device's gate
+and drain nets by their labels. A finger belongs to a device when its gate is on the device's gate net
+and one of its diffusions on its drain net, which also separates the outputs of a mirror. Any other
+finger in the group's rows is a dummy.
+
+The check flattens the cell and joins shapes into nets through licon, mcon and via. A diffusion is cut
+by every gate that crosses it, so each source and drain is a net of its own. For each group it looks
+at the following.
+
+- Dummies. Fewer non-device fingers at either end of a row than asked is a finding, and so is a dummy
+  whose gate is on no labelled net.
+- Centroid. The area-weighted centroids of the devices' gates must be equal. They are compared in
+  integers, so 5 nm is a finding.
+- Ring. Tap must close a loop around the group's diffusion, and so must li1 and met1 of the ring's net
+  and its licons grown by one licon space. Closure is decided by a flood fill on the grid of the shapes'
+  own edges, so a gap of one grid step opens a loop. The tap must be of the kind asked (n-tap under nsdm
+  in n-well, p-tap under psdm outside it), and the ring's net must carry exactly the rail's label.
+
+Every finding is one line that begins with the group's name, and any finding, a missing or unreadable
+file, a cell that is not in the GDS or a garbled intent file gives a non-zero exit. `make check-layout`
+runs the check on every cell that `make prims` built, with the intent in
+`tests/cases/check/prims_layout.toml`, and CI runs that target. `tests/check.rs` holds the cases that
+must fail: a ring with a side missing, a ring one grid step short of closed on tap, li1 and met1, a
+ring on the wrong rail or the wrong tap, a dummy missing at the left end and at the right end,
+centroids one grid step apart, a device with no finger, and an empty, garbled or missing GDS.
+
+Three faults of `signoff/prims.toml` guard the ring and the dummies. `guard_ring_spacing` draws every
+ring 10 nm nearer its diffusion than difftap.3 allows, and DRC fails. `guard_ring_removed` builds the
+input pair without its ring and `dummy_missing` builds it without dummies. Both still pass DRC and LVS,
+and `make check-layout` fails with "guard ring missing" and "dummy missing".
+
 ## Input pair of the OTA
 
 `input_pair` is pfet_01v8_lvt, W = 25 um per finger, L = 1 um, 8 fingers per device (W·L = 200 um^2 per
-side), pattern abbabaab, two dummies at each end. Its n-well is a port of its own and is tied to the common
-source in the OTA. The cell is 27.57 by 26.01 um.
+side), pattern abbabaab, two dummies at each end, inside a guard ring of n-tap. The ring, the n-well and
+the dummy gates are the port `bulk`, which the OTA ties to the common source. The cell is 27.57 by
+27.46 um.
 
 The bench `benches/prims/pair_offset.sp` holds both drains at 0.4 V under a 20 uA tail and servos gate A
 until the drain currents are equal. A known offset of +500 uV in series with gate A reads back as -500 uV
@@ -137,9 +291,12 @@ threshold shift of the fingers with `alter` and gives 916.4 uV per mV for side A
 | offset sigma, 3000 samples at tt, schematic | 1005 uV | `signoff sim signoff/prims.toml pair_offset --schematic --samples 3000 --corner tt` |
 | offset sigma, 1000 samples at tt, schematic | 1042 uV | the same with `--samples 1000` |
 | offset sigma, 40 samples at tt, schematic | 927 uV | `signoff sim signoff/prims.toml pair_offset --schematic --samples 40` |
-| offset sigma, 40 samples at tt, extracted | 1000 uV | `signoff run signoff/prims.toml` |
+| offset sigma, 40 samples at tt, extracted, in its ring | 916 uV | `signoff run signoff/prims.toml` |
+| offset sigma, 40 samples at tt, extracted, end ties (the cell before its ring) | 1000 uV | `signoff run signoff/prims.toml` of the first pair issue |
 
-Over 3000 samples the measured sigma is 0.7% above the explained one, against a relative spread of 1.3%
+Magic lists the fingers of the ringed cell in another order than those of the cell with end ties, so
+each seed draws for other fingers, and the two 40-sample figures differ by 8%. Both lie inside the
+11% relative spread of a 40-sample sigma. Over 3000 samples the measured sigma is 0.7% above the explained one, against a relative spread of 1.3%
 for a sigma of that many samples. Seeds 1 to 1000 alone give 1042 uV, 4.4% above, and the 948 uV measured
 on the first step's netlist is 5.0% below. That netlist listed the fingers in another order, so each seed
 gave each finger another draw. Both lie about two spreads (2.2% for 1000 samples) from the explained
