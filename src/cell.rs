@@ -63,6 +63,14 @@ impl fmt::Display for ViewError {
     }
 }
 
+/// Cell and net names go into SPICE, GDS and LEF alike.
+pub fn check_name(name: &str, what: &str) -> Result<(), String> {
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(format!("{what} name '{name}' must be letters, digits and underscores"));
+    }
+    Ok(())
+}
+
 impl Cell {
     pub fn new(name: &str) -> Cell {
         Cell { name: name.to_string(), ..Default::default() }

@@ -47,6 +47,18 @@ impl Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
+    /// The area that both share, if any.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        let (x0, y0) = (self.x0.max(other.x0), self.y0.max(other.y0));
+        let (x1, y1) = (self.x1.min(other.x1), self.y1.min(other.y1));
+        (x0 < x1 && y0 < y1).then(|| Rect::new(x0, y0, x1, y1))
+    }
+
+    /// Whether the point lies inside or on the edge.
+    pub fn holds(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+
     pub fn translate(&self, dx: i64, dy: i64) -> Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
@@ -86,5 +98,26 @@ pub fn nm_to_um(nm: i64) -> String {
     } else {
         let digits = format!("{fraction:03}");
         format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn intersection_needs_area() {
+        let a = Rect::new(0, 0, 10, 10);
+        assert_eq!(a.intersection(&Rect::new(5, 5, 20, 20)), Some(Rect::new(5, 5, 10, 10)));
+        assert_eq!(Rect::new(5, 5, 20, 20).intersection(&a), Some(Rect::new(5, 5, 10, 10)));
+        assert_eq!(a.intersection(&Rect::new(10, 0, 20, 10)), None, "a shared edge has no area");
+        assert_eq!(a.intersection(&Rect::new(15, 0, 20, 10)), None);
+    }
+
+    #[test]
+    fn edges_hold_their_points() {
+        let a = Rect::new(0, 0, 10, 10);
+        assert!(a.holds(10, 5) && a.holds(0, 0));
+        assert!(!a.holds(11, 5) && !a.holds(5, -1));
     }
 }

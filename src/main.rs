@@ -60,15 +60,8 @@ impl GuardArgs {
     fn ring(&self) -> Result<Option<(RingTap, String)>, String> {
         let Some(guard) = &self.guard else { return Ok(None) };
         let tap = RingTap::parse(guard)?;
-        let rail = self.rail.clone().unwrap_or_else(|| default_rail(tap).to_string());
+        let rail = self.rail.clone().unwrap_or_else(|| tap.default_rail().to_string());
         Ok(Some((tap, rail)))
-    }
-}
-
-fn default_rail(tap: RingTap) -> &'static str {
-    match tap {
-        RingTap::Ptap => "vss",
-        RingTap::Ntap => "vdd",
     }
 }
 
@@ -190,7 +183,7 @@ fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
     let tap = RingTap::parse(&args.tap)?;
     let width = um_to_nm(args.width, "width")?;
     let height = um_to_nm(args.height, "height")?;
-    let rail = args.rail.clone().unwrap_or_else(|| default_rail(tap).to_string());
+    let rail = args.rail.clone().unwrap_or_else(|| tap.default_rail().to_string());
     let cell = GuardRing::new(tap, width, height).rail(&rail).name(&args.name).build()?;
     cell.write(&args.out).map_err(|err| err.to_string())
 }

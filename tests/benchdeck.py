@@ -41,3 +41,10 @@ def figure(name, text):
 def refused(name, text):
     """True when the run printed an error line and no value for `name`."""
     return not re.search(rf"(?m)^{name} = ", text) and bool(re.search(r"(?m)^Error", text))
+
+
+def make_figures(target, **variables):
+    """Runs a make target with the variables given: its exit code and every `name = value` it printed."""
+    args = ["make", "-s", target, *(f"{name}={value}" for name, value in variables.items())]
+    done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return done.returncode, {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}

@@ -62,21 +62,9 @@ fn scratch(tag: &str) -> PathBuf {
 
 /// One library that holds every cell, with the cut structures that they share written once.
 fn library(cells: &[&Cell]) -> GdsLibrary {
-    let mut merged: Option<GdsLibrary> = None;
-    for cell in cells {
-        let library = GdsLibrary::from_bytes(&render(cell).unwrap()).unwrap();
-        let Some(merged) = merged.as_mut() else {
-            merged = Some(library);
-            continue;
-        };
-        for structure in library.structs {
-            match merged.structs.iter().find(|known| known.name == structure.name) {
-                Some(known) => assert_eq!(known, &structure, "two versions of {}", structure.name),
-                None => merged.structs.push(structure),
-            }
-        }
-    }
-    merged.unwrap()
+    let libraries =
+        cells.iter().map(|cell| (cell.name.clone(), GdsLibrary::from_bytes(&render(cell).unwrap()).unwrap())).collect();
+    check::merge(libraries).unwrap()
 }
 
 fn write_library(library: &GdsLibrary, dir: &Path) -> PathBuf {
@@ -212,28 +200,26 @@ fn ring_with_a_side_missing() {
 }
 
 /// Sides that abut still close the ring; one grid step apart they open it.
+fn one_grid_step_short(name: &str, layer: Layer, says: &str) {
+    let outcomes = check_changed(&format!("{}_abut", layer.name), name, |cell| open_bottom_right(cell, layer, 0));
+    only(&outcomes, name, &[]);
+    let outcomes = check_changed(layer.name, name, |cell| open_bottom_right(cell, layer, 5));
+    only(&outcomes, name, &[says]);
+}
+
 #[test]
 fn ring_one_grid_step_short_on_tap() {
-    let outcomes = check_changed("tap_abut", "pair_nfet_long", |cell| open_bottom_right(cell, TAP, 0));
-    only(&outcomes, "pair_nfet_long", &[]);
-    let outcomes = check_changed("tap", "pair_nfet_long", |cell| open_bottom_right(cell, TAP, 5));
-    only(&outcomes, "pair_nfet_long", &["guard ring missing"]);
+    one_grid_step_short("pair_nfet_long", TAP, "guard ring missing");
 }
 
 #[test]
 fn ring_one_grid_step_short_on_met1() {
-    let outcomes = check_changed("met1_abut", "input_pair", |cell| open_bottom_right(cell, MET1, 0));
-    only(&outcomes, "input_pair", &[]);
-    let outcomes = check_changed("met1", "input_pair", |cell| open_bottom_right(cell, MET1, 5));
-    only(&outcomes, "input_pair", &["guard ring open on met1"]);
+    one_grid_step_short("input_pair", MET1, "guard ring open on met1");
 }
 
 #[test]
 fn ring_one_grid_step_short_on_li1() {
-    let outcomes = check_changed("li1_abut", "mirror", |cell| open_bottom_right(cell, LI, 0));
-    only(&outcomes, "mirror", &[]);
-    let outcomes = check_changed("li1", "mirror", |cell| open_bottom_right(cell, LI, 5));
-    only(&outcomes, "mirror", &["guard ring open on li1"]);
+    one_grid_step_short("mirror", LI, "guard ring open on li1");
 }
 
 #[test]

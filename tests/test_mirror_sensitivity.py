@@ -1,19 +1,18 @@
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from benchdeck import make_figures
+
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
 def run(tmp_path, netlist=None):
-    args = ["make", "-s", "mirror-sensitivity", f"MIRROR_CHAR={tmp_path / 'char'}"]
+    variables = {"MIRROR_CHAR": tmp_path / "char"}
     if netlist is not None:
-        args.append(f"MIRROR_NETLIST={netlist}")
-    done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    return done.returncode, dict((name, float(value)) for name, value in FIGURE.findall(done.stdout))
+        variables["MIRROR_NETLIST"] = netlist
+    return make_figures("mirror-sensitivity", **variables)
 
 
 # With the mobility term of this bin near zero (doc/primitives.md, Ratio of the load mirror), 1 mV of

@@ -1,23 +1,22 @@
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from benchdeck import make_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pair"
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 # Hand calculation of the side's figure (doc/primitives.md, Input pair of the OTA): 1 mV of threshold
 # shift moves the offset by 1 - 1.430 / 17.02 of a mV, with the mobility term of the model's bin.
 HAND_SIDE_UV_PER_MV = 916.0
 
 
 def run(tmp_path, netlist=None):
-    args = ["make", "-s", "pair-sensitivity", f"CHAR={tmp_path / 'char'}"]
+    variables = {"CHAR": tmp_path / "char"}
     if netlist is not None:
-        args.append(f"PAIR_NETLIST={netlist}")
-    done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    return done.returncode, dict((name, float(value)) for name, value in FIGURE.findall(done.stdout))
+        variables["PAIR_NETLIST"] = netlist
+    return make_figures("pair-sensitivity", **variables)
 
 
 def test_side_matches_hand_calculation(tmp_path):

@@ -4,6 +4,8 @@ use std::path::Path;
 
 use toml::{Table, Value};
 
+use crate::prim::RingTap;
+
 /// One device of a group: its fingers are those with the gate on `gate` and a diffusion on `drain`.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Device {
@@ -12,26 +14,9 @@ pub struct Device {
     pub drain: String,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Tap {
-    /// N-tap in n-well.
-    Ntap,
-    /// P-tap in p-substrate.
-    Ptap,
-}
-
-impl Tap {
-    pub fn name(&self) -> &'static str {
-        match self {
-            Tap::Ntap => "ntap",
-            Tap::Ptap => "ptap",
-        }
-    }
-}
-
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Ring {
-    pub tap: Tap,
+    pub tap: RingTap,
     pub rail: String,
 }
 
@@ -91,8 +76,8 @@ pub fn parse(text: &str) -> Result<Intent, String> {
         let ring = match (group.contains_key("ring"), group.contains_key("rail")) {
             (true, _) => {
                 let tap = match string(group, "ring", &place)?.as_str() {
-                    "ntap" => Tap::Ntap,
-                    "ptap" => Tap::Ptap,
+                    "ntap" => RingTap::Ntap,
+                    "ptap" => RingTap::Ptap,
                     other => return Err(format!("{place}: ring '{other}' is neither \"ntap\" nor \"ptap\"")),
                 };
                 Some(Ring { tap, rail: string(group, "rail", &place)? })
@@ -197,7 +182,7 @@ drain = "db"
         let group = &intent.groups[0];
         assert_eq!(group.cell, "input_pair");
         assert_eq!(group.dummies, 2);
-        assert_eq!(group.ring, Some(Ring { tap: Tap::Ntap, rail: "bulk".into() }));
+        assert_eq!(group.ring, Some(Ring { tap: RingTap::Ntap, rail: "bulk".into() }));
         assert_eq!(group.devices[1], Device { name: "B".into(), gate: "gb".into(), drain: "db".into() });
     }
 

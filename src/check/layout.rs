@@ -3,98 +3,20 @@ use std::collections::{BTreeMap, HashMap};
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsUnits};
 
 use crate::geometry::Rect;
-use crate::tech::{DIFF, LI, LICON, MCON, MET1, MET2, NSDM, NWELL, POLY, PSDM, TAP, VIA1};
+use crate::tech::{
+    label_purpose, Layer, DIFF, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, VIA1, VIA2,
+};
 
 /// Layers that the check reads.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Layer {
-    Nwell,
-    Diff,
-    Tap,
-    Poly,
-    Licon,
-    Li,
-    Mcon,
-    Met1,
-    Via,
-    Met2,
-    Via2,
-    Met3,
-    Nsdm,
-    Psdm,
+pub const READ: [Layer; 14] = [NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, NSDM, PSDM];
+
+fn read_layer(gds: (i16, i16)) -> Option<Layer> {
+    READ.into_iter().find(|layer| layer.gds == gds)
 }
 
-impl Layer {
-    pub const ALL: [Layer; 14] = [
-        Layer::Nwell,
-        Layer::Diff,
-        Layer::Tap,
-        Layer::Poly,
-        Layer::Licon,
-        Layer::Li,
-        Layer::Mcon,
-        Layer::Met1,
-        Layer::Via,
-        Layer::Met2,
-        Layer::Via2,
-        Layer::Met3,
-        Layer::Nsdm,
-        Layer::Psdm,
-    ];
-
-    /// GDS layer and datatype. Via2 and met3 are not in the tech table, since wiggen draws neither.
-    pub fn gds(self) -> (i16, i16) {
-        match self {
-            Layer::Nwell => NWELL.gds,
-            Layer::Diff => DIFF.gds,
-            Layer::Tap => TAP.gds,
-            Layer::Poly => POLY.gds,
-            Layer::Licon => LICON.gds,
-            Layer::Li => LI.gds,
-            Layer::Mcon => MCON.gds,
-            Layer::Met1 => MET1.gds,
-            Layer::Via => VIA1.gds,
-            Layer::Met2 => MET2.gds,
-            Layer::Via2 => (69, 44),
-            Layer::Met3 => (70, 20),
-            Layer::Nsdm => NSDM.gds,
-            Layer::Psdm => PSDM.gds,
-        }
-    }
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Layer::Nwell => "nwell",
-            Layer::Diff => "diff",
-            Layer::Tap => "tap",
-            Layer::Poly => "poly",
-            Layer::Licon => "licon",
-            Layer::Li => "li1",
-            Layer::Mcon => "mcon",
-            Layer::Met1 => "met1",
-            Layer::Via => "via",
-            Layer::Met2 => "met2",
-            Layer::Via2 => "via2",
-            Layer::Met3 => "met3",
-            Layer::Nsdm => "nsdm",
-            Layer::Psdm => "psdm",
-        }
-    }
-
-    fn of(gds: (i16, i16)) -> Option<Layer> {
-        Layer::ALL.into_iter().find(|layer| layer.gds() == gds)
-    }
-
-    /// The metal whose net a text on `gds` names.
-    fn labelled(gds: (i16, i16)) -> Option<Layer> {
-        match gds {
-            (67, 5) => Some(Layer::Li),
-            (68, 5) => Some(Layer::Met1),
-            (69, 5) => Some(Layer::Met2),
-            (70, 5) => Some(Layer::Met3),
-            _ => None,
-        }
-    }
+/// The metal whose net a text on `gds` names.
+fn labelled(gds: (i16, i16)) -> Option<Layer> {
+    READ.into_iter().find(|&layer| label_purpose(layer).is_some_and(|(label, _)| label == gds))
 }
 
 /// A text that names the net of the `metal` shape under its point.
@@ -272,18 +194,18 @@ impl<'a> Reader<'a> {
         for element in &structure.elems {
             match element {
                 GdsElement::GdsBoundary(boundary) => {
-                    let Some(layer) = Layer::of((boundary.layer, boundary.datatype)) else { continue };
+                    let Some(layer) = read_layer((boundary.layer, boundary.datatype)) else { continue };
                     let points =
                         boundary.xy.iter().map(|point| self.scale.point(point)).collect::<Result<Vec<_>, _>>()?;
                     let rects =
-                        rectangles(&points).map_err(|err| format!("a {} boundary in {name}: {err}", layer.name()))?;
+                        rectangles(&points).map_err(|err| format!("a {} boundary in {name}: {err}", layer.name))?;
                     for rect in rects {
                         self.add(layer, place.rect(&rect))?;
                     }
                 }
                 GdsElement::GdsPath(path) => {
-                    if let Some(layer) = Layer::of((path.layer, path.datatype)) {
-                        return Err(format!("a {} path in {name}; only boundaries are read", layer.name()));
+                    if let Some(layer) = read_layer((path.layer, path.datatype)) {
+                        return Err(format!("a {} path in {name}; only boundaries are read", layer.name));
                     }
                 }
                 GdsElement::GdsStructRef(reference) => {
@@ -317,7 +239,7 @@ impl<'a> Reader<'a> {
                     }
                 }
                 GdsElement::GdsTextElem(text) => {
-                    if let Some(metal) = Layer::labelled((text.layer, text.texttype)) {
+                    if let Some(metal) = labelled((text.layer, text.texttype)) {
                         let (x, y) = place.apply(self.scale.point(&text.xy)?);
                         self.layout.labels.push(Label { metal, text: text.string.clone(), x, y });
                     }

@@ -10,8 +10,10 @@ use std::path::{Path, PathBuf};
 use gds21::GdsLibrary;
 
 use crate::geometry::{nm_to_um, Rect};
-pub use intent::{Device, Group, Intent, Ring, Tap};
-use layout::{Layer, Layout};
+use crate::prim::RingTap;
+use crate::tech::{Layer, LI, LICON, MET1, NSDM, NWELL, PSDM, TAP};
+pub use intent::{Device, Group, Intent, Ring};
+use layout::Layout;
 use net::{touching_groups, Finger, Index, Netlist};
 
 /// One licon space: licons of a ring, grown by this on every side, must close a loop.
@@ -60,39 +62,46 @@ pub fn check(gds: &Path, sizing: &Path) -> Result<Vec<Outcome>, String> {
 }
 
 /// Holds the structures of several GDS files to the layout intent in `sizing`, as if they were one
-/// library. A structure that two files hold must be the same in both, as the cut cells that every
-/// wiggen cell writes are.
+/// library.
 pub fn check_files(files: &[PathBuf], sizing: &Path) -> Result<Vec<Outcome>, String> {
     let intent = intent::load(sizing)?;
-    let (first, rest) = files.split_first().ok_or("no GDS file given")?;
-    let mut library = load_gds(first)?;
-    let mut origin: BTreeMap<String, &PathBuf> =
-        library.structs.iter().map(|structure| (structure.name.clone(), first)).collect();
-    for file in rest {
-        let other = load_gds(file)?;
+    let libraries = files
+        .iter()
+        .map(|file| Ok((file.display().to_string(), load_gds(file)?)))
+        .collect::<Result<Vec<_>, String>>()?;
+    let names: Vec<&str> = libraries.iter().map(|(name, _)| name.as_str()).collect();
+    let joined = names.join(", ");
+    Ok(check_library(&merge(libraries)?, &joined, &intent))
+}
+
+/// One library of the structures of several, each named by its source. A structure that two of them
+/// hold must be the same in both, as the cut cells that every wiggen cell writes are.
+pub fn merge(libraries: Vec<(String, GdsLibrary)>) -> Result<GdsLibrary, String> {
+    let mut sources = libraries.into_iter();
+    let (first, mut library) = sources.next().ok_or("no GDS file given")?;
+    let mut origin: BTreeMap<String, String> =
+        library.structs.iter().map(|structure| (structure.name.clone(), first.clone())).collect();
+    for (source, other) in sources {
         if other.units != library.units {
-            return Err(format!("{} and {} have different units", first.display(), file.display()));
+            return Err(format!("{first} and {source} have different units"));
         }
         for structure in other.structs {
             match library.structs.iter().find(|held| held.name == structure.name) {
                 Some(held) if held.elems == structure.elems => {}
                 Some(_) => {
                     return Err(format!(
-                        "structure {} differs between {} and {}",
-                        structure.name,
-                        origin[&structure.name].display(),
-                        file.display()
+                        "structure {} differs between {} and {source}",
+                        structure.name, origin[&structure.name]
                     ))
                 }
                 None => {
-                    origin.insert(structure.name.clone(), file);
+                    origin.insert(structure.name.clone(), source.clone());
                     library.structs.push(structure);
                 }
             }
         }
     }
-    let names: Vec<String> = files.iter().map(|file| file.display().to_string()).collect();
-    Ok(check_library(&library, &names.join(", "), &intent))
+    Ok(library)
 }
 
 /// Prints one line per finding, or one clean line per group, on stdout; Err when anything was found.
@@ -297,7 +306,7 @@ fn check_group(group: &Group, layout: &Layout, netlist: &Netlist) -> Vec<String>
 fn check_ring(ring: &Ring, inner: &Rect, layout: &Layout, netlist: &Netlist, findings: &mut Vec<String>) {
     let around =
         format!("around the diffusion at {} to {}", um_point(inner.x0, inner.y0), um_point(inner.x1, inner.y1));
-    let taps = layout.on(Layer::Tap);
+    let taps = layout.on(TAP);
     match ring::encloses(taps, inner) {
         Err(err) => return findings.push(format!("guard ring undecided on tap: {err}")),
         Ok(false) => return findings.push(format!("guard ring missing: no closed loop of tap {around}")),
@@ -325,10 +334,10 @@ fn check_ring(ring: &Ring, inner: &Rect, layout: &Layout, netlist: &Netlist, fin
         return findings.push(format!("guard ring missing: no one piece of tap closes a loop {around}"));
     };
     let ring_taps: Vec<Rect> = ring_ids.iter().map(|&id| taps[id]).collect();
-    let ring_net = netlist.net(Layer::Tap, ring_ids[0]);
+    let ring_net = netlist.net(TAP, ring_ids[0]);
 
     // LOOPS ON THE RING'S NET
-    for layer in [Layer::Li, Layer::Met1] {
+    for layer in [LI, MET1] {
         let shapes: Vec<Rect> = layout
             .on(layer)
             .iter()
@@ -338,13 +347,13 @@ fn check_ring(ring: &Ring, inner: &Rect, layout: &Layout, netlist: &Netlist, fin
             .collect();
         match ring::encloses(&shapes, inner) {
             Ok(true) => {}
-            Ok(false) => findings.push(format!("guard ring open on {}", layer.name())),
-            Err(err) => findings.push(format!("guard ring undecided on {}: {err}", layer.name())),
+            Ok(false) => findings.push(format!("guard ring open on {}", layer.name)),
+            Err(err) => findings.push(format!("guard ring undecided on {}: {err}", layer.name)),
         }
     }
     let tap_index = Index::new(&ring_taps);
     let licons: Vec<Rect> = layout
-        .on(Layer::Licon)
+        .on(LICON)
         .iter()
         .filter(|licon| ring::overlaps_any(licon, &ring_taps, &tap_index))
         .map(|licon| licon.grow(LICON_REACH))
@@ -362,25 +371,25 @@ fn check_ring(ring: &Ring, inner: &Rect, layout: &Layout, netlist: &Netlist, fin
         let index = Index::new(cover);
         ring_taps.iter().all(|tap| ring::covered(tap, cover, &index))
     };
-    let nwell = layout.on(Layer::Nwell);
+    let nwell = layout.on(NWELL);
     let nwell_index = Index::new(nwell);
     let outside_nwell = !ring_taps.iter().any(|tap| ring::overlaps_any(tap, nwell, &nwell_index));
-    let (nsdm, psdm, inside_nwell) = (all_under(Layer::Nsdm), all_under(Layer::Psdm), all_under(Layer::Nwell));
+    let (nsdm, psdm, inside_nwell) = (all_under(NSDM), all_under(PSDM), all_under(NWELL));
     let drawn = if nsdm && inside_nwell && !psdm {
-        Some(Tap::Ntap)
+        Some(RingTap::Ntap)
     } else if psdm && outside_nwell && !nsdm {
-        Some(Tap::Ptap)
+        Some(RingTap::Ptap)
     } else {
         None
     };
     if drawn != Some(ring.tap) {
-        let wanted = ring.tap.name();
+        let wanted = ring.tap;
         match drawn {
-            Some(drawn) => findings.push(format!("guard ring is {}, not {wanted}", drawn.name())),
+            Some(drawn) => findings.push(format!("guard ring is {drawn}, not {wanted}")),
             None => {
                 let (implant, in_well) = match ring.tap {
-                    Tap::Ntap => ((nsdm && !psdm, "nsdm"), (inside_nwell, "inside nwell")),
-                    Tap::Ptap => ((psdm && !nsdm, "psdm"), (outside_nwell, "outside nwell")),
+                    RingTap::Ntap => ((nsdm && !psdm, "nsdm"), (inside_nwell, "inside nwell")),
+                    RingTap::Ptap => ((psdm && !nsdm, "psdm"), (outside_nwell, "outside nwell")),
                 };
                 let mut faults = Vec::new();
                 if !implant.0 {

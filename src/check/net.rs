@@ -1,7 +1,8 @@
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 
-use super::layout::{Layer, Layout};
+use super::layout::Layout;
 use crate::geometry::{nm_to_um, Rect};
+use crate::tech::{Layer, DIFF, LI, LICON, MCON, MET1, MET2, MET3, POLY, TAP, VIA1, VIA2};
 
 // GEOMETRY
 /// Shapes that share an edge of some length, or overlap; a shared corner alone does not count.
@@ -9,15 +10,6 @@ pub fn touch(a: &Rect, b: &Rect) -> bool {
     let width = a.x1.min(b.x1) - a.x0.max(b.x0);
     let height = a.y1.min(b.y1) - a.y0.max(b.y0);
     width >= 0 && height >= 0 && (width > 0 || height > 0)
-}
-
-pub fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
-    let clip = Rect::new(a.x0.max(b.x0), a.y0.max(b.y0), a.x1.min(b.x1), a.y1.min(b.y1));
-    (a.x0.max(b.x0) < a.x1.min(b.x1) && a.y0.max(b.y0) < a.y1.min(b.y1)).then_some(clip)
-}
-
-pub fn contains(rect: &Rect, x: i64, y: i64) -> bool {
-    rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1
 }
 
 // SPATIAL INDEX
@@ -249,23 +241,19 @@ pub struct Netlist {
     nets: BTreeMap<Layer, Vec<usize>>,
 }
 
-const CONDUCTORS: [Layer; 6] = [Layer::Poly, Layer::Tap, Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3];
+const CONDUCTORS: [Layer; 6] = [POLY, TAP, LI, MET1, MET2, MET3];
 
 /// Cut layers and the layers that each joins.
-const CUTS: [(Layer, &[Layer]); 4] = [
-    (Layer::Licon, &[Layer::Li, Layer::Poly, Layer::Tap, Layer::Diff]),
-    (Layer::Mcon, &[Layer::Li, Layer::Met1]),
-    (Layer::Via, &[Layer::Met1, Layer::Met2]),
-    (Layer::Via2, &[Layer::Met2, Layer::Met3]),
-];
+const CUTS: [(Layer, &[Layer]); 4] =
+    [(LICON, &[LI, POLY, TAP, DIFF]), (MCON, &[LI, MET1]), (VIA1, &[MET1, MET2]), (VIA2, &[MET2, MET3])];
 
 impl Netlist {
     /// Joins the shapes into nets. Err lists what cannot be read as a transistor.
     pub fn build(layout: &Layout) -> Result<Netlist, Vec<String>> {
         // DIFFUSION CUT BY GATES
-        let polys = layout.on(Layer::Poly);
+        let polys = layout.on(POLY);
         let poly_index = Index::new(polys);
-        let rows = merge_rows(layout.on(Layer::Diff));
+        let rows = merge_rows(layout.on(DIFF));
         let mut pieces: Vec<Rect> = Vec::new();
         let mut crossings: Vec<Crossing> = Vec::new();
         let mut problems = Vec::new();
@@ -273,7 +261,7 @@ impl Netlist {
             let over: Vec<(usize, Rect)> = poly_index
                 .near(diff)
                 .into_iter()
-                .filter_map(|id| overlap(&polys[id], diff).map(|clip| (id, clip)))
+                .filter_map(|id| polys[id].intersection(diff).map(|clip| (id, clip)))
                 .collect();
             let clips: Vec<Rect> = over.iter().map(|(_, clip)| *clip).collect();
             let (spans, turned) = match gates_of(diff, &clips) {
@@ -300,7 +288,7 @@ impl Netlist {
                 }
                 let gate = piece(from, to);
                 let after = (to < hi).then_some(pieces.len());
-                if let Some((poly, _)) = over.iter().find(|(_, clip)| overlap(clip, &gate).is_some()) {
+                if let Some((poly, _)) = over.iter().find(|(_, clip)| clip.intersection(&gate).is_some()) {
                     crossings.push(Crossing { gate, poly: *poly, pieces: [before, after], row, turned });
                 }
                 start = to;
@@ -316,7 +304,7 @@ impl Netlist {
 
         // SHAPES IN ONE NUMBERING
         let mut layers: Vec<(Layer, &[Rect])> = CONDUCTORS.iter().map(|&layer| (layer, layout.on(layer))).collect();
-        layers.push((Layer::Diff, &pieces));
+        layers.push((DIFF, &pieces));
         let mut offset = BTreeMap::new();
         let mut total = 0;
         for (layer, rects) in &layers {
@@ -345,7 +333,7 @@ impl Netlist {
                 let mut first = None;
                 for layer in joined {
                     for id in indexes[layer].near(rect) {
-                        if overlap(rect, &shapes[layer][id]).is_some() {
+                        if rect.intersection(&shapes[layer][id]).is_some() {
                             let node = offset[layer] + id;
                             match first {
                                 None => first = Some(node),
@@ -376,18 +364,18 @@ impl Netlist {
             let rects = shapes[&label.metal];
             let point = Rect::new(label.x, label.y, label.x, label.y);
             for id in indexes[&label.metal].near(&point) {
-                if contains(&rects[id], label.x, label.y) {
+                if rects[id].holds(label.x, label.y) {
                     names[nets[&label.metal][id]].insert(label.text.clone());
                 }
             }
         }
 
-        let diff_nets = &nets[&Layer::Diff];
+        let diff_nets = &nets[&DIFF];
         let fingers = crossings
             .into_iter()
             .map(|crossing| Finger {
                 gate: crossing.gate,
-                gate_net: nets[&Layer::Poly][crossing.poly],
+                gate_net: nets[&POLY][crossing.poly],
                 sides: crossing.pieces.map(|side| side.map(|piece| diff_nets[piece])),
                 row: crossing.row,
                 turned: crossing.turned,

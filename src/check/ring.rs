@@ -1,4 +1,4 @@
-use super::net::{overlap, Index};
+use super::net::Index;
 use crate::geometry::Rect;
 
 /// Largest grid that a closure judgement builds; past it the judgement is refused.
@@ -79,7 +79,7 @@ pub fn encloses(shapes: &[Rect], inner: &Rect) -> Result<bool, String> {
 
 /// Whether the union of `cover` holds all of `rect`.
 pub fn covered(rect: &Rect, cover: &[Rect], index: &Index) -> bool {
-    let clips: Vec<Rect> = index.near(rect).into_iter().filter_map(|id| overlap(&cover[id], rect)).collect();
+    let clips: Vec<Rect> = index.near(rect).into_iter().filter_map(|id| cover[id].intersection(rect)).collect();
     let mut xs: Vec<i64> = clips.iter().flat_map(|clip| [clip.x0, clip.x1]).chain([rect.x0, rect.x1]).collect();
     let mut ys: Vec<i64> = clips.iter().flat_map(|clip| [clip.y0, clip.y1]).chain([rect.y0, rect.y1]).collect();
     for values in [&mut xs, &mut ys] {
@@ -94,7 +94,7 @@ pub fn covered(rect: &Rect, cover: &[Rect], index: &Index) -> bool {
 
 /// Whether any of `others` overlaps `rect` with some area.
 pub fn overlaps_any(rect: &Rect, others: &[Rect], index: &Index) -> bool {
-    index.near(rect).into_iter().any(|id| overlap(&others[id], rect).is_some())
+    index.near(rect).into_iter().any(|id| others[id].intersection(rect).is_some())
 }
 
 #[cfg(test)]

@@ -1,7 +1,7 @@
 use std::fmt;
 
 use super::mos::{cut, cut_positions, COLUMN_M1, TIE_WIDTH};
-use crate::cell::Cell;
+use crate::cell::{check_name, Cell};
 use crate::geometry::{half_up, nm_to_um, Rect};
 use crate::tech::rule::*;
 use crate::tech::*;
@@ -28,6 +28,14 @@ impl RingTap {
         match polarity {
             Polarity::N => RingTap::Ptap,
             Polarity::P => RingTap::Ntap,
+        }
+    }
+
+    /// The rail that a ring of this tap ties unless another is named.
+    pub fn default_rail(&self) -> &'static str {
+        match self {
+            RingTap::Ptap => "vss",
+            RingTap::Ntap => "vdd",
         }
     }
 
@@ -142,8 +150,7 @@ pub struct GuardRing {
 
 impl GuardRing {
     pub fn new(tap: RingTap, width: i64, height: i64) -> GuardRing {
-        let rail = if tap == RingTap::Ptap { "vss" } else { "vdd" };
-        GuardRing { tap, width, height, rail: rail.into(), name: "guardring".into() }
+        GuardRing { tap, width, height, rail: tap.default_rail().into(), name: "guardring".into() }
     }
 
     /// Net of the ring, and its one port.
@@ -206,12 +213,4 @@ impl GuardRing {
         cell.normalize();
         Ok(cell)
     }
-}
-
-/// Cell and net names go into SPICE, GDS and LEF alike.
-pub fn check_name(name: &str, what: &str) -> Result<(), String> {
-    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-        return Err(format!("{what} name '{name}' must be letters, digits and underscores"));
-    }
-    Ok(())
 }

@@ -1,6 +1,9 @@
-use super::guardring::{check_name, RingTap};
-use super::mos::{draw_body, draw_gate_bus, draw_straps, plan_straps, with_reach, Body, Gate, Row, Side, Taps};
-use crate::cell::Cell;
+use super::diffpair::Centroid;
+use super::guardring::RingTap;
+use super::mos::{
+    draw_body, draw_gate_bus, draw_straps, plan_straps, with_dummies, with_reach, Body, Gate, Row, Side, Taps,
+};
+use crate::cell::{check_name, Cell};
 use crate::geometry::nm_to_um;
 use crate::tech::device::Mos;
 use crate::tech::*;
@@ -73,9 +76,7 @@ impl<K: MosKind> Mirror<K> {
     pub fn finger_order(&self) -> Result<Vec<usize>, String> {
         if let [first, second] = self.ratio[..] {
             if first == second && first % 4 == 0 {
-                let units = [0, 1, 1, 0, 1, 0, 0, 1];
-                let order = (0..first / 4).flat_map(|_| units).flat_map(|device| [device, device]).collect();
-                return Ok(order);
+                return Ok(Centroid::Abbabaab.devices(2 * first));
             }
         }
         let odd: Vec<usize> = (0..self.ratio.len()).filter(|&device| self.ratio[device] % 2 == 1).collect();
@@ -171,16 +172,9 @@ impl<K: MosKind> Mirror<K> {
             diffusions.push(right);
         }
 
-        // ROW, DUMMIES AT BOTH ENDS
-        let dummy = |index: usize| Gate {
-            net: self.body.bulk.clone(),
-            side: Side::Top,
-            device: format!("D{index}"),
-            source: "s".into(),
-            bulk: self.body.bulk.clone(),
-        };
-        let mut gates: Vec<Gate> = (1..=self.dummies).map(dummy).collect();
+        // DEVICE GATES, THEN DUMMIES AT BOTH ENDS
         let mut count = vec![0usize; self.ratio.len()];
+        let mut gates = Vec::new();
         for &device in order {
             count[device] += 1;
             gates.push(Gate {
@@ -191,15 +185,12 @@ impl<K: MosKind> Mirror<K> {
                 bulk: self.body.bulk.clone(),
             });
         }
-        gates.extend((self.dummies + 1..=2 * self.dummies).map(dummy));
-        let mut row_diffusions = vec!["s".to_string(); self.dummies];
-        row_diffusions.extend(diffusions);
-        row_diffusions.extend(vec!["s".to_string(); self.dummies]);
+        let (gates, diffusions) = with_dummies(gates, diffusions, self.dummies, &self.body.bulk, "s");
 
         // ROW, STRAPS, GATE BUS AND BODY
         let drain_names: Vec<&str> = drains.iter().map(String::as_str).collect();
         let (straps, levels) = plan_straps(w, &drain_names, "s")?;
-        let row = Row { kind, w, l, gates, diffusions: row_diffusions };
+        let row = Row { kind, w, l, gates, diffusions };
         let place = row.draw(&mut cell, 0, levels)?;
         draw_straps(&mut cell, &place, &straps)?;
         draw_gate_bus(&mut cell, &place, "g", Side::Bottom)?;

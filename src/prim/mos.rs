@@ -1,5 +1,5 @@
-use super::guardring::{check_name, draw_ring, RingTap};
-use crate::cell::{Cell, Device};
+use super::guardring::{draw_ring, RingTap};
+use crate::cell::{check_name, Cell, Device};
 use crate::geometry::{half_up, nm_to_um, snap_down, Rect};
 use crate::tech::rule::*;
 use crate::tech::*;
@@ -426,6 +426,31 @@ impl Body {
             (Taps::Ends, _) => String::new(),
         }
     }
+}
+
+/// Puts `dummies` gates on the bulk at each end of a row's device gates, with the source on their
+/// outer diffusions. `diffusions` are those of the devices, one more than their gates.
+pub fn with_dummies(
+    gates: Vec<Gate>,
+    diffusions: Vec<String>,
+    dummies: usize,
+    bulk: &str,
+    source: &str,
+) -> (Vec<Gate>, Vec<String>) {
+    let dummy = |index: usize| Gate {
+        net: bulk.to_string(),
+        side: Side::Top,
+        device: format!("D{index}"),
+        source: source.to_string(),
+        bulk: bulk.to_string(),
+    };
+    let mut row_gates: Vec<Gate> = (1..=dummies).map(dummy).collect();
+    row_gates.extend(gates);
+    row_gates.extend((dummies + 1..=2 * dummies).map(dummy));
+    let mut row_diffusions = vec![source.to_string(); dummies];
+    row_diffusions.extend(diffusions);
+    row_diffusions.extend(vec![source.to_string(); dummies]);
+    (row_gates, row_diffusions)
 }
 
 /// A met2 strap of one net, from y0 to y1.

@@ -38,6 +38,8 @@ layers! {
     MET1 = "met1", 68 / 20;
     VIA1 = "via", 68 / 44;
     MET2 = "met2", 69 / 20;
+    VIA2 = "via2", 69 / 44;
+    MET3 = "met3", 70 / 20;
     PR_BOUNDARY = "prBoundary", 235 / 4;
 }
 
@@ -47,6 +49,7 @@ pub fn label_purpose(layer: Layer) -> Option<((i16, i16), (i16, i16))> {
         67 => Some(((67, 5), (67, 16))),
         68 => Some(((68, 5), (68, 16))),
         69 => Some(((69, 5), (69, 16))),
+        70 => Some(((70, 5), (70, 16))),
         _ => None,
     }
 }
