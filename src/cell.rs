@@ -36,6 +36,15 @@ pub struct Device {
     pub sb: i64,
 }
 
+/// One kit resistor or capacitor of the schematic, its parameters in nm.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Passive {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub model: &'static str,
+    pub params: Vec<(&'static str, i64)>,
+}
+
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
@@ -43,6 +52,7 @@ pub struct Cell {
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub devices: Vec<Device>,
+    pub passives: Vec<Passive>,
     pub comment: String,
 }
 

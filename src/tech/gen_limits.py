@@ -15,6 +15,14 @@ DEVICES = [
     "nfet_03v3_nvt",
 ]
 MODEL_FILE = "sky130A/libs.tech/combined/continuous/models_fet.spice"
+CAPACITORS = ["cap_mim_m3_1"]
+CAPACITOR_FILE = "sky130A/libs.tech/combined/continuous/models_capacitors.spice"
+RESISTORS = [
+    f"res_{kind}_po_{width}"
+    for kind in ("high", "xhigh")
+    for width in ("0p35", "0p69", "1p41", "2p85", "5p73")
+]
+RESISTOR_FILE = "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
 MAGIC_FILE = "sky130A/libs.tech/magic/sky130A.tcl"
 OUTPUT = Path(__file__).resolve().parent / "limits.rs"
 HEADER = (
@@ -124,7 +132,7 @@ def read_models(path, device):
 
 # MAGIC DEVICE TABLE
 
-def read_drawn_minimums(path, device):
+def read_defaults(path, device, keys):
     where = f"sky130::sky130_fd_pr__{device}_defaults"
     text = read_text(path)
     heads = list(re.finditer(rf"proc\s+{re.escape(where)}\s*\{{\s*\}}\s*\{{", text))
@@ -140,19 +148,52 @@ def read_drawn_minimums(path, device):
         position += 1
     words = text[heads[0].end():position - 1].replace("\\\n", " ").replace("{", " ").split()
 
-    minimums = []
-    for key in ("lmin", "wmin"):
+    values = []
+    for key in keys:
         places = [index for index, word in enumerate(words[:-1]) if word == key]
         if len(places) != 1:
             raise LimitsError(f"{where}: found {len(places)} values for {key}, expected 1")
-        minimums.append(microns_to_nm(words[places[0] + 1].rstrip("}"), f"{where} {key}"))
-    return tuple(minimums)
+        values.append(words[places[0] + 1].rstrip("}"))
+    return values, where
+
+
+def read_drawn_minimums(path, device):
+    values, where = read_defaults(path, device, ("lmin", "wmin"))
+    return tuple(microns_to_nm(value, f"{where} {key}") for value, key in zip(values, ("lmin", "wmin")))
+
+
+def require_subckt(path, device):
+    subckt = f"sky130_fd_pr__{device}"
+    found = [line for line in logical_lines(read_text(path))
+             if line.lower().startswith(".subckt") and line.split()[1:2] == [subckt]]
+    if len(found) != 1:
+        raise LimitsError(f"{subckt}: found {len(found)} .subckt definitions in {Path(path).name}, expected 1")
+
+
+def read_capacitor(path, device):
+    keys = ("wmin", "wmax", "lmin", "lmax", "carea", "cperi")
+    values, where = read_defaults(path, device, keys)
+    sizes = [microns_to_nm(value, f"{where} {key}") for value, key in zip(values[:4], keys)]
+    # fF/um2 and fF/um, kept in aF
+    densities = [to_nm(value, Decimal("1e3"), f"{where} {key}") for value, key in zip(values[4:], keys[4:])]
+    return sizes + densities
+
+
+def read_resistor(path, device):
+    keys = ("wmin", "wmax", "lmin", "rho", "term")
+    values, where = read_defaults(path, device, keys)
+    wmin, wmax, lmin = (microns_to_nm(value, f"{where} {key}") for value, key in zip(values[:3], keys))
+    if wmin != wmax:
+        raise LimitsError(f"{where}: width runs from {wmin} to {wmax} nm, expected one fixed width")
+    # ohm per square and ohm, kept in milliohm
+    rho, term = (to_nm(value, Decimal("1e3"), f"{where} {key}") for value, key in zip(values[3:], keys[3:]))
+    return [wmin, lmin, rho, term]
 
 
 # OUTPUT
 
-def render(entries):
-    out = [HEADER, "use super::device::{Bin, Limits};\n"]
+def render(entries, capacitors, resistors):
+    out = [HEADER, "use super::device::{Bin, Limits};\nuse super::passive::{CapLimits, ResLimits};\n"]
     for device, model, drawn, bins in entries:
         out.append(f"\npub const {device.upper()}: Limits = Limits {{\n")
         out.append(f'    model: "{model}",\n')
@@ -163,6 +204,16 @@ def render(entries):
                 f" w_min: {w_min}, w_max: {w_max} }},\n"
             )
         out.append("    ],\n};\n")
+    for device, (w_min, w_max, l_min, l_max, area, perimeter) in capacitors:
+        out.append(f"\npub const {device.upper()}: CapLimits = CapLimits {{\n")
+        out.append(f'    model: "sky130_fd_pr__{device}",\n')
+        out.append(f"    w_min: {w_min},\n    w_max: {w_max},\n    l_min: {l_min},\n    l_max: {l_max},\n")
+        out.append(f"    area_af_per_um2: {area},\n    perimeter_af_per_um: {perimeter},\n}};\n")
+    for device, (w, l_min, rho, term) in resistors:
+        out.append(f"\npub const {device.upper()}: ResLimits = ResLimits {{\n")
+        out.append(f'    model: "sky130_fd_pr__{device}",\n')
+        out.append(f"    w: {w},\n    l_min: {l_min},\n")
+        out.append(f"    sheet_mohm: {rho},\n    contact_mohm: {term},\n}};\n")
     return "".join(out)
 
 
@@ -174,7 +225,15 @@ def generate(pdk_root):
         bins = read_models(models, device)
         drawn = read_drawn_minimums(magic, device)
         entries.append((device, f"sky130_fd_pr__{device}", drawn, bins))
-    return render(entries)
+    capacitors = []
+    for device in CAPACITORS:
+        require_subckt(Path(pdk_root) / CAPACITOR_FILE, device)
+        capacitors.append((device, read_capacitor(magic, device)))
+    resistors = []
+    for device in RESISTORS:
+        require_subckt(Path(pdk_root) / RESISTOR_FILE, device)
+        resistors.append((device, read_resistor(magic, device)))
+    return render(entries, capacitors, resistors)
 
 
 def main(argv=None):

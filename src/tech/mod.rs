@@ -1,4 +1,5 @@
 pub mod device;
+pub mod passive;
 // Kept as the generator writes it, so that gen_limits.py --check holds after cargo fmt.
 #[rustfmt::skip]
 pub mod limits;
@@ -40,6 +41,12 @@ layers! {
     MET2 = "met2", 69 / 20;
     VIA2 = "via2", 69 / 44;
     MET3 = "met3", 70 / 20;
+    VIA3 = "via3", 70 / 44;
+    MET4 = "met4", 71 / 20;
+    CAPM = "capm", 89 / 44; // MIM top plate over met3
+    RPM = "rpm", 86 / 20; // high-resistance poly implant
+    URPM = "urpm", 79 / 20; // extra-high-resistance poly implant
+    POLY_RES = "poly.res", 66 / 13; // poly resistor marker
     PR_BOUNDARY = "prBoundary", 235 / 4;
 }
 
@@ -50,6 +57,7 @@ pub fn label_purpose(layer: Layer) -> Option<((i16, i16), (i16, i16))> {
         68 => Some(((68, 5), (68, 16))),
         69 => Some(((69, 5), (69, 16))),
         70 => Some(((70, 5), (70, 16))),
+        71 => Some(((71, 5), (71, 16))),
         _ => None,
     }
 }
@@ -60,6 +68,8 @@ pub fn lef_name(layer: Layer) -> Option<&'static str> {
         67 => Some("li1"),
         68 => Some("met1"),
         69 => Some("met2"),
+        70 => Some("met3"),
+        71 => Some("met4"),
         _ => None,
     }
 }

@@ -6,7 +6,7 @@ use rust_decimal::Decimal;
 
 use crate::cell::Cell;
 use crate::geometry::Rect;
-use crate::tech::{lef_name, LI, MET1, MET2};
+use crate::tech::{lef_name, LI, MET1, MET2, MET3, MET4};
 
 fn um(nm: i64) -> Decimal {
     Decimal::new(nm, 3).normalize()
@@ -50,7 +50,7 @@ pub fn render(cell: &Cell) -> Result<String, String> {
         });
     }
 
-    for layer in [LI, MET1, MET2] {
+    for layer in [LI, MET1, MET2, MET3, MET4] {
         let geometries: Vec<LefGeometry> = cell
             .shapes_on(layer)
             .filter(|shape| !cell.pins.iter().any(|pin| pin.layer == layer && pin.rect == **shape))

@@ -18,6 +18,17 @@ pub fn render(cell: &Cell) -> String {
             nm_to_um(device.sb)
         ));
     }
+    for passive in &cell.passives {
+        let params: Vec<String> =
+            passive.params.iter().map(|(name, value)| format!("{name}={}", nm_to_um(*value))).collect();
+        text.push_str(&format!(
+            "X{} {} {} {}\n",
+            passive.name,
+            passive.nets.join(" "),
+            passive.model,
+            params.join(" ")
+        ));
+    }
     text.push_str(&format!(".ends {}\n", cell.name));
     text
 }
