@@ -70,3 +70,38 @@ fn device_names() {
     assert!(err.contains("unknown device 'nokit_fd_pr__pfet_01v8_lvt'"), "{err}");
     assert!(by_name("pfet_01v8_lvtx").is_err());
 }
+
+// PASSIVES
+#[test]
+fn mim_plate_edges() {
+    let mim = wiggen::tech::passive::MIM_M3;
+    mim.check_size(2000, 2000).unwrap();
+    mim.check_size(30000, 30000).unwrap();
+    let err = mim.check_size(1995, 2000).unwrap_err();
+    assert!(err.contains("W of 1.995 um is outside the kit's 2 to 30 um"), "{err}");
+    let err = mim.check_size(2000, 30005).unwrap_err();
+    assert!(err.contains("L of 30.005 um is outside the kit's 2 to 30 um"), "{err}");
+    let err = mim.check_size(2002, 2000).unwrap_err();
+    assert!(err.contains("off the 5 nm grid"), "{err}");
+}
+
+// Magic's table gives 2 fF/um2 and 0.19 fF/um: 200 + 7.6 fF for a 10 um square, 8 + 1.52 fF at 2 um.
+#[test]
+fn mim_hand_figure() {
+    let mim = wiggen::tech::passive::MIM_M3;
+    assert!((mim.hand_af(10_000, 10_000) - 207_600.0).abs() < 0.5);
+    assert!((mim.hand_af(2_000, 2_000) - 9_520.0).abs() < 0.5);
+}
+
+#[test]
+fn resistor_lookup_and_length_edge() {
+    use wiggen::tech::passive::resistor;
+    let res = resistor("sky130_fd_pr__res_high_po_0p35").unwrap();
+    assert_eq!((res.w, res.l_min), (350, 500));
+    assert_eq!(resistor("res_xhigh_po_5p73").unwrap().w, 5730);
+    res.check_length(500).unwrap();
+    let err = res.check_length(495).unwrap_err();
+    assert!(err.contains("L of 0.495 um is below the kit's least length of 0.5 um"), "{err}");
+    let err = resistor("res_high_po_0p5").unwrap_err();
+    assert!(err.contains("unknown resistor 'res_high_po_0p5'") && err.contains("res_high_po_0p69"), "{err}");
+}
