@@ -3,9 +3,10 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
-use wiggen::geometry::um_to_nm;
+use wiggen::geometry::{nm_to_um, um_to_nm};
 use wiggen::prim::mirror::Mirror;
-use wiggen::prim::{Centroid, GuardRing, RingTap};
+use wiggen::prim::route::{parse_path, path_length};
+use wiggen::prim::{Centroid, GuardRing, RingTap, ShieldedRoute, Stack};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -43,6 +44,8 @@ enum Prim {
     Mirror(MirrorArgs),
     /// Closed guard ring of tap, licon, li1 and met1 around an empty space.
     Guardring(GuardringArgs),
+    /// Shielded route: a conductor between grounded shields on one metal, over an optional plane.
+    Route(RouteArgs),
 }
 
 /// A guard ring around a cell, and the rail that it ties.
@@ -145,6 +148,40 @@ struct GuardringArgs {
     out: PathBuf,
 }
 
+#[derive(Args)]
+struct RouteArgs {
+    /// Metal of the conductor and the shields: met1, met2, met3 or met4.
+    #[arg(long)]
+    layer: String,
+    /// Net of the shields and the plane, a port of the cell.
+    #[arg(long)]
+    shield: String,
+    /// Length in um: a straight route along x, or the length that --path must have.
+    #[arg(long)]
+    length: Option<f64>,
+    /// Conductor width in um [default: the layer's minimum].
+    #[arg(long)]
+    width: Option<f64>,
+    /// Space from the conductor to each shield in um [default: the layer's minimum].
+    #[arg(long)]
+    space: Option<f64>,
+    /// Plane under the route, on the layer right below it (li1 under met1).
+    #[arg(long)]
+    plane: Option<String>,
+    /// Centre line as points x,y in um, for example "0,0 20,0 20,10".
+    #[arg(long)]
+    path: Option<String>,
+    /// Net of the conductor, a port of the cell.
+    #[arg(long, default_value = "n")]
+    net: String,
+    /// Cell name.
+    #[arg(long, default_value = "route")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
 fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let kind = by_name(&args.dev)?;
     let w = um_to_nm(args.w, "W")?;
@@ -188,12 +225,48 @@ fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+fn route(args: &RouteArgs) -> Result<Vec<PathBuf>, String> {
+    let stack = Stack::parse(&args.layer)?;
+    let length = args.length.map(|length| um_to_nm(length, "length")).transpose()?;
+    let path = match (&args.path, length) {
+        (Some(text), length) => {
+            let path = parse_path(text)?;
+            if let Some(length) = length.filter(|&length| length != path_length(&path)) {
+                return Err(format!(
+                    "the path is {} um long, not the {} um of --length",
+                    nm_to_um(path_length(&path)),
+                    nm_to_um(length)
+                ));
+            }
+            path
+        }
+        (None, Some(length)) => vec![(0, 0), (length, 0)],
+        (None, None) => return Err("a route needs --length or --path".into()),
+    };
+    let mut route = ShieldedRoute::new(stack, &path).net(&args.net).shield(&args.shield).name(&args.name);
+    if let Some(width) = args.width {
+        route = route.width(um_to_nm(width, "width")?);
+    }
+    if let Some(space) = args.space {
+        route = route.space(um_to_nm(space, "space")?);
+    }
+    if let Some(plane) = &args.plane {
+        if !plane.eq_ignore_ascii_case(stack.below.name) {
+            return Err(format!("a plane under {} must be on {}, not on {plane}", stack.layer.name, stack.below.name));
+        }
+        route = route.plane(true);
+    }
+    let cell = route.build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
 fn main() -> ExitCode {
     let command = Command::parse();
     let result = match &command.action {
         Action::Prim(Prim::Diffpair(args)) => diffpair(args),
         Action::Prim(Prim::Mirror(args)) => mirror(args),
         Action::Prim(Prim::Guardring(args)) => guardring(args),
+        Action::Prim(Prim::Route(args)) => route(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {

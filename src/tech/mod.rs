@@ -114,10 +114,12 @@ pub mod rule {
     pub const LI_5: i64 = 80; // li enclosure of licon, one direction
     pub const CT_1: i64 = 170; // mcon size
     pub const CT_2: i64 = 190; // mcon spacing
+    pub const CT_4: i64 = 0; // li1 enclosure of mcon
     pub const M1_1: i64 = 140;
     pub const M1_2: i64 = 140;
     pub const M1_4: i64 = 30; // met1 enclosure of mcon
     pub const M1_5: i64 = 60; // met1 enclosure of mcon, adjacent edges
+    pub const M1_3AB: i64 = 280; // spacing beside metal wider than 3 um
     pub const M1_6: i64 = 83_000; // met1 area, nm^2
     pub const VIA_1A: i64 = 150; // via size
     pub const VIA_2: i64 = 170; // via spacing
@@ -128,5 +130,21 @@ pub mod rule {
     pub const M2_3AB: i64 = 280; // spacing beside metal wider than 3 um
     pub const M2_4: i64 = 55; // met2 enclosure of via
     pub const M2_5: i64 = 85; // met2 enclosure of via, adjacent edges
+    pub const VIA2_1A: i64 = 200; // via2 size
+    pub const VIA2_2: i64 = 200; // via2 spacing
+    pub const VIA2_4: i64 = 40; // met2 enclosure of via2
+    pub const VIA2_5: i64 = 85; // met2 enclosure of via2, adjacent edges
+    pub const M3_1: i64 = 300;
+    pub const M3_2: i64 = 300;
+    pub const M3_3CD: i64 = 400; // spacing beside metal wider than 3 um
+    pub const M3_4: i64 = 65; // met3 enclosure of via2
+    pub const VIA3_1: i64 = 200; // via3 size
+    pub const VIA3_2: i64 = 200; // via3 spacing
+    pub const VIA3_4: i64 = 60; // met3 enclosure of via3
+    pub const VIA3_5: i64 = 90; // met3 enclosure of via3, adjacent edges
+    pub const M4_1: i64 = 300;
+    pub const M4_2: i64 = 300;
+    pub const M4_3: i64 = 65; // met4 enclosure of via3
+    pub const M4_5AB: i64 = 400; // spacing beside metal wider than 3 um
     pub const LU_REACH: i64 = 15_000; // LU.2 and LU.3: diffusion to a tap contact
 }
