@@ -111,6 +111,43 @@ impl Cell {
         }
     }
 
+    /// Copies the shapes, devices and passives of `other` into this cell, moved by (`dx`, `dy`).
+    /// Device names take `prefix` in front. Every port of `other` is renamed as `nets` maps it, and
+    /// its inner nets take `prefix` too, so that two copies stay apart. Pins are not copied.
+    pub fn place(&mut self, other: &Cell, dx: i64, dy: i64, prefix: &str, nets: &[(&str, &str)]) -> Result<(), String> {
+        if let Some((port, _)) = nets.iter().find(|(port, _)| !other.ports.iter().any(|own| own == port)) {
+            return Err(format!("{} has no port {port}", other.name));
+        }
+        let rename = |net: &String| -> Result<String, String> {
+            match nets.iter().find(|(port, _)| port == net) {
+                Some((_, outer)) => Ok(outer.to_string()),
+                None if other.ports.contains(net) => {
+                    Err(format!("port {net} of {} is not joined to a net", other.name))
+                }
+                None => Ok(format!("{prefix}{net}")),
+            }
+        };
+        let mut devices = Vec::new();
+        for device in &other.devices {
+            let mut nets = device.nets.clone();
+            for net in &mut nets {
+                *net = rename(net)?;
+            }
+            devices.push(Device { name: format!("{prefix}{}", device.name), nets, ..device.clone() });
+        }
+        let mut passives = Vec::new();
+        for passive in &other.passives {
+            let nets = passive.nets.iter().map(rename).collect::<Result<Vec<_>, _>>()?;
+            passives.push(Passive { name: format!("{prefix}{}", passive.name), nets, ..passive.clone() });
+        }
+        self.devices.extend(devices);
+        self.passives.extend(passives);
+        for shape in &other.shapes {
+            self.add(shape.layer, shape.rect.translate(dx, dy));
+        }
+        Ok(())
+    }
+
     pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| &shape.rect)
     }
@@ -141,5 +178,67 @@ impl Cell {
             written.push(path);
         }
         Ok(written)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::{MET1, MET2};
+
+    fn inner() -> Cell {
+        let mut cell = Cell::new("unit");
+        cell.ports = vec!["a".into(), "b".into()];
+        cell.add(MET1, Rect::new(0, 0, 100, 200));
+        cell.add_pin("a", MET1, Rect::new(0, 0, 100, 200));
+        let device = |name: &str, nets: [&str; 4]| Device {
+            name: name.into(),
+            nets: nets.map(String::from),
+            model: "sky130_fd_pr__nfet_01v8",
+            w: 1_000,
+            l: 150,
+            sa: 265,
+            sb: 265,
+        };
+        cell.devices.push(device("m1", ["a", "mid", "b", "b"]));
+        cell.devices.push(device("m2", ["mid", "a", "b", "b"]));
+        cell.passives.push(Passive {
+            name: "r1".into(),
+            nets: vec!["mid".into(), "b".into()],
+            model: "sky130_fd_pr__res_high_po_0p35",
+            params: vec![("l", 2_000)],
+        });
+        cell
+    }
+
+    #[test]
+    fn placed_copies_are_renamed_and_moved() {
+        let unit = inner();
+        let mut top = Cell::new("top");
+        top.add(MET2, Rect::new(0, 0, 10, 10));
+        top.place(&unit, 1_000, -500, "x1_", &[("a", "in"), ("b", "vss")]).unwrap();
+        top.place(&unit, 3_000, 0, "x2_", &[("a", "out"), ("b", "vss")]).unwrap();
+        assert_eq!(top.shapes.len(), 3);
+        assert_eq!(top.shapes[1].rect, Rect::new(1_000, -500, 1_100, -300));
+        assert_eq!(top.shapes[2].rect, Rect::new(3_000, 0, 3_100, 200));
+        assert!(top.pins.is_empty());
+        let names: Vec<&str> = top.devices.iter().map(|device| device.name.as_str()).collect();
+        assert_eq!(names, ["x1_m1", "x1_m2", "x2_m1", "x2_m2"]);
+        assert_eq!(top.devices[0].nets, ["in", "x1_mid", "vss", "vss"]);
+        assert_eq!(top.devices[3].nets, ["x2_mid", "out", "vss", "vss"]);
+        assert_eq!(top.passives[1].name, "x2_r1");
+        assert_eq!(top.passives[1].nets, ["x2_mid", "vss"]);
+        assert_eq!(top.devices[2].w, 1_000);
+    }
+
+    #[test]
+    fn every_port_must_be_joined() {
+        let unit = inner();
+        let mut top = Cell::new("top");
+        let err = top.place(&unit, 0, 0, "x1_", &[("a", "in")]).unwrap_err();
+        assert!(err.contains("port b of unit is not joined"), "{err}");
+        let err = top.place(&unit, 0, 0, "x1_", &[("a", "in"), ("b", "vss"), ("c", "x")]).unwrap_err();
+        assert!(err.contains("unit has no port c"), "{err}");
+        assert!(top.shapes.is_empty() && top.devices.is_empty());
     }
 }
