@@ -185,6 +185,76 @@ The characterisation row takes the 99% interval of a 40-sample sigma around 1.97
 and the nominal row holds the extracted ratio error within 0.02%, a hundredth of the sigma. A finger
 missing from one side (12.5%) fails it.
 
+## Shielded route
+
+The filter nodes, the gates of gm2 and the common-mode sense node are routed shielded. `ShieldedRoute`
+draws a conductor along a Manhattan path of points on its centre line, with a grounded shield on each
+side on the same metal and, where asked, a grounded plane on the metal below. The routine draws into any
+cell and returns a `RoutePlace` with the conductor's two end shapes and the shield and plane shapes, so
+that a cell that joins devices with the route can place its own contacts and pins.
+
+```
+wiggen prim route --layer met2 --shield vss --length 40 --plane met1 --name shielded_m2 --out build/route
+```
+
+| layer | conductor and space, least | shield | cut to the layer below | plane on |
+|---|---|---|---|---|
+| met1 | 0.14 um (m1.1, m1.2) | 0.23 um | mcon | li1 |
+| met2 | 0.14 um (m2.1, m2.2) | 0.26 um | via | met1 |
+| met3 | 0.3 um (m3.1, m3.2) | 0.33 um | via2 | met2 |
+| met4 | 0.3 um (m4.1, m4.2) | 0.33 um | via3 | met3 |
+
+- `--width` and `--space` default to the layer's minimum, and a smaller value is refused with the rule
+  it breaks. A conductor wider than 3 um takes the wide spacing (m1.3ab, m2.3ab, m3.3cd, m4.5ab).
+- The shield is as narrow as a cut with both metals' enclosures across it allows.
+- At a bend the outer shields of the two segments run out to the outer corner and the inner ones end
+  where they meet, so each side of the conductor is one closed shape. A straight run given as several
+  points is drawn as one segment.
+- With a plane, vias at a pitch of 1 um tie both shields to it along every straight run, clear of the
+  corners. Without a plane, a bridge on the layer below crosses under the conductor once in each straight
+  run that has room, with a via into each shield.
+- The plane stops one end clearance short of each end (0.46 um for a met2 route over met1), so that a
+  device can join the conductor's end from the layer below. Each end shape is that last stretch of the
+  conductor.
+
+| port | function |
+|---|---|
+| n, or the name given | conductor, a pin at each end |
+| vss, or the shield's name | shields and plane |
+
+Refusals of the generator's own, not of the kit: a route shorter than its two end clearances and one
+shield via (1.24 um on met2), a first or last stretch shorter than its end clearance and the shield
+corner, and a path that comes back within one rule spacing of itself, judged on the bounding boxes of
+its segments. The last one also refuses a jog narrower than the route with its shields plus one
+spacing (1.08 um on met2), although such a jog could be drawn, and names it as a path that turns back.
+
+The route alone holds no device. `signoff run` passes it in drc and lef, but lvs fails any cell whose
+schematic holds no device, so the route is signed off inside the RC section that uses it.
+
+### Capacitance of the shield
+
+`benches/prims/route_cap.py GDS CELL` runs Magic's extraction on one cell and prints the capacitance of
+the net `n` to each other net and in total. The figures below are from routes of minimum width and
+space built by `wiggen prim route --length 30` and `--length 40`, and the figure per um is the
+difference of the two divided by 10 um, which removes the ends.
+
+| layer | with plane, per um | without plane, per um | conductor alone, per um |
+|---|---|---|---|
+| met1 | 0.265 fF | 0.233 fF | 0.085 fF |
+| met2 | 0.277 fF | 0.232 fF | 0.078 fF |
+| met3 | 0.280 fF | 0.219 fF | 0.086 fF |
+| met4 | 0.283 fF | 0.221 fF | 0.076 fF |
+
+The conductor alone is the area and perimeter capacitance to the substrate in Magic's tech file
+(17.5 aF/um^2 and 37.76 aF/um for met2), and Magic's extraction of a met2 conductor drawn without its
+shields gave the same 0.078 fF/um. Nearly all of a shielded route's capacitance goes to the shield
+net, and less than 0.02 fF of it to the substrate.
+
+A 30 um met2 route over a met1 plane reads 8.28 fF in total, against 2.35 fF for the conductor alone.
+The shield therefore adds 5.93 fF, which is 1.2% of a 0.5 pF filter capacitor, and the whole route is
+1.7% of it, both under the 5% that the design allows. `tests/test_route_cap.py` holds the 30 um figure
+and the figure per um within 1%.
+
 ## Layout rule check
 
 Extraction gives only R and C, so a missing guard ring or dummy changes no simulation. `wiggen check`
