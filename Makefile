@@ -6,7 +6,8 @@ PYTHON ?= python3
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
-	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split
+	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
+	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -40,6 +41,17 @@ PRIM_pair_nvt_l0p5 := diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --p
 PRIM_mirror_1to4 := mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell
 PRIM_mirror_plvt_tail := mirror --dev pfet_01v8_lvt --w 4 --l 2 --ratio 1:4:2 --dummies 2 --guard nwell
 PRIM_mirror_nvt_split := mirror --dev nfet_03v3_nvt --w 1 --l 0.5 --ratio 1:1 --dummies 1
+
+# The OTA's nulling resistor Rz near 8 kOhm, until the sizing sets it, and the beta-multiplier's
+# resistor near 100 kOhm in four segments of 11.5 squares.
+PRIM_nulling_res := polyres --dev res_high_po_0p35 --squares 20
+PRIM_bias_res := polyres --dev res_xhigh_po_0p69 --squares 46 --segments 4
+# Edge sizes: the least length of res_high_po_0p35 that Magic's rules pass (1.457 squares round to
+# 0.51 um), the widest res_high_po folded in two, and the narrowest res_xhigh_po in three segments on a
+# rail of another name.
+PRIM_res_high_lmin := polyres --dev res_high_po_0p35 --squares 1.457
+PRIM_res_high_5p73 := polyres --dev res_high_po_5p73 --squares 4 --segments 2
+PRIM_res_xhigh_0p35 := polyres --dev res_xhigh_po_0p35 --squares 30 --segments 3 --rail sub
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))

@@ -1,11 +1,12 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use clap::error::ErrorKind;
 use clap::{Args, Parser, Subcommand};
 
 use wiggen::geometry::um_to_nm;
 use wiggen::prim::mirror::Mirror;
-use wiggen::prim::{Centroid, GuardRing, RingTap};
+use wiggen::prim::{Centroid, GuardRing, PolyRes, RingTap};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -43,6 +44,8 @@ enum Prim {
     Mirror(MirrorArgs),
     /// Closed guard ring of tap, licon, li1 and met1 around an empty space.
     Guardring(GuardringArgs),
+    /// Poly resistor of a fixed kit width, folded into equal segments in series, with a substrate tap.
+    Polyres(PolyresArgs),
 }
 
 /// A guard ring around a cell, and the rail that it ties.
@@ -145,6 +148,29 @@ struct GuardringArgs {
     out: PathBuf,
 }
 
+#[derive(Args)]
+struct PolyresArgs {
+    /// Kit resistor, for example res_high_po_0p35 or res_xhigh_po_0p69.
+    #[arg(long)]
+    dev: String,
+    /// Squares of the whole resistor. Each segment is squares x W / segments long, rounded to the
+    /// nearest 5 nm.
+    #[arg(long, allow_negative_numbers = true)]
+    squares: f64,
+    /// Segments side by side, joined in series at alternate ends.
+    #[arg(long, default_value_t = 1, allow_negative_numbers = true)]
+    segments: usize,
+    /// Net of the substrate tap.
+    #[arg(long, default_value = "vss")]
+    rail: String,
+    /// Cell name.
+    #[arg(long, default_value = "polyres")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
 fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let kind = by_name(&args.dev)?;
     let w = um_to_nm(args.w, "W")?;
@@ -188,12 +214,30 @@ fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+fn polyres(args: &PolyresArgs) -> Result<Vec<PathBuf>, String> {
+    let resistor = PolyRes::by_name(&args.dev, args.squares)?;
+    let cell = resistor.segments(args.segments).rail(&args.rail).name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
 fn main() -> ExitCode {
-    let command = Command::parse();
+    // A command line that does not parse is refused in one line, as every other refusal is.
+    let command = match Command::try_parse() {
+        Ok(command) => command,
+        Err(err) if err.use_stderr() && err.kind() != ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand => {
+            let text = err.to_string();
+            let message = text.split("\n\n").next().unwrap_or_default();
+            let line = message.split_whitespace().collect::<Vec<_>>().join(" ");
+            eprintln!("wiggen: {}", line.trim_start_matches("error: "));
+            return ExitCode::from(2);
+        }
+        Err(err) => err.exit(),
+    };
     let result = match &command.action {
         Action::Prim(Prim::Diffpair(args)) => diffpair(args),
         Action::Prim(Prim::Mirror(args)) => mirror(args),
         Action::Prim(Prim::Guardring(args)) => guardring(args),
+        Action::Prim(Prim::Polyres(args)) => polyres(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {

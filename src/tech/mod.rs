@@ -92,8 +92,13 @@ pub mod rule {
     pub const POLY_4: i64 = 75; // poly to diff
     pub const POLY_7: i64 = 250; // diff beyond gate
     pub const POLY_8: i64 = 130; // poly endcap beyond diff
+    pub const POLY_9: i64 = 480; // poly resistor to poly or diff/tap
+    pub const P_POLY_1A: i64 = 350; // p+ poly resistor width, as Magic's full rules name it
     pub const LICON_1: i64 = 170; // licon size
+    pub const LICON_1B: i64 = 190; // licon width on a poly resistor
+    pub const LICON_1C: i64 = 2000; // licon length on a poly resistor
     pub const LICON_2: i64 = 170; // licon spacing
+    pub const LICON_2C: i64 = 510; // spacing of the long edges of resistor licons
     pub const LICON_5A: i64 = 40; // diff enclosure of licon
     pub const LICON_5C: i64 = 60; // diff enclosure of licon, one direction
     pub const LICON_7: i64 = 120; // tap enclosure of licon, one direction
@@ -107,6 +112,10 @@ pub mod rule {
     pub const NPC_4: i64 = 90; // npc to gate
     pub const NSD_PSD_5: i64 = 125; // implant enclosure of diff or tap
     pub const NSD_PSD_1: i64 = 380;
+    pub const RPM_1A: i64 = 1270; // rpm width, also urpm.1a
+    pub const RPM_3: i64 = 200; // rpm enclosure of a poly resistor
+    pub const RPM_4: i64 = 110; // psdm enclosure of a poly resistor
+    pub const RPM_5: i64 = 95; // npc enclosure of a poly resistor
     pub const LVTN_4B: i64 = 180; // lvtn enclosure of gate
     pub const HVTP_4: i64 = 180; // hvtp enclosure of gate
     pub const LI_1: i64 = 170;

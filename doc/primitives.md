@@ -185,6 +185,113 @@ The characterisation row takes the 99% interval of a 40-sample sigma around 1.97
 and the nominal row holds the extracted ratio error within 0.02%, a hundredth of the sigma. A finger
 missing from one side (12.5%) fails it.
 
+## Poly resistor
+
+`PolyRes::by_name("res_high_po_0p35", 20.0).segments(1).rail("vss")`, or on the command line
+`wiggen prim polyres --dev res_high_po_0p35 --squares 20 --segments 1 --rail vss`, draws a poly
+resistor of one of the kit's fixed widths. The device is one of res_high_po and res_xhigh_po at 0.35,
+0.69, 1.41, 2.85 or 5.73 um, and any other name is refused with the list. The resistor is folded into N
+equal segments that stand side by side, 0.48 um apart (poly.9), and are joined in series on met1 at
+alternate ends. Each segment is one kit device in the schematic, and LVS merges them in series. A
+segment's body is squares × W / N long, rounded to the nearest 5 nm point, so 46 squares of 0.69 um in
+four segments are 7.935 um each.
+
+Each segment is drawn as follows:
+
+- The poly.res marker (66/13) covers the body exactly. Magic reads the marker less 0.08 um at each end
+  as the resistor and adds the 0.16 um back, so the extracted l is the marker's length.
+- The poly runs 2.08 um beyond the marker at each end. Each head carries licons of 0.19 by 2 um
+  (licon.1b and licon.1c) from the marker's edge outward, 0.08 um inside the poly's sides and 0.51 um
+  apart (licon.2c) on the wider devices. li1 covers the head from 0.08 um inside the marker, mcons fill
+  it, and met1 covers the mcons.
+- psdm extends 0.11 um beyond the poly of the whole array (rpm.4) and npc 0.095 um (rpm.5). rpm, or
+  urpm for res_xhigh_po, extends 0.2 um (rpm.3) and is at least 1.27 um wide (rpm.1a).
+
+A p-tap strip stands 0.48 um to the left of the first segment, as tall as the poly, with licon, li1,
+mcon and met1 along it. It ties the substrate terminal of every device, and its met1 is the rail's
+pin. The psdm of the array extends over it.
+
+| port | function |
+|---|---|
+| r0 | bottom head of the first segment |
+| r1 | free head of the last segment: its top for an odd count, its bottom for an even one |
+| vss, or the rail's name | substrate tap, the third terminal of every device |
+
+The kit's table gives a least length of 0.5 um for every width. Magic's full rules hold the resistor
+that it reads, 0.16 um shorter than the marker, to the 0.35 um width of P+ poly.1a along its length as
+well, so a 0.5 um body fails them. The kit's own generator at 0.5 um fails the same way once its GDS is
+read back. The generator therefore refuses bodies under 0.51 um and names the rule. A cell's GDS passes
+50 KB beyond 111 segments of the 0.35 um devices and 33 of the 5.73 um ones, and such a cell is refused.
+
+| cell | command | size (um) |
+|---|---|---|
+| nulling_res | `--dev res_high_po_0p35 --squares 20` | 1.825 by 11.56 |
+| bias_res | `--dev res_xhigh_po_0p69 --squares 46 --segments 4` | 5.415 by 12.495 |
+| res_high_lmin | `--dev res_high_po_0p35 --squares 1.457` (0.51 um) | 1.825 by 5.07 |
+| res_high_5p73 | `--dev res_high_po_5p73 --squares 4 --segments 2` | 13.155 by 16.02 |
+| res_xhigh_0p35 | `--dev res_xhigh_po_0p35 --squares 30 --segments 3 --rail sub` | 3.225 by 8.06 |
+
+`nulling_res` is the OTA's nulling resistor Rz and `bias_res` the beta multiplier's resistor. Both
+sizes stand until the sizing of the OTA replaces them.
+
+### Value
+
+The bench `benches/prims/polyres_value.sp` drives 1 uA into r0, holds r1 and the substrate at ground
+and prints V(r0)/I in kOhm. It prints an error in place of the figure unless the current returns
+through r1 within 0.1% and V(r0) is positive, so an open, shorted or leaking cell gives no figure. An
+ideal 10 kOhm resistor in place of the cell reads 10.00 (`tests/test_polyres_bench.py`).
+
+Magic's device table gives (rho·L + 2·term) / W per segment, with rho = 319.8 ohm/sq and term =
+194.82 ohm·um for res_high_po, and 2000 ohm/sq and 188.2 ohm·um for res_xhigh_po. The models differ from
+this in the width:
+
+- res_high_po: R = 325 ohm/sq × (L + 0.247) / Weff + 345.83 / (Weff + 0.1558), with one head, and
+  Weff = W - 0.001 - 0.0672 × max(0.69 - W, 0) + 2000 × CD, where CD is the corner's poly CD shift in
+  um. The body has tc1 = 0.514e-3 /K and tc2 = 1.22e-6 /K² about 30 C, and the head none.
+- res_xhigh_po: R = 2000 ohm/sq × (L - 0.0592) / W' + 2 × 188.2 / (W' + 1.41), with W' = W - 0.056 -
+  0.0672 × max(0.69 - W, 0). The body has tc1 = -2.47e-3 /K and tc2 = 2.7e-6 /K² about 25 C, and the
+  heads -4.3e-4 /K and -1.3e-5 /K².
+
+At 0.35 um the model's effective width of 0.326 um puts the sheet at 348.8 ohm per drawn square, 9% over
+Magic's rho, and res_xhigh_po_0p69 has 2177 against 2000. The hand figures below are therefore worked
+from the models' effective widths. Magic's figure is given for comparison.
+
+| cell | Magic | hand, 27 C | schematic | extracted |
+|---|---|---|---|---|
+| nulling_res | 7.509 | 7.928 | 7.928 | 7.928 |
+| bias_res | 94.18 | 99.63 | 100.11 | 100.11 |
+| res_high_lmin | 1.579 | 1.471 | 1.471 | 1.471 |
+| res_high_5p73 | 1.415 | 1.444 | 1.444 | 1.444 |
+| res_xhigh_0p35 | 63.23 | 76.43 | 76.81 | 76.81 |
+
+All values are in kOhm at tt. The figures of `nulling_res` come from `signoff sim -j 1
+signoff/prims.toml polyres_value --corner tt`, with and without `--schematic`. The others come from our
+own ngspice runs of the same deck at tt and 27 C, with the cell wrapped in a subcircuit named
+nulling_res, on `build/prims/CELL.spice` and on the netlist of `signoff extract signoff/prims.toml CELL`.
+
+The res_xhigh_po cells read 0.49% over the hand figure because ngspice drops the body's temperature
+coefficients. The body is a behavioural resistor whose value depends on its own voltages, and such a
+resistor takes no tc1 or tc2 from its model. Without them the hand figures are 100.12 and 76.81 kOhm.
+A 7.935 um res_xhigh_po_0p69 at 1 uA reads 25.029 mV at 25 C and 24.997 mV at 125 C, the heads alone,
+where the model card gives -22%. A beta multiplier simulated with these devices will therefore not show
+the resistor's temperature coefficient.
+
+`nulling_res` is held to 5% of the hand figure at tt, 7.532 to 8.324 kOhm. A second row holds it at
+every corner to the range of the model at the corners' temperatures and poly CD. The widest width
+(+5.5 nm CD, as at ss) at -40 C gives 7.478 kOhm and the narrowest (-5.5 nm, as at ff) at 125 C gives
+8.655 kOhm, so the row is 7.47 to 8.66 kOhm. The corners of `signoff/prims.toml` set no `res`, so the
+sheet resistance stays nominal.
+
+| corner | hand | schematic | extracted |
+|---|---|---|---|
+| tt, 27 C | 7.928 | 7.928 | 7.928 |
+| ss, 125 C, +5.5 nm | 8.105 | 8.105 | 8.105 |
+| ff, -40 C, -5.5 nm | 7.984 | 7.984 | 7.984 |
+
+These are from `signoff sim -j 1 signoff/prims.toml polyres_value`, with and without `--schematic`.
+Magic's extraction gives each segment the drawn l and adds only capacitance with `parasitics = "c"`,
+so the extracted figures equal the schematic's.
+
 ## Layout rule check
 
 Extraction gives only R and C, so a missing guard ring or dummy changes no simulation. `wiggen check`
