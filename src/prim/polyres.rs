@@ -8,7 +8,7 @@ use crate::tech::*;
 /// Poly beyond the resistor marker at each end: one resistor licon and its enclosure.
 pub const HEAD: i64 = LICON_1C + LICON_8A;
 
-/// Licons, mcons and the head's met1 stay this far inside the poly's sides.
+/// Licons and mcons stay this far inside the sides of the poly and of the head's li1.
 const HEAD_INSET: i64 = LICON_8A;
 
 /// Shortest body that Magic's full rules pass. Magic reads the body less one licon enclosure at
