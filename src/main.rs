@@ -5,7 +5,7 @@ use clap::{Args, Parser, Subcommand};
 
 use wiggen::geometry::um_to_nm;
 use wiggen::prim::mirror::Mirror;
-use wiggen::prim::{Centroid, GuardRing, RingTap};
+use wiggen::prim::{Centroid, GuardRing, PseudoRes, RingTap, WellTie};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -43,6 +43,8 @@ enum Prim {
     Mirror(MirrorArgs),
     /// Closed guard ring of tap, licon, li1 and met1 around an empty space.
     Guardring(GuardringArgs),
+    /// Pseudo-resistor: PMOS devices in series from a to b, every gate on g.
+    Pseudores(PseudoresArgs),
 }
 
 /// A guard ring around a cell, and the rail that it ties.
@@ -145,6 +147,32 @@ struct GuardringArgs {
     out: PathBuf,
 }
 
+#[derive(Args)]
+struct PseudoresArgs {
+    /// Device kind, a PMOS such as pfet_01v8.
+    #[arg(long)]
+    dev: String,
+    /// Devices in series.
+    #[arg(long, default_value_t = 2)]
+    series: usize,
+    /// Width of each device in um.
+    #[arg(long, default_value_t = 0.42)]
+    w: f64,
+    /// Gate length of each device in um.
+    #[arg(long, default_value_t = 10.0)]
+    l: f64,
+    /// source (each device in an n-well of its own, tied to its source, the terminal toward a) or the
+    /// name of a port that takes one n-well for every device.
+    #[arg(long, default_value = "source")]
+    well: String,
+    /// Cell name.
+    #[arg(long, default_value = "pseudores")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
 fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let kind = by_name(&args.dev)?;
     let w = um_to_nm(args.w, "W")?;
@@ -188,12 +216,44 @@ fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+fn pseudores(args: &PseudoresArgs) -> Result<Vec<PathBuf>, String> {
+    let kind = by_name(&args.dev)?;
+    let w = um_to_nm(args.w, "W")?;
+    let l = um_to_nm(args.l, "L")?;
+    let resistor = PseudoRes::new(AnyMos(kind), w, l).series(args.series).well(WellTie::parse(&args.well));
+    let cell = resistor.name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
+/// A clap error as one line: its message with the argument lists folded in, and no usage or hint.
+fn one_line(err: &clap::Error) -> String {
+    if err.kind() == clap::error::ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand {
+        return "a subcommand is needed (wiggen --help lists them)".to_string();
+    }
+    let text = err.to_string();
+    let lines: Vec<&str> = text
+        .lines()
+        .take_while(|line| !line.starts_with("Usage:") && !line.starts_with("For more information"))
+        .map(str::trim)
+        .filter(|line| !line.is_empty())
+        .collect();
+    lines.join(" ").trim_start_matches("error: ").to_string()
+}
+
 fn main() -> ExitCode {
-    let command = Command::parse();
+    let command = match Command::try_parse() {
+        Ok(command) => command,
+        Err(err) if !err.use_stderr() => err.exit(),
+        Err(err) => {
+            eprintln!("wiggen: {}", one_line(&err));
+            return ExitCode::from(2);
+        }
+    };
     let result = match &command.action {
         Action::Prim(Prim::Diffpair(args)) => diffpair(args),
         Action::Prim(Prim::Mirror(args)) => mirror(args),
         Action::Prim(Prim::Guardring(args)) => guardring(args),
+        Action::Prim(Prim::Pseudores(args)) => pseudores(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {
