@@ -6,7 +6,8 @@ PYTHON ?= python3
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
-	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split
+	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
+	filter_r1 filter_r2 pseudores_lmin pseudores_lmax pseudores_series4 pseudores_ring
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -40,6 +41,17 @@ PRIM_pair_nvt_l0p5 := diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --p
 PRIM_mirror_1to4 := mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell
 PRIM_mirror_plvt_tail := mirror --dev pfet_01v8_lvt --w 4 --l 2 --ratio 1:4:2 --dummies 2 --guard nwell
 PRIM_mirror_nvt_split := mirror --dev nfet_03v3_nvt --w 1 --l 0.5 --ratio 1:1 --dummies 1
+
+# The offset loop's filter resistors, R1 near 1e11 Ohm and R2 at a tenth of it on one gate bias. Both
+# sizes stand until the sizing of the OTA replaces them.
+PRIM_filter_r1 := pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well source
+PRIM_filter_r2 := pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 1 --well vbody
+# Edge sizes: the shortest and longest gate that the pfet_01v8 models take at W = 0.42 um, four devices on
+# wells of their own, and four of the longest gate on one well, whose row takes a tap ring.
+PRIM_pseudores_lmin := pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 0.15 --well source
+PRIM_pseudores_lmax := pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 20.195 --well vbody
+PRIM_pseudores_series4 := pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 10 --well source
+PRIM_pseudores_ring := pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 20.195 --well vbody
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))

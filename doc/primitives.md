@@ -185,6 +185,119 @@ The characterisation row takes the 99% interval of a 40-sample sigma around 1.97
 and the nominal row holds the extracted ratio error within 0.02%, a hundredth of the sigma. A finger
 missing from one side (12.5%) fails it.
 
+## Pseudo-resistor
+
+`PseudoRes::new(Pfet01v8, w, l).series(2).well(WellTie::Source)` draws `series` PMOS devices in series
+from `a` to `b`, every gate on `g`. The devices work in weak inversion at Vds = 0, and their gate bias
+comes from a replica branch outside the cell, one per DC level. The cell holds no bias and no ideal
+element.
+
+The n-well can be tied in two ways:
+
+- `--well source` (the default) puts each device on a diffusion and in an n-well of its own, tied to
+  its source, which is the terminal toward `a`. Every device then sees no body effect, whatever the
+  level of the chain. The wells stand 1.27 um apart (nwell.2a), so each device adds two ties and a well
+  spacing, 2.99 um, to the width of its own row.
+- `--well NET` puts all devices on one diffusion in one n-well, tied to the port NET. The internal
+  diffusions are contacted but carry no pin.
+
+The rows are drawn by the MOS row of the pair and the mirror, with a tie at each end of every row, or a
+tap ring where the ends leave diffusion beyond the 14.83 um tie reach (four devices of L = 20.195 um on
+one well). All pins are on met2. The chain's nets run on met2 straps right above the diffusion, and the
+straps of `a` and `b` reach out over the end ties. The well strap sits above them, and with own wells
+each source column rises to the strap of its own row. The gate contacts are below the diffusion, joined
+by the met2 bus `g`.
+
+| port | function |
+|---|---|
+| a | end of the chain, source of the first device |
+| b | end of the chain, drain of the last device |
+| g | every gate |
+| NET | the shared n-well and its ties, only with `--well NET` |
+
+The generator draws every W and L that the kit's models take for the PMOS kinds. It refuses a size
+outside the kit's limits, a series of 0 and a well port named like a net of the chain. An NMOS kind is
+refused because its body would be the common substrate, since wiggen draws no deep n-well. This refusal
+is the generator's own and stands in the pending list.
+
+| cell | command | area |
+|---|---|---|
+| filter_r1 | `pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well source` | 43.9 um^2 |
+| filter_r2 | `pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 1 --well vbody` | 7.7 um^2 |
+| pseudores_lmin | `pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 0.15 --well source` | 4.1 um^2 |
+| pseudores_lmax | `pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 20.195 --well vbody` | 38.3 um^2 |
+| pseudores_series4 | `pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 10 --well source` | 90.0 um^2 |
+| pseudores_ring | `pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 20.195 --well vbody` | 266.7 um^2 |
+
+The areas are the figures of `signoff run` on these six cells, which passed drc, lvs, pex and lef.
+filter_r1 and filter_r2 are the filter's R1 and R2. Their sizes stand until the sizing of the OTA
+replaces them.
+
+### Resistance at one gate bias
+
+The bench `benches/prims/pseudores_r.sp` holds both ends of filter_r1 and filter_r2 at 0.5 V. This is
+the filter's planned level, since the filters sit at A2's output level, which must stay at or below
+0.5 V for the PMOS gm2 gates at ss and 1.1 V. Both gates come from one replica of filter_r1's device:
+a pfet_01v8 of W = 0.42 um and L = 10 um with m = 2000, its source and well at 0.5 V, its gate tied to
+its drain and pulled down by an ideal 1 nA. The bench prints 1/Re(I/V) between `a` and `b` at 1 mHz in
+GOhm, and an error line in place of a figure when the real part is negative or R is above 1e3 GOhm.
+A pair with its gate 1.3 V above the level still reads 7e3 GOhm there.
+
+Note that the deck sets gmin to 1e-15 S. The replica's drain sits about 0.45 V from its well, and
+ngspice puts gmin across that junction in each of its 2000 units, which at the default 1e-12 S draws
+0.8 nA of the 1 nA. An ngspice trial of the two devices with K = 1934 read 359 GOhm at the default gmin
+and 96 GOhm at 1e-15 S. The same will hold for any replica drawn as many small devices in the bias
+cell.
+
+Each device at Vds = 0 conducts I_F/U_T, where I_F is its saturation current at the same gate-source
+voltage. With I_F = I_rep/K from the replica, R = series · U_T · K / I_rep, with U_T = kT/q at the
+corner's temperature. K = 2000 puts R1 at 1e11 Ohm at tt.
+
+| corner | hand | R1 schematic | R1 extracted | R2 schematic | R2 extracted | gate |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 103.46 | 91.66 | 100.82 | 2.227 | 4.388 | 0.046 V |
+| ss, 125 C | 137.24 | 112.85 | 12.17 | 0.825 | 1.464 | 0.206 V |
+| ff, -40 C | 80.37 | 77.03 | 85.55 | 3.772 | 7.829 | -0.093 V |
+
+R in GOhm, from `signoff sim signoff/prims.toml pseudores_r` (extracted) and the same with
+`--schematic`. At tt the extracted R1 is 0.974 of the hand figure. An operating point of one device at
+the tt gate bias gives 4.4% more current at Vsd = 1 mV (taken as I_F) than at the replica's 0.45 V,
+which predicts 0.958. The schematic reads 9% lower than the extraction because its devices carry
+sa = sb = 0.265 um, and the replica and Magic's extraction carry none. The replica in the bias cell
+must therefore be drawn with the same diffusion ends as the pseudo-resistor.
+
+We found three problems that the sizing must solve:
+
+- At ss and 125 C the extracted R1 is 12.2 GOhm. With own wells, each device's drain junction lies
+  across its channel at zero bias and conducts about 1.5e-10 S, against 1.7e-11 S of channel. The
+  schematic has no junction areas and misses it. With ad, as, pd and ps removed from the extracted
+  cells, the ss deck reads 120.4 GOhm. In a trial of the same devices on one well, the well at the
+  0.5 V level read 447 GOhm, since the middle node then leaks into the well, and a well at vdd read
+  178 GOhm. The row filter_r1_r_ss fails for this reason and stands in the pending list.
+- R1/R2 on one gate bias is 23.0 at tt, 8.3 at ss and 10.9 at ff (extracted), not 10. The 1 um device
+  has another threshold and temperature coefficient than the 10 um one, so R2 would need its own
+  replica or the same L as R1.
+- At ff and -40 C the replica's gate sits at -0.093 V. A bias cell between 0.5 V and vss cannot give
+  it at this current and ratio.
+
+In the bench the 1 nA is fixed, so R follows the absolute temperature. A beta-multiplier current that
+grows as U_T/R of the poly resistor would hold R near its tt value.
+
+`tests/test_pseudores_bench.py` holds the bench: an ideal 1 GOhm in place of each cell reads 1.000,
+R1/R2 of 2 and 0.5 read in the right order, the hand figure reads 103.46 GOhm at 27 C, 0.9e3 GOhm
+reads 900 and 1.1e3 GOhm prints an error, and a capacitor, a negative resistor or filter_r1 with its
+gate at 1.8 V prints an error. A missing or garbled cell fails the run.
+
+| row | corners | bounds | derived from |
+|---|---|---|---|
+| filter_r1_r_tt | tt | 77.6 to 129.3 GOhm | hand figure at 27 C, ±25% |
+| filter_r1_r_ss | ss | 102.9 to 171.6 GOhm | hand figure at 125 C, ±25% |
+| filter_r1_r_ff | ff | 60.3 to 100.5 GOhm | hand figure at -40 C, ±25% |
+| filter_r1_over_hand | tt | 0.9 to 1.1 | simulated over hand figure |
+
+The ±25% window covers the 4.4% of the model's forward current and fails a chain with a device
+missing (-50%).
+
 ## Layout rule check
 
 Extraction gives only R and C, so a missing guard ring or dummy changes no simulation. `wiggen check`
