@@ -7,7 +7,8 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
 	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
-	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35
+	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35 \
+	filter_r1 filter_r2 pseudores_lmin pseudores_lmax pseudores_series4 pseudores_ring
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -52,6 +53,17 @@ PRIM_bias_res := polyres --dev res_xhigh_po_0p69 --squares 46 --segments 4
 PRIM_res_high_lmin := polyres --dev res_high_po_0p35 --squares 1.457
 PRIM_res_high_5p73 := polyres --dev res_high_po_5p73 --squares 4 --segments 2
 PRIM_res_xhigh_0p35 := polyres --dev res_xhigh_po_0p35 --squares 30 --segments 3 --rail sub
+
+# The offset loop's filter resistors, R1 near 1e11 Ohm and R2 at a tenth of it on one gate bias. Both
+# sizes stand until the sizing of the OTA replaces them.
+PRIM_filter_r1 := pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well source
+PRIM_filter_r2 := pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 1 --well vbody
+# Edge sizes: the shortest and longest gate that the pfet_01v8 models take at W = 0.42 um, four devices on
+# wells of their own, and four of the longest gate on one well, whose row takes a tap ring.
+PRIM_pseudores_lmin := pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 0.15 --well source
+PRIM_pseudores_lmax := pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 20.195 --well vbody
+PRIM_pseudores_series4 := pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 10 --well source
+PRIM_pseudores_ring := pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 20.195 --well vbody
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))

@@ -7,7 +7,7 @@ use clap::{Args, Parser, Subcommand};
 use wiggen::geometry::{nm_to_um, um_to_nm};
 use wiggen::prim::mirror::Mirror;
 use wiggen::prim::route::{parse_path, path_length};
-use wiggen::prim::{Centroid, GuardRing, PolyRes, RingTap, ShieldedRoute, Stack};
+use wiggen::prim::{Centroid, GuardRing, PolyRes, PseudoRes, RingTap, ShieldedRoute, Stack, WellTie};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -49,6 +49,8 @@ enum Prim {
     Route(RouteArgs),
     /// Poly resistor of a fixed kit width, folded into equal segments in series, with a substrate tap.
     Polyres(PolyresArgs),
+    /// Pseudo-resistor: PMOS devices in series from a to b, every gate on g.
+    Pseudores(PseudoresArgs),
 }
 
 /// A guard ring around a cell, and the rail that it ties.
@@ -208,6 +210,32 @@ struct PolyresArgs {
     out: PathBuf,
 }
 
+#[derive(Args)]
+struct PseudoresArgs {
+    /// Device kind, a PMOS such as pfet_01v8.
+    #[arg(long)]
+    dev: String,
+    /// Devices in series.
+    #[arg(long, default_value_t = 2)]
+    series: usize,
+    /// Width of each device in um.
+    #[arg(long, default_value_t = 0.42)]
+    w: f64,
+    /// Gate length of each device in um.
+    #[arg(long, default_value_t = 10.0)]
+    l: f64,
+    /// source (each device in an n-well of its own, tied to its source, the terminal toward a) or the
+    /// name of a port that takes one n-well for every device.
+    #[arg(long, default_value = "source")]
+    well: String,
+    /// Cell name.
+    #[arg(long, default_value = "pseudores")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
 fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let kind = by_name(&args.dev)?;
     let w = um_to_nm(args.w, "W")?;
@@ -292,6 +320,15 @@ fn polyres(args: &PolyresArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+fn pseudores(args: &PseudoresArgs) -> Result<Vec<PathBuf>, String> {
+    let kind = by_name(&args.dev)?;
+    let w = um_to_nm(args.w, "W")?;
+    let l = um_to_nm(args.l, "L")?;
+    let resistor = PseudoRes::new(AnyMos(kind), w, l).series(args.series).well(WellTie::parse(&args.well));
+    let cell = resistor.name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
 fn main() -> ExitCode {
     // A command line that does not parse is refused in one line, as every other refusal is.
     let command = match Command::try_parse() {
@@ -311,6 +348,7 @@ fn main() -> ExitCode {
         Action::Prim(Prim::Guardring(args)) => guardring(args),
         Action::Prim(Prim::Route(args)) => route(args),
         Action::Prim(Prim::Polyres(args)) => polyres(args),
+        Action::Prim(Prim::Pseudores(args)) => pseudores(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {
