@@ -55,8 +55,9 @@ PRIM_res_high_5p73 := polyres --dev res_high_po_5p73 --squares 4 --segments 2
 PRIM_res_xhigh_0p35 := polyres --dev res_xhigh_po_0p35 --squares 30 --segments 3 --rail sub
 
 # The offset loop's filter resistors, R1 near 1e11 Ohm and R2 at a tenth of it on one gate bias. Both
-# sizes stand until the sizing of the OTA replaces them.
-PRIM_filter_r1 := pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well source
+# sizes stand until the sizing of the OTA replaces them. The OTA ties vbody to vdd, so that every p+
+# junction is reverse biased. Own-source wells leak across each device at 125 C.
+PRIM_filter_r1 := pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well vbody
 PRIM_filter_r2 := pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 1 --well vbody
 # Edge sizes: the shortest and longest gate that the pfet_01v8 models take at W = 0.42 um, four devices on
 # wells of their own, and four of the longest gate on one well, whose row takes a tap ring.

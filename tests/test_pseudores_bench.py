@@ -8,13 +8,15 @@ from benchdeck import build_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "prims" / "pseudores_r.sp"
-R1_COMMAND = "prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well source --name filter_r1".split()
+R1_COMMAND = "prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well vbody --name filter_r1".split()
 R2_COMMAND = "prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 1 --well vbody --name filter_r2".split()
 # 2 x U_T x 2000 / 1 nA at 27 C, U_T = k (300.15 K) / q = 25.865 mV.
 HAND_GOHM = 103.4597
-# Schematic figures at tt from the same deck (signoff sim signoff/prims.toml pseudores_r --schematic).
-R1_SCHEMATIC_GOHM = 91.656
-R2_SCHEMATIC_GOHM = 2.2267
+# Schematic figures at tt from the same deck (signoff sim -j 1 build/mine.toml pseudores_r --schematic, on
+# the six pseudo-resistor cells of signoff/prims.toml).
+R1_SCHEMATIC_GOHM = 106.50
+R2_SCHEMATIC_GOHM = 1.9095
+GATE_V = -0.11477
 
 
 @pytest.fixture(scope="module")
@@ -24,11 +26,16 @@ def cells(tmp_path_factory):
 
 
 def ideal(r1, r2):
-    """Both cells as the ideal resistors given, in ohms, the gate left open inside."""
+    """Both cells as the ideal resistors given, in ohms, the gate and well left open inside."""
     return "\n".join([
-        ".subckt filter_r1 a b g", f"R1 a b {r1}", ".ends filter_r1",
+        ".subckt filter_r1 a b g vbody", f"R1 a b {r1}", ".ends filter_r1",
         ".subckt filter_r2 a b g vbody", f"R1 a b {r2}", ".ends filter_r2",
     ])
+
+
+def well_sensing(cell):
+    """CELL as a conductance of v(vbody) / 1.2 nS between a and b, so that it reads 1 GOhm only on a 1.2 V well."""
+    return "\n".join([f".subckt {cell} a b g vbody", "B1 a b I=v(a,b)*v(vbody)/1.2e9", f".ends {cell}"])
 
 
 def run(folder, cells):
@@ -64,8 +71,19 @@ def test_hand_figure_at_27_c(tmp_path):
     assert figure("r1_over_hand", text) == pytest.approx(100 / HAND_GOHM, rel=1e-3)
 
 
+# WELLS
+
+# benchdeck runs at 1.2 V, and a well left on the 0.5 V level would read 2.4 GOhm.
+def test_both_wells_on_vdd(tmp_path):
+    text = run(tmp_path, well_sensing("filter_r1") + "\n" + well_sensing("filter_r2"))
+    assert figure("r1_gohm", text) == pytest.approx(1.0, rel=1e-3)
+    assert figure("r2_gohm", text) == pytest.approx(1.0, rel=1e-3)
+
+
+# The gate also holds the replica's well to vdd: with that well on the 0.5 V level it sat 0.16 V higher.
 def test_generated_cells_read_their_schematic_figures(cells, tmp_path):
     text = run(tmp_path, cells)
+    assert figure("gate_v", text) == pytest.approx(GATE_V, abs=0.002)
     assert figure("r1_gohm", text) == pytest.approx(R1_SCHEMATIC_GOHM, rel=0.01)
     assert figure("r2_gohm", text) == pytest.approx(R2_SCHEMATIC_GOHM, rel=0.01)
     assert figure("r1_over_hand", text) == pytest.approx(R1_SCHEMATIC_GOHM / HAND_GOHM, rel=0.01)
@@ -87,7 +105,7 @@ def test_open_limit(tmp_path, r1, reads):
 
 # Gate on the level instead of the replica: both devices are off.
 def test_cell_that_does_not_conduct_is_refused(cells, tmp_path):
-    wrapped = benchdeck.wrapped(cells, "filter_r1", "a b g", "Vhigh high 0 1.8\nXcore a b high filter_r1_core")
+    wrapped = benchdeck.wrapped(cells, "filter_r1", "a b g vbody", "Vhigh high 0 1.8\nXcore a b high vbody filter_r1_core")
     text = run(tmp_path, wrapped)
     assert refused("r1_gohm", text), text[-2000:]
 

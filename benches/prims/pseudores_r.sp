@@ -1,22 +1,25 @@
 * filter_r1 and filter_r2 small-signal resistance at a 0.5 V level, gates from one replica of filter_r1
 .param level=0.5 irep=1n replicas=2000 series=2
 
-* The replica's drain sits about 0.45 V from its well, and ngspice puts gmin across that junction in
-* each of its m units. At the default gmin this would take 0.8 nA of the 1 nA, so gmin is set far
-* below the conductance of the pseudo-resistors.
+* The replica's drain sits about 1 V from its well, and ngspice puts gmin across that junction in
+* each of its m units. At the default gmin this would take 2 nA, more than the 1 nA, so gmin is set
+* far below the conductance of the pseudo-resistors.
 .options gmin=1e-15
 
-* LEVEL AND ENDS
+* LEVEL, ENDS AND WELLS
+* Both wells and the replica's well are on vdd, so that every p+ junction is reverse biased and the
+* replica sees the same source-to-well voltage as the devices of the chain.
+Vsupply vdd 0 {vdd}
 Vhold hold 0 {level}
 Va1 a1 hold dc 0 ac 1
 Vb1 b1 hold 0
-Xr1 a1 b1 g filter_r1
+Xr1 a1 b1 g vdd filter_r1
 Va2 a2 hold dc 0 ac 1
 Vb2 b2 hold 0
-Xr2 a2 b2 g hold filter_r2
+Xr2 a2 b2 g vdd filter_r2
 
 * REPLICA
-Xreplica g g hold hold sky130_fd_pr__pfet_01v8 w=0.42 l=10 m={replicas}
+Xreplica g g hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 m={replicas}
 Ireplica g 0 {irep}
 
 * HAND FIGURE OF FILTER_R1 IN GOHM

@@ -9,7 +9,7 @@ compensation (FDSFI) at 1.2 V with its beta-multiplier bias.
 wiggen prim diffpair --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2 --out build/
 wiggen prim mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell --out build/
 wiggen prim guardring --tap ptap --width 10 --height 8 --rail vss --out build/
-wiggen prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well source --out build/
+wiggen prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well vbody --out build/
 wiggen check build/prims/*.gds --sizing tests/cases/check/prims_layout.toml
 ```
 
@@ -19,7 +19,8 @@ distances to the ends of the diffusion, which the kit's stress terms need for a 
 `--w` is the width of one finger and `--l` the gate length, in um on the 5 nm grid. `--fingers` counts the
 fingers of each device. A mirror's `--ratio` counts units of two fingers, the reference first. `--guard`
 puts a pair or a mirror in a closed ring of tap tied to `--rail`. A pseudo-resistor's `--well` is
-`source` (each device in a well of its own, tied to its source) or the name of one well's port. A size that the kit cannot model or draw
+`source` (each device in a well of its own, tied to its source) or the name of one well's port, which the
+filter resistors take and the OTA ties to vdd. A size that the kit cannot model or draw
 is refused with one line that names the limit, and no file is written.
 
 `wiggen check` reads GDS files back and holds them to a layout intent: dummies at both row ends, a common

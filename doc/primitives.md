@@ -364,19 +364,21 @@ so the extracted figures equal the schematic's.
 
 ## Pseudo-resistor
 
-`PseudoRes::new(Pfet01v8, w, l).series(2).well(WellTie::Source)` draws `series` PMOS devices in series
-from `a` to `b`, every gate on `g`. The devices work in weak inversion at Vds = 0, and their gate bias
-comes from a replica branch outside the cell, one per DC level. The cell holds no bias and no ideal
-element.
+`PseudoRes::new(Pfet01v8, w, l).series(2).well(WellTie::Port("vbody".into()))` draws `series` PMOS
+devices in series from `a` to `b`, every gate on `g`. The devices work in weak inversion at Vds = 0, and
+their gate bias comes from a replica branch outside the cell, one per DC level. The cell holds no bias
+and no ideal element.
 
 The n-well can be tied in two ways:
 
+- `--well NET` puts all devices on one diffusion in one n-well, tied to the port NET. The internal
+  diffusions are contacted but carry no pin. The filter resistors are drawn this way, and the OTA ties
+  NET to vdd.
 - `--well source` (the default) puts each device on a diffusion and in an n-well of its own, tied to
   its source, which is the terminal toward `a`. Every device then sees no body effect, whatever the
   level of the chain. The wells stand 1.27 um apart (nwell.2a), so each device adds two ties and a well
-  spacing, 2.99 um, to the width of its own row.
-- `--well NET` puts all devices on one diffusion in one n-well, tied to the port NET. The internal
-  diffusions are contacted but carry no pin.
+  spacing, 2.99 um, to the width of its own row. This tie leaks at 125 C (see below), and it stays in
+  the generator and in two edge cells so that it is drawn and signed off.
 
 The rows are drawn by the MOS row of the pair and the mirror, with a tie at each end of every row, or a
 tap ring where the ends leave diffusion beyond the 14.83 um tie reach (four devices of L = 20.195 um on
@@ -399,32 +401,47 @@ is the generator's own and stands in the pending list.
 
 | cell | command | area |
 |---|---|---|
-| filter_r1 | `pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well source` | 43.9 um^2 |
+| filter_r1 | `pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well vbody` | 38.4 um^2 |
 | filter_r2 | `pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 1 --well vbody` | 7.7 um^2 |
 | pseudores_lmin | `pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 0.15 --well source` | 4.1 um^2 |
 | pseudores_lmax | `pseudores --dev pfet_01v8 --series 1 --w 0.42 --l 20.195 --well vbody` | 38.3 um^2 |
 | pseudores_series4 | `pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 10 --well source` | 90.0 um^2 |
 | pseudores_ring | `pseudores --dev pfet_01v8 --series 4 --w 0.42 --l 20.195 --well vbody` | 266.7 um^2 |
 
-The areas are the figures of `signoff run` on these six cells, which passed drc, lvs, pex and lef.
-filter_r1 and filter_r2 are the filter's R1 and R2. Their sizes stand until the sizing of the OTA
-replaces them.
+The areas are the figures of `signoff run` on these six cells, which passed drc, lvs, pex, lef and the
+rows below. filter_r1 and filter_r2 are the filter's R1 and R2. Their sizes stand until the sizing of
+the OTA replaces them.
+
+### Well tie
+
+Each p+ diffusion of the chain forms a junction with its n-well, and the tie decides its bias. With
+own-source wells, each device's drain junction lies across its own channel at zero bias. At ss and
+125 C this junction conducts about 1.5e-10 S (Magic's ad and pd), against 1.7e-11 S of channel, and
+the extracted filter_r1 read 12.17 GOhm against a hand figure of 137.24 GOhm (`signoff sim
+signoff/prims.toml pseudores_r` on the own-source cell). The schematic carries no junction areas and
+read 112.85 GOhm.
+
+Two trials of the same devices on one well showed where the well must go. With the well on the 0.5 V
+level, the middle node leaked into the well and R1 read 447 GOhm at ss. With the well on vdd, every
+junction is reverse biased and none lies across a channel. The replica must then have its well on vdd
+as well, so that it sees the same source-to-well voltage as the chain. filter_r1 therefore takes the
+port `vbody`, which the OTA ties to vdd, like filter_r2.
 
 ### Resistance at one gate bias
 
 The bench `benches/prims/pseudores_r.sp` holds both ends of filter_r1 and filter_r2 at 0.5 V. This is
 the filter's planned level, since the filters sit at A2's output level, which must stay at or below
 0.5 V for the PMOS gm2 gates at ss and 1.1 V. Both gates come from one replica of filter_r1's device:
-a pfet_01v8 of W = 0.42 um and L = 10 um with m = 2000, its source and well at 0.5 V, its gate tied to
-its drain and pulled down by an ideal 1 nA. The bench prints 1/Re(I/V) between `a` and `b` at 1 mHz in
-GOhm, and an error line in place of a figure when the real part is negative or R is above 1e3 GOhm.
-A pair with its gate 1.3 V above the level still reads 7e3 GOhm there.
+a pfet_01v8 of W = 0.42 um and L = 10 um with m = 2000, its source at 0.5 V, its gate tied to its drain
+and pulled down by an ideal 1 nA. The wells of both cells and of the replica are on vdd. The bench
+prints the replica's gate voltage (`gate_v`) and 1/Re(I/V) between `a` and `b` at 1 mHz in GOhm, and an
+error line in place of a figure when the real part is negative or R is above 1e3 GOhm. A pair with its
+gate 1.3 V above the level still reads 7e3 GOhm there.
 
-Note that the deck sets gmin to 1e-15 S. The replica's drain sits about 0.45 V from its well, and
-ngspice puts gmin across that junction in each of its 2000 units, which at the default 1e-12 S draws
-0.8 nA of the 1 nA. An ngspice trial of the two devices with K = 1934 read 359 GOhm at the default gmin
-and 96 GOhm at 1e-15 S. The same will hold for any replica drawn as many small devices in the bias
-cell.
+Note that the deck sets gmin to 1e-15 S. The replica's drain sits 1.05 to 1.56 V below its well, and
+ngspice puts gmin across that junction in each of its 2000 units. At the default 1e-12 S this would
+draw 2.1 to 3.1 nA, more than the 1 nA of the replica. At 1e-15 S it draws at most 0.3%, and a run at
+ss with 1e-16 S read 0.3% less R than the deck.
 
 Each device at Vds = 0 conducts I_F/U_T, where I_F is its saturation current at the same gate-source
 voltage. With I_F = I_rep/K from the replica, R = series · U_T · K / I_rep, with U_T = kT/q at the
@@ -432,30 +449,51 @@ corner's temperature. K = 2000 puts R1 at 1e11 Ohm at tt.
 
 | corner | hand | R1 schematic | R1 extracted | R2 schematic | R2 extracted | gate |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 103.46 | 91.66 | 100.82 | 2.227 | 4.388 | 0.046 V |
-| ss, 125 C | 137.24 | 112.85 | 12.17 | 0.825 | 1.464 | 0.206 V |
-| ff, -40 C | 80.37 | 77.03 | 85.55 | 3.772 | 7.829 | -0.093 V |
+| tt, 27 C, 1.2 V | 103.46 | 106.50 | 107.28 | 1.910 | 3.730 | -0.115 V |
+| ss, 125 C, 1.1 V | 137.24 | 128.38 | 177.72 | 0.620 | 1.063 | +0.048 V |
+| ff, -40 C, 1.3 V | 80.37 | 90.97 | 91.34 | 3.731 | 7.564 | -0.262 V |
 
-R in GOhm, from `signoff sim signoff/prims.toml pseudores_r` (extracted) and the same with
-`--schematic`. At tt the extracted R1 is 0.974 of the hand figure. An operating point of one device at
-the tt gate bias gives 4.4% more current at Vsd = 1 mV (taken as I_F) than at the replica's 0.45 V,
-which predicts 0.958. The schematic reads 9% lower than the extraction because its devices carry
-sa = sb = 0.265 um, and the replica and Magic's extraction carry none. The replica in the bias cell
-must therefore be drawn with the same diffusion ends as the pseudo-resistor.
+R in GOhm, from `signoff sim -j 1 build/mine.toml pseudores_r` (extracted) and the same with
+`--schematic`, where `build/mine.toml` is a configuration of the six cells above with the corners, the
+bench and the rows of the primitives' sign-off.
 
-We found three problems that the sizing must solve:
+At tt the extracted R1 is 1.037 of the hand figure, and three terms of the model account for it:
 
-- At ss and 125 C the extracted R1 is 12.2 GOhm. With own wells, each device's drain junction lies
-  across its channel at zero bias and conducts about 1.5e-10 S, against 1.7e-11 S of channel. The
-  schematic has no junction areas and misses it. With ad, as, pd and ps removed from the extracted
-  cells, the ss deck reads 120.4 GOhm. In a trial of the same devices on one well, the well at the
-  0.5 V level read 447 GOhm, since the middle node then leaks into the well, and a well at vdd read
-  178 GOhm. The row filter_r1_r_ss fails for this reason and stands in the pending list.
-- R1/R2 on one gate bias is 23.0 at tt, 8.3 at ss and 10.9 at ff (extracted), not 10. The 1 um device
-  has another threshold and temperature coefficient than the 10 um one, so R2 would need its own
-  replica or the same L as R1.
-- At ff and -40 C the replica's gate sits at -0.093 V. A bias cell between 0.5 V and vss cannot give
-  it at this current and ratio.
+- The kit's BSIM4 model takes the weak-inversion drain current as Vdseff·(1 - Vdseff/(2·Vdsat)), with
+  Vdseff smoothed by delta = 0.01 V. Its conductance at Vds = 0 is 2·I_F/(Vdsat + delta) in place of
+  I_F/U_T. At tt, Vdsat is 40.8 mV, which gives 0.983 of the hand figure.
+- The replica's drain junction takes 2.3% of the 1 nA at every corner, so its channel carries 0.977 nA.
+- One unit at the replica's gate voltage carries 3.2% more at Vsd = Vsg (0.615 V) than at 0.15 V.
+
+Together these predict 1.037. The same terms predict 1.134 at ff against 1.137 read, and 0.945 at ss
+against 0.938 read with the junctions removed (see below). The schematic, whose devices carry sa and sb
+and no junction areas, reads within 1% of the extraction at tt and ff.
+
+### Leakage of the middle node at 125 C
+
+At ss the extracted R1 reads 177.72 GOhm, 1.295 of the hand figure. The junctions of the middle
+diffusion (m1) are reverse biased by 0.55 V but still leak 4.1 pA into it at 125 C, against an I_F of
+0.49 pA per device. m1 rises until each device carries half of it, 54.0 mV above the ends. In the
+exponential law of weak inversion the conductance at a terminal depends on that terminal's level
+alone, so this rise would not change R. The model's drain function instead saturates at Vdsat =
+51.9 mV, so each outer terminal keeps exp(dV/U_T)·F'(dV)/F'(0) = 0.723 of its zero-bias conductance,
+where F is the drain function above. The hand figure with this leakage is 137.24/0.723 = 189.8 GOhm,
+and the extraction reads 0.937 of it, close to the 0.938 without leakage. An ngspice run of the ss
+bench on the extracted filter_r1 with ad, as, pd and ps removed read 128.67 GOhm, with m1 0.7 mV above
+the ends. At tt and ff the middle node rises by less than 0.05 mV.
+
+The schematic has no junction areas, misses this leakage and reads 128.38 GOhm, below the ss row. The
+row is judged on the extraction, which holds the junctions.
+
+### Findings for the sizing
+
+- R1/R2 on one gate bias is 28.8 at tt, 167 at ss and 12.1 at ff (extracted, wells on vdd), not 10.
+  With own-source wells it was 23.0, 8.3 and 10.9. The 1 um device has another threshold and
+  temperature coefficient than the 10 um one, so R2 needs its own replica or the same L as R1.
+- The replica's gate sits below vss at tt (-0.115 V) and ff (-0.262 V), and only at ss above it
+  (+0.048 V). With the well on vdd the body effect raises the replica's threshold, so a bias cell
+  between 0.5 V and vss cannot give this gate at 1 nA and K = 2000.
+- At 125 C R1 takes the leakage of its middle diffusion, 1.38 times the figure without it.
 
 In the bench the 1 nA is fixed, so R follows the absolute temperature. A beta-multiplier current that
 grows as U_T/R of the poly resistor would hold R near its tt value.
@@ -463,17 +501,20 @@ grows as U_T/R of the poly resistor would hold R near its tt value.
 `tests/test_pseudores_bench.py` holds the bench: an ideal 1 GOhm in place of each cell reads 1.000,
 R1/R2 of 2 and 0.5 read in the right order, the hand figure reads 103.46 GOhm at 27 C, 0.9e3 GOhm
 reads 900 and 1.1e3 GOhm prints an error, and a capacitor, a negative resistor or filter_r1 with its
-gate at 1.8 V prints an error. A missing or garbled cell fails the run.
+gate at 1.8 V prints an error. A cell whose conductance follows its well port reads 1 GOhm only on a
+1.2 V well (2.4 GOhm on the 0.5 V level), and the generated cells read their schematic figures and a
+gate of -0.115 V at tt (+0.046 V with the replica's well on the level). A missing or garbled cell
+fails the run.
 
 | row | corners | bounds | derived from |
 |---|---|---|---|
 | filter_r1_r_tt | tt | 77.6 to 129.3 GOhm | hand figure at 27 C, ±25% |
-| filter_r1_r_ss | ss | 102.9 to 171.6 GOhm | hand figure at 125 C, ±25% |
+| filter_r1_r_ss | ss | 142.3 to 237.2 GOhm | hand figure at 125 C with the middle node's leakage, ±25% |
 | filter_r1_r_ff | ff | 60.3 to 100.5 GOhm | hand figure at -40 C, ±25% |
 | filter_r1_over_hand | tt | 0.9 to 1.1 | simulated over hand figure |
 
-The ±25% window covers the 4.4% of the model's forward current and fails a chain with a device
-missing (-50%).
+The ±25% window covers the model terms above and fails a chain with a device missing (-50%), the
+own-source wells at 125 C and a well on the 0.5 V level.
 
 ## Layout rule check
 
