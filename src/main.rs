@@ -5,7 +5,7 @@ use clap::{Args, Parser, Subcommand};
 
 use wiggen::geometry::um_to_nm;
 use wiggen::prim::mirror::Mirror;
-use wiggen::prim::{Centroid, GuardRing, RingTap};
+use wiggen::prim::{Centroid, GuardRing, MimArray, RingTap};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -43,6 +43,8 @@ enum Prim {
     Mirror(MirrorArgs),
     /// Closed guard ring of tap, licon, li1 and met1 around an empty space.
     Guardring(GuardringArgs),
+    /// MIM capacitor array: square units split between one or two capacitors about a common centroid.
+    Mimcap(MimcapArgs),
 }
 
 /// A guard ring around a cell, and the rail that it ties.
@@ -145,6 +147,28 @@ struct GuardringArgs {
     out: PathBuf,
 }
 
+#[derive(Args)]
+struct MimcapArgs {
+    /// Side of one square unit in um.
+    #[arg(long)]
+    unit: f64,
+    /// Columns x rows of units, for example 4x4.
+    #[arg(long, default_value = "4x4")]
+    array: String,
+    /// Share of the units for each capacitor: 1:1 (two equal), 1 (one), 1:3 and so on.
+    #[arg(long, default_value = "1:1")]
+    split: String,
+    /// Net of the dummy units' plates, a port only when the array has dummies.
+    #[arg(long, default_value = "vss")]
+    rail: String,
+    /// Cell name.
+    #[arg(long, default_value = "mimcap")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
 fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let kind = by_name(&args.dev)?;
     let w = um_to_nm(args.w, "W")?;
@@ -188,12 +212,37 @@ fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+fn parse_array(text: &str) -> Result<(usize, usize), String> {
+    let garbled = || format!("array '{text}' must be columns x rows such as 4x4");
+    let (columns, rows) = text.split_once(['x', 'X']).ok_or_else(garbled)?;
+    let columns = columns.trim().parse::<usize>().map_err(|_| garbled())?;
+    let rows = rows.trim().parse::<usize>().map_err(|_| garbled())?;
+    Ok((columns, rows))
+}
+
+fn parse_split(text: &str) -> Result<Vec<usize>, String> {
+    text.split(':')
+        .map(|share| {
+            share.trim().parse::<usize>().map_err(|_| format!("split '{text}' must be unit shares such as 1:1"))
+        })
+        .collect()
+}
+
+fn mimcap(args: &MimcapArgs) -> Result<Vec<PathBuf>, String> {
+    let unit = um_to_nm(args.unit, "unit")?;
+    let (columns, rows) = parse_array(&args.array)?;
+    let split = parse_split(&args.split)?;
+    let cell = MimArray::new(unit, columns, rows).split(&split).rail(&args.rail).name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
 fn main() -> ExitCode {
     let command = Command::parse();
     let result = match &command.action {
         Action::Prim(Prim::Diffpair(args)) => diffpair(args),
         Action::Prim(Prim::Mirror(args)) => mirror(args),
         Action::Prim(Prim::Guardring(args)) => guardring(args),
+        Action::Prim(Prim::Mimcap(args)) => mimcap(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {

@@ -129,4 +129,24 @@ pub mod rule {
     pub const M2_4: i64 = 55; // met2 enclosure of via
     pub const M2_5: i64 = 85; // met2 enclosure of via, adjacent edges
     pub const LU_REACH: i64 = 15_000; // LU.2 and LU.3: diffusion to a tap contact
+    pub const VIA2_1A: i64 = 200; // via2 size
+    pub const VIA2_2: i64 = 200; // via2 spacing
+    pub const VIA2_4: i64 = 40; // met2 enclosure of via2
+    pub const M3_1: i64 = 300;
+    pub const M3_3CD: i64 = 400; // spacing beside metal wider than 3 um
+    pub const M3_4: i64 = 65; // met3 enclosure of via2
+    pub const VIA3_1: i64 = 200; // via3 size
+    pub const VIA3_2: i64 = 200; // via3 spacing
+    pub const VIA3_5: i64 = 90; // met3 enclosure of via3, adjacent edges
+    pub const M4_1: i64 = 300;
+    pub const M4_3: i64 = 65; // met4 enclosure of via3
+    pub const M4_5AB: i64 = 400; // spacing beside metal wider than 3 um
+    pub const CAPM_2B: i64 = 1_200; // spacing of met3 bottom plates
+    pub const CAPM_3: i64 = 140; // met3 enclosure of capm
+    pub const CAPM_4: i64 = 140; // capm enclosure of via3
+    pub const CAPM_5: i64 = 140; // capm to via3 outside it
+    pub const CAPM_8: i64 = 140; // capm to via2, in Magic's rules only
+    /// Capm to met3 of another plate. Magic's figure: the KLayout deck asks 0.5 um (capm.11) and
+    /// 1.2 um from the bottom plate (capm.2b_a), which is the same distance.
+    pub const CAPM_11: i64 = 1_340;
 }

@@ -7,7 +7,7 @@ use gds21::{
 
 use crate::cell::Cell;
 use crate::geometry::Rect;
-use crate::tech::{label_purpose, Layer, LICON, MCON, VIA1};
+use crate::tech::{label_purpose, Layer, LICON, MCON, VIA1, VIA2, VIA3};
 
 fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
     let corners = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
@@ -113,7 +113,8 @@ pub fn render(cell: &Cell) -> Result<Vec<u8>, String> {
     let mut structure = GdsStruct::new(cell.name.clone());
     let mut cuts = Vec::new();
     for shape in &cell.shapes {
-        let is_cut = [LICON, MCON, VIA1].contains(&shape.layer) && shape.rect.width() == shape.rect.height();
+        let is_cut =
+            [LICON, MCON, VIA1, VIA2, VIA3].contains(&shape.layer) && shape.rect.width() == shape.rect.height();
         if is_cut {
             cuts.push((shape.layer, shape.rect));
         } else {

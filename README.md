@@ -9,6 +9,7 @@ compensation (FDSFI) at 1.2 V with its beta-multiplier bias.
 wiggen prim diffpair --dev pfet_01v8_lvt --w 4 --l 0.5 --fingers 8 --pattern abba --dummies 2 --out build/
 wiggen prim mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell --out build/
 wiggen prim guardring --tap ptap --width 10 --height 8 --rail vss --out build/
+wiggen prim mimcap --unit 10 --array 4x4 --split 1:1 --name miller_cap --out build/
 wiggen check build/prims/*.gds --sizing tests/cases/check/prims_layout.toml
 ```
 
@@ -19,6 +20,10 @@ distances to the ends of the diffusion, which the kit's stress terms need for a 
 fingers of each device. A mirror's `--ratio` counts units of two fingers, the reference first. `--guard`
 puts a pair or a mirror in a closed ring of tap tied to `--rail`. A size that the kit cannot model or draw
 is refused with one line that names the limit, and no file is written.
+
+A MIM array's `--unit` is the side of one square unit (2 to 30 um), `--array` is columns x rows, and
+`--split` shares the units between one or two capacitors about the middle of the array. Units that the
+split cannot place there become dummies on the first and last rows, tied to `--rail`.
 
 `wiggen check` reads GDS files back and holds them to a layout intent: dummies at both row ends, a common
 centroid and a closed guard ring on the right rail. It prints one line per finding and exits non-zero on
