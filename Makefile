@@ -6,7 +6,8 @@ PYTHON ?= python3
 SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
-	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split
+	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
+	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -40,6 +41,18 @@ PRIM_pair_nvt_l0p5 := diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --p
 PRIM_mirror_1to4 := mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell
 PRIM_mirror_plvt_tail := mirror --dev pfet_01v8_lvt --w 4 --l 2 --ratio 1:4:2 --dummies 2 --guard nwell
 PRIM_mirror_nvt_split := mirror --dev nfet_03v3_nvt --w 1 --l 0.5 --ratio 1:1 --dummies 1
+
+# MIM capacitors of the OTA: both Miller capacitors in one array, and C1 and C2 of the two filters, each
+# matched pair in an array of its own. The sizes stand until the sizing of the OTA replaces them.
+PRIM_miller_cap := mimcap --unit 10 --array 4x4 --split 1:1
+PRIM_filter_c1 := mimcap --unit 10 --array 4x2 --split 1:1
+PRIM_filter_c2 := mimcap --unit 8 --array 4x2 --split 1:1
+# Edge sizes: the smallest and the largest unit of the kit, a split of 1:2 that leaves a dummy in each
+# corner, and one capacitor on an array with a middle unit.
+PRIM_mim_unit_min := mimcap --unit 2 --array 2x2 --split 1:1
+PRIM_mim_unit_max := mimcap --unit 30 --array 2x2 --split 1:1
+PRIM_mim_dummies := mimcap --unit 4 --array 4x4 --split 1:2 --rail vss
+PRIM_mim_single := mimcap --unit 5 --array 3x3 --split 1
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))

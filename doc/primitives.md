@@ -305,3 +305,144 @@ figure.
 The characterisation row takes the 99% interval of a 40-sample sigma around 998 uV. With the chi-square
 quantiles of 39 degrees of freedom at 0.005 and 0.995 (19.996 and 65.476), this is 998 × 0.716 = 714 uV to
 998 × 1.296 = 1293 uV, and the row takes 715 uV to 1290 uV. A pair with twice the mismatch fails it.
+
+## MIM capacitor array
+
+`MimArray::new(10_000, 4, 4).split(&[1, 1])` draws a grid of square sky130_fd_pr__cap_mim_m3_1 units
+(capm over a met3 bottom plate, the top plate reached through via3 on met4) and shares them between
+one or two capacitors about the middle of the grid. The command is
+
+```
+wiggen prim mimcap --unit 10 --array 4x4 --split 1:1 [--rail vss] --name miller_cap --out build/prims
+```
+
+where `--array` is columns x rows. The unit side takes the kit's range for W and L, 2 to 30 um on the
+5 nm grid, and a unit outside it is refused with that range named.
+
+### Placement
+
+Every place of the grid pairs with its image under a half turn about the middle, and both places
+take the same unit, so each capacitor has its centroid exactly in the middle. A capacitor with an
+odd unit count takes the middle place, which only a grid with an odd number of places has.
+
+- The generator takes the largest multiple of the split whose counts fit this rule and whose
+  leftover places fit on the first and last rows. The leftover places become dummies, in pairs from
+  the corners inwards (bottom left with top right, then bottom right with top left, and so on).
+- The other pairs are spread evenly along a path that snakes through the lower half of the grid,
+  row by row, and their images fill the upper half. For 1:1 this is a checkerboard.
+- A split with no such placement is refused, for example 1:1 on 3x3 (the middle place would be left
+  over) or on 2x1.
+
+| array, split | units, top row first (a first capacitor, b second, . dummy) |
+|---|---|
+| 4x4, 1:1 | baba abab baba abab |
+| 4x2, 1:1 | baba abab |
+| 4x4, 1:3 | bbab babb bbab babb |
+| 4x4, 1:2 | .ab. bbab babb .ba. (4 dummies, 4 and 8 units) |
+| 3x3, 1 | aaa aaa aaa |
+
+`tests/mimcap.rs` checks the centroid of each split in integers: twice the summed column and row of a
+capacitor's units equal its count times the last column and row.
+
+### Routing
+
+The first capacitor connects every unit downwards and to the left, and the second upwards and to the
+right. Both sets of wires therefore stay planar without crossing each other.
+
+- Top plates. Each unit carries via3 at the minimum pitch over its capm, 0.14 um inside its edge
+  (capm.4), and a met4 plate 0.075 um inside the capm. A 1 um met4 stub joins the plate to a 0.6 um
+  met4 wire in the row channel below (first capacitor) or above (second). Each row channel holds one
+  wire of each capacitor, 0.4 um apart and 0.4 um from every top plate (m4.5ab). The wires end on a
+  met4 bus left of the array (`top1`) or right of it (`top2`).
+- Bottom plates. A met3 tab on the left (first) or right (second) of each plate holds a column of
+  via2 at least 0.2 um from the capm (capm.8 asks 0.14 um in Magic's rules). A met2 wire runs under the
+  tabs of one column and ends under a met3 bus below the array (`bot1`) or above it (`bot2`).
+- Plates of different capacitors stand 1.83 um apart across a column channel and 2.25 um across a row
+  channel. The column channel is set by Magic's capm.11, which keeps met3 of another plate 1.34 um from
+  a capm: a tab reaches 0.49 um and the neighbour's capm must lie 1.34 um beyond it. In a trial build
+  with 0.14 um less, Magic reported capm.11, and 0.01 um less passed both decks.
+- Dummies have both plates on the rail. The top plate is tied down through via3 on a side tab, and
+  the bottom plate reaches a met3 rail along the first or the last row. When both rows hold dummies
+  the two rails are joined on met3 at the far left.
+
+| port | function |
+|---|---|
+| top1, bot1 | top plate (met4 pin) and bottom plate (met3 pin) of the first capacitor |
+| top2, bot2 | the same for the second capacitor, present when the split has two |
+| vss, or the rail's name | both plates of every dummy (met3 pin), present only when there are dummies |
+
+The subcircuit has one `XC<capacitor>_<unit>` line per unit, top plate first, with w and l and no m
+(`XC1_1 top1 bot1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10`), and one `XD<n> vss vss ...` line per dummy.
+
+The generator refuses, with one line, three cases of its own, which stand in the pending list:
+
+- a split of three or more capacitors, which the planar routing above cannot reach;
+- a split with no common-centroid placement whose leftover units fit on the first and last rows;
+- an array of more than about 110 units, whose GDS passes 50 KB (about 450 bytes a unit, so 10x11 at
+  10 um is 50.3 KB and 12x10 is refused).
+
+### Cells
+
+| cell | command | size |
+|---|---|---|
+| miller_cap | `--unit 10 --array 4x4 --split 1:1` | 2551 um^2 |
+| filter_c1 | `--unit 10 --array 4x2 --split 1:1` | 1339 um^2 |
+| filter_c2 | `--unit 8 --array 4x2 --split 1:1` | 956 um^2 |
+| mim_unit_min | `--unit 2 --array 2x2 --split 1:1` | 109 um^2 |
+| mim_unit_max | `--unit 30 --array 2x2 --split 1:1` | 4414 um^2 |
+| mim_dummies | `--unit 4 --array 4x4 --split 1:2 --rail vss` | 825 um^2 |
+| mim_single | `--unit 5 --array 3x3 --split 1` | 466 um^2 |
+
+The first three are the sizes that the OTA plans, and they stand until its sizing replaces them. All
+seven passed drc, lvs, pex and lef in `signoff run signoff/prims.toml --only drc,lvs,pex,lef,rebuilt,spec`,
+with parasitics "c". Areas are signoff's figures.
+
+### Capacitance
+
+The bench `benches/prims/mim_value.sp` drives top1 with 1 V at 1 MHz while top2, bot1 and bot2 are
+held by 0 V sources, and reads C1 = |I(bot1)| / (2 pi f). A second run drives top2 alone for C2. It
+prints `c1_pf`, `c2_pf` and `mismatch_pct` = (C1 - C2) / mean in percent. Each bottom-plate current must
+lead its drive by 90 degrees within 0.01 rad, or the figures that depend on it are replaced by an
+error line. An ideal 1 pF capacitor in place of each capacitor reads 1.000 pF, and 1.01 pF against 1 pF
+reads +0.995% and -0.995% in the two orders (`tests/test_mim_bench.py`).
+
+The hand figure takes Magic's carea and cperi (2.00 fF/um^2 and 0.19 fF/um) for each unit. The kit's
+model gives sw_cap_mim_ca (W + dw)(L + dw) with 2.00 fF/um^2 and dw = 0.15 um in every corner of
+`signoff/prims.toml`, since none of them sets cap.
+
+| cell | hand | schematic | extracted | extracted against hand |
+|---|---|---|---|---|
+| miller_cap | 1.6608 pF | 1.6484 pF | 1.7260 / 1.7257 pF | +3.9% |
+| filter_c1 | 0.8304 pF | 0.8242 pF | 0.8636 / 0.8634 pF | +4.0% |
+| filter_c2 | 0.5363 pF | 0.5314 pF | 0.5577 / 0.5575 pF | +4.0% |
+| mim_unit_min | 19.04 fF | 18.49 fF | 19.97 / 19.91 fF | +4.9% |
+| mim_unit_max | 3.6456 pF | 3.6361 pF | 3.7959 / 3.7951 pF | +4.1% |
+
+The miller_cap figures are `signoff sim signoff/prims.toml mim_value --schematic` and
+`signoff sim signoff/prims.toml mim_value`, equal at tt, ss and ff. The others are the same deck run by
+ngspice at tt on `build/prims/CELL.spice` and on `build/extracted/CELL.spice` from `signoff extract`,
+with the cell renamed to miller_cap. Extracted figures give C1 and C2.
+
+The extracted netlist carries the kit's device plus Magic's wiring capacitance, and the wiring between
+each top and its own bottom plate adds 4.7% to the model (77.6 and 77.3 fF in miller_cap). Most of it
+is Magic's met4-to-met3 overlap term (84.03 aF/um^2) under the 9.85 um top plates, 65.2 fF for eight
+units. Magic does not let the capm shield met4 from met3, although in silicon the capm lies between
+them, so the extracted value likely reads high by about this much. Other wiring in miller_cap is
+34.7 fF between top1 and top2, 23.7 fF between bot1 and bot2, 3.9 to 4.1 fF between a top plate and the
+other bottom plate, and 29 fF from each bottom plate and 6 to 7 fF from each top plate to the
+substrate.
+
+Four rows of `signoff/prims.toml` hold miller_cap on its extracted netlist:
+
+- `miller_cap_c1` and `miller_cap_c2`, 1.578 to 1.743 pF, which is 1.6608 pF within 5%, at every corner.
+  A corner with cap = "high" would move the model by about +13.6% (2.23 fF/um^2 and dw = 0.245 um) and
+  fail these rows.
+- `miller_cap_mismatch_nominal`, -0.05% to 0.05%, which is about two sigma of the kit's random mismatch of
+  the pair. The extracted split reads 0.0168%, from the slightly different wiring of the two
+  capacitors, and one unit lost from one side reads 13.3%.
+- `miller_cap_mismatch_sigma`, 0.0166% to 0.0299% over 40 samples at tt. The kit gives each unit a
+  relative sigma of sw_mm_cmim / sqrt((W + dw)(L + dw)) = 4.7e-3 / 10.15 = 0.0463%, so 0.0164% for eight
+  units and 0.0231% for the difference of the two sides. The bounds are the 99% interval of a 40-sample
+  sigma around 0.0231% (0.716 and 1.296 times), as for the pair.
+  `signoff run signoff/prims.toml --only drc,lvs,pex,lef,rebuilt,spec` gave 0.0233% on the extracted
+  netlist.
