@@ -302,7 +302,7 @@ impl MimArray {
                     });
 
                     // Top plate down to the bottom plate through via3 on a side tab
-                    let leftward = 2 * column + 1 <= columns;
+                    let leftward = 2 * column < columns;
                     let (tab, tie, via_x) = if leftward {
                         (
                             Rect::new(capm.x0 - TIE_TAB, plate.y0, plate.x0, plate.y1),
