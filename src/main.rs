@@ -7,7 +7,7 @@ use clap::{Args, Parser, Subcommand};
 use wiggen::geometry::{nm_to_um, um_to_nm};
 use wiggen::prim::mirror::Mirror;
 use wiggen::prim::route::{parse_path, path_length};
-use wiggen::prim::{Centroid, GuardRing, PolyRes, PseudoRes, RingTap, ShieldedRoute, Stack, WellTie};
+use wiggen::prim::{Centroid, GuardRing, MimArray, PolyRes, PseudoRes, RingTap, ShieldedRoute, Stack, WellTie};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -51,6 +51,8 @@ enum Prim {
     Polyres(PolyresArgs),
     /// Pseudo-resistor: PMOS devices in series from a to b, every gate on g.
     Pseudores(PseudoresArgs),
+    /// MIM capacitor array: square units split between one or two capacitors about a common centroid.
+    Mimcap(MimcapArgs),
 }
 
 /// A guard ring around a cell, and the rail that it ties.
@@ -236,6 +238,28 @@ struct PseudoresArgs {
     out: PathBuf,
 }
 
+#[derive(Args)]
+struct MimcapArgs {
+    /// Side of one square unit in um.
+    #[arg(long)]
+    unit: f64,
+    /// Columns x rows of units, for example 4x4.
+    #[arg(long, default_value = "4x4")]
+    array: String,
+    /// Share of the units for each capacitor: 1:1 (two equal), 1 (one), 1:3 and so on.
+    #[arg(long, default_value = "1:1")]
+    split: String,
+    /// Net of the dummy units' plates, a port only when the array has dummies.
+    #[arg(long, default_value = "vss")]
+    rail: String,
+    /// Cell name.
+    #[arg(long, default_value = "mimcap")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
 fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let kind = by_name(&args.dev)?;
     let w = um_to_nm(args.w, "W")?;
@@ -329,6 +353,30 @@ fn pseudores(args: &PseudoresArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+fn parse_array(text: &str) -> Result<(usize, usize), String> {
+    let garbled = || format!("array '{text}' must be columns x rows such as 4x4");
+    let (columns, rows) = text.split_once(['x', 'X']).ok_or_else(garbled)?;
+    let columns = columns.trim().parse::<usize>().map_err(|_| garbled())?;
+    let rows = rows.trim().parse::<usize>().map_err(|_| garbled())?;
+    Ok((columns, rows))
+}
+
+fn parse_split(text: &str) -> Result<Vec<usize>, String> {
+    text.split(':')
+        .map(|share| {
+            share.trim().parse::<usize>().map_err(|_| format!("split '{text}' must be unit shares such as 1:1"))
+        })
+        .collect()
+}
+
+fn mimcap(args: &MimcapArgs) -> Result<Vec<PathBuf>, String> {
+    let unit = um_to_nm(args.unit, "unit")?;
+    let (columns, rows) = parse_array(&args.array)?;
+    let split = parse_split(&args.split)?;
+    let cell = MimArray::new(unit, columns, rows).split(&split).rail(&args.rail).name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
 fn main() -> ExitCode {
     // A command line that does not parse is refused in one line, as every other refusal is.
     let command = match Command::try_parse() {
@@ -349,6 +397,7 @@ fn main() -> ExitCode {
         Action::Prim(Prim::Route(args)) => route(args),
         Action::Prim(Prim::Polyres(args)) => polyres(args),
         Action::Prim(Prim::Pseudores(args)) => pseudores(args),
+        Action::Prim(Prim::Mimcap(args)) => mimcap(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {

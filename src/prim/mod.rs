@@ -1,5 +1,6 @@
 pub mod diffpair;
 pub mod guardring;
+pub mod mimcap;
 pub mod mirror;
 pub mod mos;
 pub mod polyres;
@@ -8,6 +9,7 @@ pub mod route;
 
 pub use diffpair::{Centroid, DiffPair};
 pub use guardring::{GuardRing, RingTap};
+pub use mimcap::{MimArray, Unit};
 pub use mos::TIE_REACH;
 pub use polyres::PolyRes;
 pub use pseudores::{PseudoRes, WellTie};

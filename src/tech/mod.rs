@@ -156,4 +156,12 @@ pub mod rule {
     pub const M4_3: i64 = 65; // met4 enclosure of via3
     pub const M4_5AB: i64 = 400; // spacing beside metal wider than 3 um
     pub const LU_REACH: i64 = 15_000; // LU.2 and LU.3: diffusion to a tap contact
+    pub const CAPM_2B: i64 = 1_200; // spacing of met3 bottom plates
+    pub const CAPM_3: i64 = 140; // met3 enclosure of capm
+    pub const CAPM_4: i64 = 140; // capm enclosure of via3
+    pub const CAPM_5: i64 = 140; // capm to via3 outside it
+    pub const CAPM_8: i64 = 140; // capm to via2, in Magic's rules only
+    /// Capm to met3 of another plate. Magic's figure: the KLayout deck asks 0.5 um (capm.11) and
+    /// 1.2 um from the bottom plate (capm.2b_a), which is the same distance.
+    pub const CAPM_11: i64 = 1_340;
 }
