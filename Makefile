@@ -9,7 +9,8 @@ PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bar
 	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
 	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35 \
 	filter_r1 filter_r2 pseudores_lmin pseudores_lmax pseudores_series4 pseudores_ring \
-	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single
+	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single \
+	rc_section
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -78,6 +79,11 @@ PRIM_mim_unit_min := mimcap --unit 2 --array 2x2 --split 1:1
 PRIM_mim_unit_max := mimcap --unit 30 --array 2x2 --split 1:1
 PRIM_mim_dummies := mimcap --unit 4 --array 4x4 --split 1:2 --rail vss
 PRIM_mim_single := mimcap --unit 5 --array 3x3 --split 1
+
+# A filter section as the OTA will draw it: the nulling resistor's size into a 0.54 pF capacitor, the node
+# between them on a 30 um met2 route between vss shields over a met1 plane.
+PRIM_rc_section := rcsection --res res_high_po_0p35 --squares 20 --unit 8 --array 2x2 --layer met2 --length 30 \
+	--plane met1 --shield vss
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))

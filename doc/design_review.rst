@@ -5,8 +5,9 @@ The plan of the FDSFI OTA ("wiggen architecture") went through a design review b
 work started, and its findings are kept in "Design review of the plan". The table below lists each
 of its twelve findings, the answer that the design carries and the test or run that will cover it.
 
-The first two steps of the order of work are built: the wiggen crate, the SKY130 device tables, the
-pair and mirror generators, the guard ring and the layout rule check. The OTA's input pair
+The first three steps of the order of work are built: the wiggen crate, the SKY130 device tables, the
+pair and mirror generators, the guard ring, the layout rule check, and the passive primitives (the MIM
+array, the poly resistor, the pseudo-resistor and the shielded route). The OTA's input pair
 ``input_pair`` (pfet_01v8_lvt, 8 fingers of W = 25 µm per side at L = 1 µm, ABBA BAAB with two
 dummies at each end that continue the diffusion) sits in its n-well ring, and its first-stage load
 ``load_mirror`` (nfet_01v8_lvt, 8 fingers of 3 by 2 µm per side) in a p-tap ring. Both are signed off
@@ -62,8 +63,9 @@ Findings of the first review
      - medium
      - One replica per DC level, with its source tied to that level and its current and device
        ratio stated by the sizing.
-     - Step 3: range row of the pseudo-resistor primitive. Step 4: sizing table per group and
-       corner, ``xi1`` row. Step 7: crossings. Not run yet.
+     - Step 3: rows of ``filter_r1`` at three corners with its gate from a replica at its own level
+       (run, see the third step below). Step 4: sizing table per group and corner, ``xi1`` row.
+       Step 7: crossings. Not run yet.
    * - 5
      - The twin bench printed ``offset_twin_uv`` while the locked row reads
        ``offset_twin.offset_uv``, so the row never got a figure. The AC sweep began at 1 Hz and
@@ -219,6 +221,62 @@ step answers it with a check of its own and three faults.
      - ``tests/test_mirror_bench.py`` holds the palindrome's netlist at 0.408% and ``load_mirror`` at
        zero. ``signoff sim signoff/prims.toml mirror_ratio --schematic`` reads below 1e-9 % at all
        three corners.
+
+What the third step adds
+------------------------
+
+Three findings of the first review rest on the passives: the routing on C2 (finding 2), the value of
+R2 and its noise (findings 3 and 13) and the pseudo-resistors at different DC levels (finding 4).
+Finding 9 rests on R and C moving together. The third step draws each passive, holds its value to a
+hand calculation on the extracted netlist, and brings four new hazards to light.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Hazard
+     - Change
+     - Run
+   * - Routing on a filter node adds to C2 and to the noise pick-up of a 1e10 Ohm node.
+     - The shielded route draws the node between grounded shields over a grounded plane.
+     - A 30 µm met2 route over met1 adds 8.28 fF, 1.7% of a 0.5 pF C2 (Magic's extraction through
+       ``benches/prims/route_cap.py``). The route is signed off inside ``rc_section``.
+   * - GBW follows 1/(R·C) of the poly resistor and the MIM, so a value off by more than its corner
+       spread moves GBW past its margin.
+     - The MIM array and the poly resistor are drawn from the kit's tables, and each value is a
+       characterisation row of the primitives' sign-off.
+     - ``nulling_res`` reads 7.928 kOhm against 7.928 kOhm by hand at tt (row within 5%), and each
+       Miller capacitor of ``miller_cap`` 1.726 pF against 1.661 pF by hand (rows within 5% at three
+       corners). ``rc_section`` reads its pole 6.0% below the hand figure (row within 10%).
+   * - A pseudo-resistor with each device's well on its own source puts a zero-biased drain
+       junction across its channel. At ss and 125 °C this junction conducts about 1.5e-10 S against
+       1.7e-11 S of channel, and ``filter_r1`` read 12.2 GOhm against 137 GOhm by hand.
+     - The filter resistors take one well on a port that the OTA ties to vdd, and the replica's well
+       is on vdd too. The own-source tie stays drawn in two edge cells.
+     - ``pseudores_r`` at three corners on the extraction: 107, 178 and 91 GOhm at tt, ss and ff,
+       each inside its row. The ss row counts the leakage of the middle node, which lifts it 54 mV
+       and R by 1.38.
+   * - With the wells on vdd, the replica that sets R1 to 1e11 Ohm at 1 nA through 2000 units needs
+       its gate at -0.115 V at tt and -0.262 V at ff, below vss, and R1/R2 on one bias reads 28.8 at
+       tt and 167 at ss against the planned 10.
+     - None yet. The sizing must choose the pseudo-resistor's size, the replica's ratio and the DC
+       level together.
+     - Listed as pending (``review:case:replica_headroom``), for step 4.
+   * - The two Miller capacitors share one checkerboard array, so their plates couple: Magic's
+       extraction of ``miller_cap`` gives 34.7 fF from top1 to top2 and 23.7 fF from bot1 to bot2.
+       Magic also adds 4.7% between each top and bottom plate through its met4-to-met3 overlap term,
+       which the capm screens in silicon.
+     - None in the primitive. The OTA's extracted loopgain bench will carry both.
+     - ``signoff run signoff/prims.toml``: ``miller_cap_c1`` and ``miller_cap_c2`` read 3.9% above
+       the hand figure, inside their 5%.
+   * - ngspice drops the body's temperature coefficient of res_xhigh_po, which is a behavioural
+       resistor in the kit's model, so a simulated beta multiplier on it shows no resistor tempco.
+     - The bias resistor's kind is the sizing's choice. res_high_po keeps its coefficient in
+       ngspice.
+     - A res_xhigh_po_0p69 read -0.13% from 25 to 125 °C where its model card gives -22%.
+   * - The kit's least length of a poly resistor body (0.5 µm) fails Magic's P+ poly.1a.
+     - The generator refuses bodies under 0.51 µm and names the rule.
+     - ``tests/polyres.rs``, and ``res_high_lmin`` at 0.51 µm in the sign-off.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -7,7 +7,9 @@ use clap::{Args, Parser, Subcommand};
 use wiggen::geometry::{nm_to_um, um_to_nm};
 use wiggen::prim::mirror::Mirror;
 use wiggen::prim::route::{parse_path, path_length};
-use wiggen::prim::{Centroid, GuardRing, MimArray, PolyRes, PseudoRes, RingTap, ShieldedRoute, Stack, WellTie};
+use wiggen::prim::{
+    Centroid, GuardRing, MimArray, PolyRes, PseudoRes, RcSection, RingTap, ShieldedRoute, Stack, WellTie,
+};
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
 
@@ -53,6 +55,8 @@ enum Prim {
     Pseudores(PseudoresArgs),
     /// MIM capacitor array: square units split between one or two capacitors about a common centroid.
     Mimcap(MimcapArgs),
+    /// RC section: a poly resistor into a MIM capacitor, the node between them routed shielded.
+    Rcsection(RcsectionArgs),
 }
 
 /// A guard ring around a cell, and the rail that it ties.
@@ -260,6 +264,40 @@ struct MimcapArgs {
     out: PathBuf,
 }
 
+#[derive(Args)]
+struct RcsectionArgs {
+    /// Kit resistor, for example res_high_po_0p35.
+    #[arg(long)]
+    res: String,
+    /// Squares of the resistor.
+    #[arg(long)]
+    squares: f64,
+    /// Side of one MIM unit in um.
+    #[arg(long)]
+    unit: f64,
+    /// Columns x rows of MIM units, all of one capacitor.
+    #[arg(long, default_value = "2x2")]
+    array: String,
+    /// Metal of the route (met2).
+    #[arg(long, default_value = "met2")]
+    layer: String,
+    /// Length of the route in um.
+    #[arg(long)]
+    length: f64,
+    /// Plane under the route, on met1.
+    #[arg(long)]
+    plane: Option<String>,
+    /// Net of the shields and the plane.
+    #[arg(long, default_value = "vss")]
+    shield: String,
+    /// Cell name.
+    #[arg(long, default_value = "rc_section")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
 fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
     let kind = by_name(&args.dev)?;
     let w = um_to_nm(args.w, "W")?;
@@ -377,6 +415,22 @@ fn mimcap(args: &MimcapArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+fn rcsection(args: &RcsectionArgs) -> Result<Vec<PathBuf>, String> {
+    let resistor = PolyRes::by_name(&args.res, args.squares)?;
+    let (columns, rows) = parse_array(&args.array)?;
+    let capacitor = MimArray::new(um_to_nm(args.unit, "unit")?, columns, rows);
+    let stack = Stack::parse(&args.layer)?;
+    let mut section = RcSection::new(resistor, capacitor, stack, um_to_nm(args.length, "length")?);
+    if let Some(plane) = &args.plane {
+        if !plane.eq_ignore_ascii_case(stack.below.name) {
+            return Err(format!("a plane under {} must be on {}, not on {plane}", stack.layer.name, stack.below.name));
+        }
+        section = section.plane(true);
+    }
+    let cell = section.shield(&args.shield).name(&args.name).build()?;
+    cell.write(&args.out).map_err(|err| err.to_string())
+}
+
 fn main() -> ExitCode {
     // A command line that does not parse is refused in one line, as every other refusal is.
     let command = match Command::try_parse() {
@@ -398,6 +452,7 @@ fn main() -> ExitCode {
         Action::Prim(Prim::Polyres(args)) => polyres(args),
         Action::Prim(Prim::Pseudores(args)) => pseudores(args),
         Action::Prim(Prim::Mimcap(args)) => mimcap(args),
+        Action::Prim(Prim::Rcsection(args)) => rcsection(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };
     match result {

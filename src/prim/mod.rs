@@ -5,6 +5,7 @@ pub mod mirror;
 pub mod mos;
 pub mod polyres;
 pub mod pseudores;
+pub mod rcsection;
 pub mod route;
 
 pub use diffpair::{Centroid, DiffPair};
@@ -13,4 +14,5 @@ pub use mimcap::{MimArray, Unit};
 pub use mos::TIE_REACH;
 pub use polyres::PolyRes;
 pub use pseudores::{PseudoRes, WellTie};
+pub use rcsection::RcSection;
 pub use route::{RoutePlace, ShieldedRoute, Stack};

@@ -147,6 +147,7 @@ pub mod rule {
     pub const M3_2: i64 = 300;
     pub const M3_3CD: i64 = 400; // spacing beside metal wider than 3 um
     pub const M3_4: i64 = 65; // met3 enclosure of via2
+    pub const M3_6: i64 = 240_000; // met3 area, nm^2
     pub const VIA3_1: i64 = 200; // via3 size
     pub const VIA3_2: i64 = 200; // via3 spacing
     pub const VIA3_4: i64 = 60; // met3 enclosure of via3

@@ -11,6 +11,9 @@ wiggen prim mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell --out build/
 wiggen prim guardring --tap ptap --width 10 --height 8 --rail vss --out build/
 wiggen prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well vbody --out build/
 wiggen prim mimcap --unit 10 --array 4x4 --split 1:1 --name miller_cap --out build/
+wiggen prim polyres --dev res_high_po_0p35 --squares 20 --out build/
+wiggen prim route --layer met2 --shield vss --length 40 --plane met1 --out build/
+wiggen prim rcsection --res res_high_po_0p35 --squares 20 --unit 8 --array 2x2 --length 30 --plane met1 --out build/
 wiggen check build/prims/*.gds --sizing tests/cases/check/prims_layout.toml
 ```
 
@@ -27,6 +30,11 @@ is refused with one line that names the limit, and no file is written.
 A MIM array's `--unit` is the side of one square unit (2 to 30 um), `--array` is columns x rows, and
 `--split` shares the units between one or two capacitors about the middle of the array. Units that the
 split cannot place there become dummies on the first and last rows, tied to `--rail`.
+
+A poly resistor's `--dev` is one of the kit's fixed-width res_high_po and res_xhigh_po devices, and
+`--squares` sets its length, folded into `--segments` strips in series. A shielded route runs on met1 to
+met4 between shields on `--shield`, over an optional plane on the metal below. `wiggen prim rcsection`
+joins a poly resistor to a MIM capacitor with a shielded met2 route, the filter section of the OTA.
 
 `wiggen check` reads GDS files back and holds them to a layout intent: dummies at both row ends, a common
 centroid and a closed guard ring on the right rail. It prints one line per finding and exits non-zero on

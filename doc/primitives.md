@@ -229,7 +229,7 @@ its segments. The last one also refuses a jog narrower than the route with its s
 spacing (1.08 um on met2), although such a jog could be drawn, and names it as a path that turns back.
 
 The route alone holds no device. `signoff run` passes it in drc and lef, but lvs fails any cell whose
-schematic holds no device, so the route is signed off inside the RC section that uses it.
+schematic holds no device, so the route is signed off inside the RC section that uses it (below).
 
 ### Capacitance of the shield
 
@@ -254,6 +254,46 @@ A 30 um met2 route over a met1 plane reads 8.28 fF in total, against 2.35 fF for
 The shield therefore adds 5.93 fF, which is 1.2% of a 0.5 pF filter capacitor, and the whole route is
 1.7% of it, both under the 5% that the design allows. `tests/test_route_cap.py` holds the 30 um figure
 and the figure per um within 1%.
+
+### RC section
+
+`rc_section` signs the route off inside a cell that uses it, one RC section of a filter as the OTA will
+draw it. `RcSection` places a poly resistor and a single MIM capacitor and joins the resistor's head to
+the capacitor's top plate with a shielded met2 route. The route starts on the resistor's met1 head,
+with a via at its end, and ends in a via2 and via3 stack beside the capacitor, from which a met4 strap
+reaches the top-plate bus. The conductor is 0.28 um wide, the narrowest that holds a via2 with its
+enclosures. The grounds stay apart, so that the block above joins them.
+
+```
+wiggen prim rcsection --res res_high_po_0p35 --squares 20 --unit 8 --array 2x2 --layer met2 --length 30 \
+    --plane met1 --shield vss --name rc_section --out build/prims
+```
+
+| port | function |
+|---|---|
+| in | far end of the resistor |
+| out | the node: the resistor's head, the route and the capacitor's top plate |
+| bot | the capacitor's bottom plate |
+| sub | the resistor's substrate tap |
+| vss, or the shield's name | shields and plane |
+
+The bench `benches/prims/rc_pole.sp` drives `in` with 1 V of ac, holds `bot`, `sub` and `vss` at ground
+and prints the -3 dB frequency from `in` to `out`. An ideal 10 kOhm and 1 pF read 15.92 MHz
+(`tests/test_rc_bench.py`), and an open resistor or a missing capacitor prints an error.
+
+| figure | pole at tt | run |
+|---|---|---|
+| hand, 7.928 kOhm and 536.3 fF from Magic's carea and cperi | 37.43 MHz | hand calculation |
+| schematic | 37.77 MHz | `signoff sim -j 1 signoff/prims.toml rc_pole --schematic` |
+| extracted | 35.18 MHz | `signoff sim -j 1 signoff/prims.toml rc_pole` |
+
+The schematic follows the kit's model of the capacitor, 531.4 fF. The extraction reads 6.0% below the
+hand figure, because Magic adds its met4-to-met3 overlap under the top plates (4.7% of the capacitor, see
+the MIM array) and the route adds 8.3 fF (1.5%). The row `rc_section_pole` holds the extracted pole within
+10% of the hand figure at tt. One unit of the four missing would move it by +33%.
+
+The section refuses a route on any layer other than met2, which is a refusal of its own and stands in
+the pending list.
 
 ## Poly resistor
 
