@@ -245,12 +245,12 @@ hand calculation on the extracted netlist, and brings four new hazards to light.
        spread moves GBW past its margin.
      - The MIM array and the poly resistor are drawn from the kit's tables, and each value is a
        characterisation row of the primitives' sign-off.
-     - ``nulling_res`` reads 7.928 kOhm against 7.928 kOhm by hand at tt (row within 5%), and each
-       Miller capacitor of ``miller_cap`` 1.726 pF against 1.661 pF by hand (rows within 5% at three
+     - ``nulling_res`` reads 7.928 kOhm against a hand calculation of 7.928 kOhm at tt (row within 5%), and each
+       Miller capacitor of ``miller_cap`` 1.726 pF against a hand calculation of 1.661 pF (rows within 5% at three
        corners). ``rc_section`` reads its pole 6.0% below the hand figure (row within 10%).
    * - A pseudo-resistor with each device's well on its own source puts a zero-biased drain
        junction across its channel. At ss and 125 °C this junction conducts about 1.5e-10 S against
-       1.7e-11 S of channel, and ``filter_r1`` read 12.2 GOhm against 137 GOhm by hand.
+       1.7e-11 S of channel, and ``filter_r1`` read 12.2 GOhm against a hand calculation of 137 GOhm.
      - The filter resistors take one well on a port that the OTA ties to vdd, and the replica's well
        is on vdd too. The own-source tie stays drawn in two edge cells.
      - ``pseudores_r`` at three corners on the extraction: 107, 178 and 91 GOhm at tt, ss and ff,

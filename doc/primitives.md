@@ -493,9 +493,9 @@ corner's temperature. K = 2000 puts R1 at 1e11 Ohm at tt.
 | ss, 125 C, 1.1 V | 137.24 | 128.38 | 177.72 | 0.620 | 1.063 | +0.048 V |
 | ff, -40 C, 1.3 V | 80.37 | 90.97 | 91.34 | 3.731 | 7.564 | -0.262 V |
 
-R in GOhm, from `signoff sim -j 1 build/mine.toml pseudores_r` (extracted) and the same with
-`--schematic`, where `build/mine.toml` is a configuration of the six cells above with the corners, the
-bench and the rows of the primitives' sign-off.
+R in GOhm, from `signoff sim -j 1 signoff/prims.toml pseudores_r` (extracted) and the same with
+`--schematic`. The extracted figures were read again from the whole primitives' configuration after
+the merge, and agree to the digits shown.
 
 At tt the extracted R1 is 1.037 of the hand figure, and three terms of the model account for it:
 
