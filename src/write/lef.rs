@@ -68,5 +68,6 @@ pub fn render(cell: &Cell) -> Result<String, String> {
     let mut library = LefLibrary::new();
     library.version = Some(Decimal::new(58, 1));
     library.macros.push(lef_macro);
-    library.to_string().map_err(|err| format!("LEF of {}: {err:?}", cell.name))
+    let text = library.to_string().map_err(|err| format!("LEF of {}: {err:?}", cell.name))?;
+    Ok(format!("# {}\n{text}", cell.comment))
 }

@@ -66,5 +66,7 @@ the specification and the faults. Only a last line of `SIGNOFF PASS` from `signo
 | doc/ | design notes, including the table of review findings |
 | tests/ | cargo and pytest tests, with their inputs in tests/cases/ and the fault patches in tests/faults/ |
 
-The device limits in src/tech/limits.rs are generated from the kit's model files by
-`python3 src/tech/gen_limits.py`; `make limits-check` compares the committed table with the kit.
+The device limits in src/tech/limits.rs are generated from the kit's model files and Magic's device
+table by `python3 src/tech/gen_limits.py`. Besides the MOS bins they hold the MIM's plate range and its
+area and perimeter capacitance, and each poly resistor's fixed width, least length, sheet resistance and
+contact term. `make limits-check` compares the committed table with the kit.
