@@ -341,6 +341,17 @@ fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
+/// Whether a plane is asked under a route; it can only be on the metal right below.
+fn plane_below(stack: &Stack, plane: &Option<String>) -> Result<bool, String> {
+    match plane {
+        Some(plane) if !plane.eq_ignore_ascii_case(stack.below.name) => {
+            Err(format!("a plane under {} must be on {}, not on {plane}", stack.layer.name, stack.below.name))
+        }
+        Some(_) => Ok(true),
+        None => Ok(false),
+    }
+}
+
 fn route(args: &RouteArgs) -> Result<Vec<PathBuf>, String> {
     let stack = Stack::parse(&args.layer)?;
     let length = args.length.map(|length| um_to_nm(length, "length")).transpose()?;
@@ -366,13 +377,7 @@ fn route(args: &RouteArgs) -> Result<Vec<PathBuf>, String> {
     if let Some(space) = args.space {
         route = route.space(um_to_nm(space, "space")?);
     }
-    if let Some(plane) = &args.plane {
-        if !plane.eq_ignore_ascii_case(stack.below.name) {
-            return Err(format!("a plane under {} must be on {}, not on {plane}", stack.layer.name, stack.below.name));
-        }
-        route = route.plane(true);
-    }
-    let cell = route.build()?;
+    let cell = route.plane(plane_below(stack, &args.plane)?).build()?;
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
@@ -420,14 +425,9 @@ fn rcsection(args: &RcsectionArgs) -> Result<Vec<PathBuf>, String> {
     let (columns, rows) = parse_array(&args.array)?;
     let capacitor = MimArray::new(um_to_nm(args.unit, "unit")?, columns, rows);
     let stack = Stack::parse(&args.layer)?;
-    let mut section = RcSection::new(resistor, capacitor, stack, um_to_nm(args.length, "length")?);
-    if let Some(plane) = &args.plane {
-        if !plane.eq_ignore_ascii_case(stack.below.name) {
-            return Err(format!("a plane under {} must be on {}, not on {plane}", stack.layer.name, stack.below.name));
-        }
-        section = section.plane(true);
-    }
-    let cell = section.shield(&args.shield).name(&args.name).build()?;
+    let section = RcSection::new(resistor, capacitor, stack, um_to_nm(args.length, "length")?);
+    let plane = plane_below(stack, &args.plane)?;
+    let cell = section.plane(plane).shield(&args.shield).name(&args.name).build()?;
     cell.write(&args.out).map_err(|err| err.to_string())
 }
 
