@@ -1,6 +1,6 @@
 use std::fmt;
 
-use super::mos::{cut, cut_positions, COLUMN_M1, TIE_WIDTH};
+use super::contact::{cut, cut_positions, COLUMN_M1, TIE_WIDTH};
 use crate::cell::{check_name, Cell};
 use crate::geometry::{half_up, nm_to_um, Rect};
 use crate::tech::rule::*;

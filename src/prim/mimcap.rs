@@ -1,4 +1,4 @@
-use super::mos::{cut, cut_positions};
+use super::contact::{cut, cut_positions};
 use crate::cell::{check_name, Cell, Passive};
 use crate::geometry::{nm_to_um, Rect};
 use crate::tech::passive::MIM_M3;

@@ -1,3 +1,4 @@
+pub mod contact;
 pub mod diffpair;
 pub mod guardring;
 pub mod mimcap;

@@ -1,4 +1,4 @@
-use super::mos::{cut, cut_positions, draw_tie, TIE_WIDTH};
+use super::contact::{cut, cut_positions, draw_tie, TIE_WIDTH};
 use crate::cell::{check_name, Cell, Passive};
 use crate::geometry::{half_up, nm_to_um, Rect, GRID};
 use crate::tech::passive::{self, ResLimits};

@@ -1,8 +1,7 @@
 use std::fmt;
 
-use super::mos::{
-    column_cuts, cut, draw_body, fill_vias, with_reach, Gate, HeadLevels, Row, RowPlace, Side, Taps, HEAD_M1, TIE_WIDTH,
-};
+use super::contact::{cut, fill_vias, TIE_WIDTH};
+use super::mos::{column_cuts, draw_body, with_reach, Gate, HeadLevels, Row, RowPlace, Side, Taps, HEAD_M1};
 use crate::cell::{check_name, Cell};
 use crate::geometry::{nm_to_um, Rect};
 use crate::tech::device::Mos;

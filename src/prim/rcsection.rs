@@ -1,5 +1,5 @@
+use super::contact::{cut, fill_vias};
 use super::mimcap::MimArray;
-use super::mos::{cut, fill_vias};
 use super::polyres::PolyRes;
 use super::route::{ShieldedRoute, Stack};
 use crate::cell::{check_name, Cell};

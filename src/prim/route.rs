@@ -1,4 +1,4 @@
-use super::mos::cut_positions;
+use super::contact::cut_positions;
 use crate::cell::{check_name, Cell};
 use crate::geometry::{nm_to_um, snap_down, Rect, GRID};
 use crate::tech::rule::*;
