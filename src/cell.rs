@@ -2,7 +2,7 @@ use std::fmt;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::geometry::Rect;
+use crate::geometry::{Rect, GRID};
 use crate::tech::Layer;
 use crate::write;
 
@@ -34,6 +34,17 @@ pub struct Device {
     /// Diffusion beyond the gate on each side, for the models' length-of-diffusion terms.
     pub sa: i64,
     pub sb: i64,
+    /// Junctions as drawn: the finger's share of each diffusion in nm2, and its perimeter in nm
+    /// with the gate edge, which the models take off again (permod = 1).
+    pub drain: Junction,
+    pub source: Junction,
+}
+
+/// Area and perimeter of one diffusion terminal, in nm2 and nm.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Junction {
+    pub area: i64,
+    pub perimeter: i64,
 }
 
 /// One kit resistor or capacitor of the schematic, its parameters in nm.
@@ -54,11 +65,14 @@ pub struct Cell {
     pub devices: Vec<Device>,
     pub passives: Vec<Passive>,
     pub comment: String,
+    /// What the generator moved to fit the grid, for the command to report.
+    pub notes: Vec<String>,
 }
 
 #[derive(Debug)]
 pub enum ViewError {
     TooLarge { file: String, bytes: usize },
+    OffGrid { cell: String, layer: &'static str, rect: Rect },
     Io(String),
 }
 
@@ -68,6 +82,10 @@ impl fmt::Display for ViewError {
             ViewError::TooLarge { file, bytes } => {
                 write!(f, "{file} would be {bytes} bytes, over the {MAX_VIEW_BYTES}-byte bound of a cell view")
             }
+            ViewError::OffGrid { cell, layer, rect } => write!(
+                f,
+                "{cell}: {layer} shape {rect} is off the {GRID} nm grid (x.1b), a fault of the generator; no file is written"
+            ),
             ViewError::Io(message) => write!(f, "{message}"),
         }
     }
@@ -152,8 +170,18 @@ impl Cell {
         self.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| &shape.rect)
     }
 
-    /// SPICE, GDS and LEF views, rendered in memory.
+    /// The first shape or pin with a corner off the manufacturing grid.
+    pub fn off_grid(&self) -> Option<(&'static str, Rect)> {
+        let shapes = self.shapes.iter().map(|shape| (shape.layer.name, shape.rect));
+        let pins = self.pins.iter().map(|pin| (pin.layer.name, pin.rect));
+        shapes.chain(pins).find(|(_, rect)| !rect.on_grid())
+    }
+
+    /// SPICE, GDS and LEF views, rendered in memory. A cell with a shape off the grid is refused.
     pub fn views(&self) -> Result<Vec<(String, Vec<u8>)>, ViewError> {
+        if let Some((layer, rect)) = self.off_grid() {
+            return Err(ViewError::OffGrid { cell: self.name.clone(), layer, rect });
+        }
         let views = vec![
             (format!("{}.spice", self.name), write::spice::render(self).into_bytes()),
             (format!("{}.gds", self.name), write::gds::render(self).map_err(ViewError::Io)?),
@@ -199,6 +227,8 @@ mod tests {
             l: 150,
             sa: 265,
             sb: 265,
+            drain: Junction { area: 265_000, perimeter: 2_530 },
+            source: Junction { area: 265_000, perimeter: 2_530 },
         };
         cell.devices.push(device("m1", ["a", "mid", "b", "b"]));
         cell.devices.push(device("m2", ["mid", "a", "b", "b"]));
@@ -229,6 +259,25 @@ mod tests {
         assert_eq!(top.passives[1].name, "x2_r1");
         assert_eq!(top.passives[1].nets, ["x2_mid", "vss"]);
         assert_eq!(top.devices[2].w, 1_000);
+    }
+
+    #[test]
+    fn off_grid_shape_is_refused() {
+        let mut cell = inner();
+        cell.add_pin("b", MET1, Rect::new(0, 300, 100, 500));
+        cell.add(MET1, Rect::new(0, 300, 100, 500));
+        cell.add(MET2, Rect::new(5, 0, 505, 200));
+        if let Err(err) = cell.views() {
+            panic!("{err}");
+        }
+        cell.add(MET2, Rect::new(0, 0, 502, 200));
+        let err = cell.views().unwrap_err().to_string();
+        assert!(err.contains("unit: met2 shape (0 0) (502 200) nm is off the 5 nm grid"), "{err}");
+
+        let mut cell = inner();
+        cell.add_pin("b", MET1, Rect::new(0, -3, 100, 200));
+        let err = cell.views().unwrap_err().to_string();
+        assert!(err.contains("met1 shape (0 -3) (100 200) nm"), "{err}");
     }
 
     #[test]

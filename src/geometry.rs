@@ -87,6 +87,19 @@ pub fn um_to_nm(value: f64, what: &str) -> Result<i64, String> {
     Ok(rounded as i64)
 }
 
+/// Prints square nanometres as square micrometres with no trailing zeros.
+pub fn nm2_to_um2(nm2: i64) -> String {
+    let sign = if nm2 < 0 { "-" } else { "" };
+    let magnitude = nm2.abs();
+    let (whole, fraction) = (magnitude / 1_000_000, magnitude % 1_000_000);
+    if fraction == 0 {
+        format!("{sign}{whole}")
+    } else {
+        let digits = format!("{fraction:06}");
+        format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+    }
+}
+
 /// Prints nanometres as micrometres with no trailing zeros.
 pub fn nm_to_um(nm: i64) -> String {
     let sign = if nm < 0 { "-" } else { "" };

@@ -1,6 +1,6 @@
 use super::contact::{cut, cut_positions, draw_tie, ends, fill_vias, COLUMN_M1, COLUMN_MCON_MARGIN, TIE_WIDTH};
 use super::guardring::{draw_ring, RingTap};
-use crate::cell::{check_name, Cell, Device};
+use crate::cell::{check_name, Cell, Device, Junction};
 use crate::geometry::{half_up, nm_to_um, snap_down, Rect};
 use crate::tech::rule::*;
 use crate::tech::*;
@@ -210,9 +210,20 @@ impl Row {
         }
 
         // DEVICES
+        // A finger owns an end diffusion whole and half of one that it shares with the next gate,
+        // as Magic's extraction shares them out.
+        let junction = |diffusion: usize| {
+            if diffusion == 0 || diffusion == gates {
+                Junction { area: END_DIFF * self.w, perimeter: 2 * END_DIFF + 2 * self.w }
+            } else {
+                Junction { area: GATE_GAP / 2 * self.w, perimeter: GATE_GAP + self.w }
+            }
+        };
         for (index, gate) in self.gates.iter().enumerate() {
             let (left, right) = (&self.diffusions[index], &self.diffusions[index + 1]);
-            let (drain, source) = if *left == gate.source { (right, left) } else { (left, right) };
+            let source_left = *left == gate.source;
+            let (drain, source) = if source_left { (right, left) } else { (left, right) };
+            let (drain_side, source_side) = if source_left { (index + 1, index) } else { (index, index + 1) };
             cell.devices.push(Device {
                 name: gate.device.clone(),
                 nets: [drain.clone(), gate.net.clone(), source.clone(), gate.bulk.clone()],
@@ -221,6 +232,8 @@ impl Row {
                 l: self.l,
                 sa: gate_x[index].0 - diff.x0,
                 sb: diff.x1 - gate_x[index].1,
+                drain: junction(drain_side),
+                source: junction(source_side),
             });
         }
 
