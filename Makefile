@@ -9,8 +9,8 @@ PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bar
 	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
 	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35 \
 	filter_r1 filter_r2 pseudores_lmin pseudores_lmax pseudores_series4 pseudores_ring \
-	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single \
-	rc_section
+	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single mim_odd_unit \
+	rc_section rc_wide_plane rc_odd_body
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -79,11 +79,19 @@ PRIM_mim_unit_min := mimcap --unit 2 --array 2x2 --split 1:1
 PRIM_mim_unit_max := mimcap --unit 30 --array 2x2 --split 1:1
 PRIM_mim_dummies := mimcap --unit 4 --array 4x4 --split 1:2 --rail vss
 PRIM_mim_single := mimcap --unit 5 --array 3x3 --split 1
+# A unit at an odd multiple of 5 nm, whose middle falls between grid points, from the random draw of
+# tests/cases/draws.
+PRIM_mim_odd_unit := mimcap --unit 14.365 --array 6x7 --split 1:2
 
 # A filter section as the OTA will draw it: the nulling resistor's size into a 0.54 pF capacitor, the node
 # between them on a 30 um met2 route between vss shields over a met1 plane.
 PRIM_rc_section := rcsection --res res_high_po_0p35 --squares 20 --unit 8 --array 2x2 --layer met2 --length 30 \
 	--plane met1 --shield vss
+# Two sections of the random draw: a resistor wider than 0.35 um over the plane, whose head the plane
+# once shorted to vss, and a body that rounds to an odd multiple of 5 nm beside an odd unit.
+PRIM_rc_wide_plane := rcsection --res res_high_po_1p41 --squares 88.09 --unit 6.545 --array 3x1 --length 40.03 \
+	--plane met1
+PRIM_rc_odd_body := rcsection --res res_high_po_0p69 --squares 3.925 --unit 15.825 --array 4x2 --length 17.765
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))
@@ -140,11 +148,11 @@ MIRROR_FIGURES := ratio_error_pct gm_over_id vth_mv vgs_mv finger_pct_per_mv out
 mirror-sensitivity: prims
 	$(call sensitivity,$(MIRROR_CHAR),$(MIRROR_NETLIST),load_mirror,mirror_vth_sensitivity.sp,$(MIRROR_FIGURES),^ *error|no such)
 
-# Pairs and mirrors at 226 sizes over five kinds, judged for DRC and LVS alone. Not part of CI.
+# Every primitive at 378 sizes, judged for DRC, LVS, LEF and extraction alone. Not part of CI.
 size-sweep: $(WIGGEN)
 	rm -rf build/sweep
 	$(PYTHON) benches/prims/size_sweep.py --out build/sweep
-	signoff run build/sweep.toml --only drc,lvs
+	signoff run build/sweep.toml --only drc,lvs,lef,pex
 
 # SIGN-OFF
 signoff-prims: prims

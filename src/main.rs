@@ -1,9 +1,10 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::error::ErrorKind;
 use clap::{Args, Parser, Subcommand};
 
+use wiggen::cell::Cell;
 use wiggen::geometry::{nm_to_um, um_to_nm};
 use wiggen::prim::mirror::Mirror;
 use wiggen::prim::route::{parse_path, path_length};
@@ -308,7 +309,16 @@ fn diffpair(args: &DiffpairArgs) -> Result<Vec<PathBuf>, String> {
         pair = pair.guard(tap, &rail);
     }
     let cell = pair.name(&args.name).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
+}
+
+/// Writes the cell's views and reports on stderr what the generator moved to fit the grid.
+fn write(cell: &Cell, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let files = cell.write(out).map_err(|err| err.to_string())?;
+    for note in &cell.notes {
+        eprintln!("wiggen: note: {note}");
+    }
+    Ok(files)
 }
 
 fn parse_ratio(text: &str) -> Result<Vec<usize>, String> {
@@ -329,7 +339,7 @@ fn mirror(args: &MirrorArgs) -> Result<Vec<PathBuf>, String> {
         mirror = mirror.guard(tap, &rail);
     }
     let cell = mirror.name(&args.name).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
 }
 
 fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
@@ -338,7 +348,7 @@ fn guardring(args: &GuardringArgs) -> Result<Vec<PathBuf>, String> {
     let height = um_to_nm(args.height, "height")?;
     let rail = args.rail.clone().unwrap_or_else(|| tap.default_rail().to_string());
     let cell = GuardRing::new(tap, width, height).rail(&rail).name(&args.name).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
 }
 
 /// Whether a plane is asked under a route; it can only be on the metal right below.
@@ -378,13 +388,13 @@ fn route(args: &RouteArgs) -> Result<Vec<PathBuf>, String> {
         route = route.space(um_to_nm(space, "space")?);
     }
     let cell = route.plane(plane_below(stack, &args.plane)?).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
 }
 
 fn polyres(args: &PolyresArgs) -> Result<Vec<PathBuf>, String> {
     let resistor = PolyRes::by_name(&args.dev, args.squares)?;
     let cell = resistor.segments(args.segments).rail(&args.rail).name(&args.name).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
 }
 
 fn pseudores(args: &PseudoresArgs) -> Result<Vec<PathBuf>, String> {
@@ -393,7 +403,7 @@ fn pseudores(args: &PseudoresArgs) -> Result<Vec<PathBuf>, String> {
     let l = um_to_nm(args.l, "L")?;
     let resistor = PseudoRes::new(AnyMos(kind), w, l).series(args.series).well(WellTie::parse(&args.well));
     let cell = resistor.name(&args.name).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
 }
 
 fn parse_array(text: &str) -> Result<(usize, usize), String> {
@@ -417,7 +427,7 @@ fn mimcap(args: &MimcapArgs) -> Result<Vec<PathBuf>, String> {
     let (columns, rows) = parse_array(&args.array)?;
     let split = parse_split(&args.split)?;
     let cell = MimArray::new(unit, columns, rows).split(&split).rail(&args.rail).name(&args.name).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
 }
 
 fn rcsection(args: &RcsectionArgs) -> Result<Vec<PathBuf>, String> {
@@ -428,7 +438,7 @@ fn rcsection(args: &RcsectionArgs) -> Result<Vec<PathBuf>, String> {
     let section = RcSection::new(resistor, capacitor, stack, um_to_nm(args.length, "length")?);
     let plane = plane_below(stack, &args.plane)?;
     let cell = section.plane(plane).shield(&args.shield).name(&args.name).build()?;
-    cell.write(&args.out).map_err(|err| err.to_string())
+    write(&cell, &args.out)
 }
 
 fn main() -> ExitCode {

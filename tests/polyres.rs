@@ -132,6 +132,26 @@ fn as_typed() {
     let netlist = std::fs::read_to_string(out.join("rz.spice")).unwrap();
     std::fs::remove_dir_all(&out).unwrap();
     assert!(netlist.contains(".subckt rz r0 r1 vss\nXR1 r0 r1 vss sky130_fd_pr__res_high_po_0p35 l=7\n"), "{netlist}");
+    assert!(stderr.is_empty(), "a length on the grid needs no note: {stderr}");
+}
+
+// 88.09 squares of 1.41 um ask for 124.2069 um; the body is drawn 1.9 nm short, and the command says so.
+#[test]
+fn moved_length_is_reported() {
+    let out = scratch("moved");
+    let out_text = out.to_str().unwrap();
+    let args =
+        ["prim", "polyres", "--dev", "res_high_po_1p41", "--squares", "88.09", "--name", "rm", "--out", out_text];
+    let (ok, stderr) = wiggen(&args);
+    std::fs::remove_dir_all(&out).unwrap();
+    assert!(ok, "{stderr}");
+    let note = "wiggen: note: res_high_po_1p41: 88.09 squares ask for a body of 124.2069 um, drawn as 124.205 um on the 5 nm grid (88.0887 squares)";
+    assert_eq!(stderr.trim(), note);
+
+    let cell = build("res_high_po_0p69", 8.35, 3).unwrap();
+    assert_eq!(cell.notes.len(), 1);
+    assert!(cell.notes[0].contains("3 segments of 1.9205 um, drawn as 1.92 um"), "{}", cell.notes[0]);
+    assert!(build("res_high_po_0p35", 20.0, 4).unwrap().notes.is_empty());
 }
 
 #[test]

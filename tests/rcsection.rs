@@ -99,3 +99,13 @@ fn text_views_say_they_are_generated() {
         );
     }
 }
+
+#[test]
+fn resistor_note_is_carried() {
+    let resistor = PolyRes::by_name("res_high_po_1p41", 88.09).unwrap();
+    let capacitor = MimArray::new(6_545, 3, 1);
+    let cell = RcSection::new(resistor, capacitor, Stack::parse("met2").unwrap(), 40_030).plane(true).build().unwrap();
+    assert_eq!(cell.notes.len(), 1);
+    assert!(cell.notes[0].starts_with("res_high_po_1p41: 88.09 squares ask for a body"), "{}", cell.notes[0]);
+    assert!(section("met2", 30_000).build().unwrap().notes.is_empty());
+}

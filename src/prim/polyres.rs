@@ -107,6 +107,7 @@ impl PolyRes {
         let length = self.check()?;
         let w = self.res.w;
         let count = self.segments;
+        let exact = self.squares * w as f64 / count as f64;
         let pitch = w + POLY_9;
         let model = self.res.model;
 
@@ -121,6 +122,18 @@ impl PolyRes {
             nm_to_um(length),
             self.rail
         );
+
+        if (exact - length as f64).abs() > 1e-6 {
+            let body = if count == 1 { "a body".to_string() } else { format!("{count} segments") };
+            cell.notes.push(format!(
+                "{}: {} squares ask for {body} of {} um, drawn as {} um on the {GRID} nm grid ({:.4} squares)",
+                self.res.short_name(),
+                self.squares,
+                format!("{:.5}", exact / 1000.0).trim_end_matches('0'),
+                nm_to_um(length),
+                (length * count as i64) as f64 / w as f64
+            ));
+        }
 
         // SEGMENTS, EACH WITH ITS HEADS
         // Segment k runs upward when k is even, so its top head meets the next segment's top.

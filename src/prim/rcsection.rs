@@ -3,15 +3,12 @@ use super::mimcap::MimArray;
 use super::polyres::PolyRes;
 use super::route::{ShieldedRoute, Stack};
 use crate::cell::{check_name, Cell};
-use crate::geometry::{nm_to_um, Rect, GRID};
+use crate::geometry::{nm_to_um, snap_down, Rect, GRID};
 use crate::tech::rule::*;
 use crate::tech::*;
 
 /// Gap between the end of the route's via stack and the capacitor's top-plate bus.
 const CAP_GAP: i64 = 2_000;
-/// The conductor starts this far before the middle of the resistor's head, so that its end holds a
-/// via onto the head while the plane stays clear of it.
-const HEAD_OVERLAP: i64 = 150;
 /// The narrowest met2 conductor that holds a via2 at one end and a via at the other.
 const CONDUCTOR: i64 = if VIA2_1A + 2 * VIA2_4 > VIA_1A + 2 * M2_4 { VIA2_1A + 2 * VIA2_4 } else { VIA_1A + 2 * M2_4 };
 /// Via3 stands this far beside the via2 below it rather than on top of it.
@@ -72,6 +69,7 @@ impl RcSection {
         let top = pin(&capacitor, "top1")?;
 
         let mut cell = Cell::new(&self.name);
+        cell.notes = resistor.notes.clone();
         cell.ports = ["in", "out", "bot", "sub", &self.shield].iter().map(|port| port.to_string()).collect();
 
         // RESISTOR
@@ -80,8 +78,11 @@ impl RcSection {
         cell.add_pin("sub", MET1, pin(&resistor, "sub")?);
 
         // ROUTE FROM THE HEAD
-        let y = (head.y0 + head.y1) / 2;
-        let x0 = (head.x0 + head.x1) / 2 - HEAD_OVERLAP;
+        // The plane starts one end clearance into the route, a via pad and a met1 space. Starting the
+        // route one via pad inside the head's far edge leaves the plane that space clear of the head,
+        // whatever the resistor's width.
+        let y = snap_down((head.y0 + head.y1) / 2);
+        let x0 = head.x1 - self.stack.pad();
         let x1 = x0 + self.length;
         let width = CONDUCTOR;
         let route = ShieldedRoute::new(self.stack, &[(x0, y), (x1, y)])
@@ -112,7 +113,7 @@ impl RcSection {
         // CAPACITOR BESIDE THE STACK, ITS TOP BUS CENTRED ON THE ROUTE
         let cap_box = capacitor.bbox().ok_or("capacitor has no shapes")?;
         let dx = pad3.x1 + CAP_GAP - cap_box.x0;
-        let dy = y - (top.y0 + top.y1) / 2;
+        let dy = snap_down(y - (top.y0 + top.y1) / 2);
         cell.place(&capacitor, dx, dy, "c_", &[("top1", "out"), ("bot1", "bot")])?;
         let top = top.translate(dx, dy);
         let half4 = (VIA3_1 / 2 + M4_3).max(M4_1 / 2);

@@ -116,7 +116,7 @@ impl Stack {
     }
 
     /// Length of a strip of the layer below that holds one cut.
-    fn pad(&self) -> i64 {
+    pub fn pad(&self) -> i64 {
         (self.cut_size + 2 * self.below_enclosure.1).max(self.below_width)
     }
 }
