@@ -278,6 +278,48 @@ hand calculation on the extracted netlist, and brings four new hazards to light.
      - The generator refuses bodies under 0.51 µm and names the rule.
      - ``tests/polyres.rs``, and ``res_high_lmin`` at 0.51 µm in the sign-off.
 
+What the random draw found
+--------------------------
+
+The primitives' sign-off held only the OTA's sizes and a few edge sizes, so a size that a user asks
+for could fail where those passed. A random draw of accepted parameter sets, 20 cells a primitive
+over two seeds, each run through DRC, LVS, LEF and extraction, found two primitives that fail
+(case 17 of the third review). Case 18 of the same review found that the schematics carried no
+junction areas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Hazard
+     - Change
+     - Run
+   * - A MIM unit that is an odd multiple of 5 nm has its middle between grid points, and the met4
+       stub centred on it was drawn off the grid (x.1b). 10 of 20 MIM draws failed.
+     - The stub stands on the grid point below the middle. Every view is refused, with the layer
+       and shape named, if a shape is off the grid, so a fault of this kind can no longer reach a
+       file.
+     - The six failing MIM draws are cases in ``tests/cases/draws`` (``tests/draws.rs`` reads every
+       vertex of their GDS), and ``mim_odd_unit`` is a cell of the primitives' sign-off.
+   * - The RC section's plane started 0.46 µm past a route start that sat 0.15 µm before the middle
+       of the resistor's head, so under every resistor wider than 0.35 µm the plane crossed the
+       head's met1 and shorted ``out`` to the shield net. Off-grid middles of the head and of the
+       capacitor's bus put the whole cell off the grid. 18 of 20 RC draws failed.
+     - The route starts one via pad inside the head's far edge, which keeps the plane one met1
+       space from the head at every width. The route's centre line and the capacitor's place take
+       the grid point below the middle. A resistor length that the grid moves is reported.
+     - The seven failing RC draws are cases, traced for shorts by ``tests/draws.rs``, and
+       ``rc_wide_plane`` and ``rc_odd_body`` are cells of the primitives' sign-off.
+   * - The kit's devices default ad, as, pd and ps to zero, so the schematics missed the junction
+       leakage that extraction carries. The schematic of ``filter_r1`` read 128 GOhm at ss against
+       178 GOhm extracted, below its row.
+     - Every MOS row writes each finger's junctions from the diffusions that it draws.
+     - ``tests/junction.rs`` against a hand figure. ``filter_r1`` on its schematic now reads 106.97,
+       177.11 and 91.06 GOhm at tt, ss and ff against 107.28, 177.72 and 91.34 extracted.
+
+``make size-sweep`` now draws every primitive, 378 sizes in a fixed list, and runs DRC, LVS, LEF and
+extraction on each (see the primitives notes for the counts and the run).
+
 Cases from a second review of the plan
 --------------------------------------
 

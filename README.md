@@ -25,14 +25,16 @@ fingers of each device. A mirror's `--ratio` counts units of two fingers, the re
 puts a pair or a mirror in a closed ring of tap tied to `--rail`. A pseudo-resistor's `--well` is
 `source` (each device in a well of its own, tied to its source) or the name of one well's port, which the
 filter resistors take and the OTA ties to vdd. A size that the kit cannot model or draw
-is refused with one line that names the limit, and no file is written.
+is refused with one line that names the limit, and no file is written. Every MOS primitive writes each
+finger's ad, as, pd and ps from its drawn diffusions into its schematic.
 
 A MIM array's `--unit` is the side of one square unit (2 to 30 um), `--array` is columns x rows, and
 `--split` shares the units between one or two capacitors about the middle of the array. Units that the
 split cannot place there become dummies on the first and last rows, tied to `--rail`.
 
 A poly resistor's `--dev` is one of the kit's fixed-width res_high_po and res_xhigh_po devices, and
-`--squares` sets its length, folded into `--segments` strips in series. A shielded route runs on met1 to
+`--squares` sets its length, folded into `--segments` strips in series. A length that falls between grid
+points is drawn at the nearest one, and a `wiggen: note:` line on stderr says so. A shielded route runs on met1 to
 met4 between shields on `--shield`, over an optional plane on the metal below. `wiggen prim rcsection`
 joins a poly resistor to a MIM capacitor with a shielded met2 route, the filter section of the OTA.
 
@@ -47,7 +49,7 @@ make          # build every layout and netlist from source, then run sign-off
 make test     # run every test (cargo test and pytest)
 make check-layout       # wiggen check on every primitive that make prims built
 make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
-make size-sweep         # pairs and mirrors at 226 sizes, DRC and LVS of each (11 minutes on two cores, not in CI)
+make size-sweep         # every primitive at 378 sizes, DRC, LVS, LEF and extraction of each (19 minutes on two cores, not in CI)
 ```
 
 The build needs Rust (cargo), Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and the sky130A

@@ -62,15 +62,7 @@ cases of its own, which stand in the pending list:
 - a cell whose GDS, LEF or SPICE view passes 50 KB. The GDS reaches it first, beyond 70 fingers per
   side in abab and beyond 80 in abba (nfet_01v8, W = 2 um, L = 1 um, two dummies).
 
-`make size-sweep` builds pairs and mirrors at 226 sizes and runs DRC and LVS on each. For every kind that
-the block uses it takes 17 widths from 0.42 um to 28 um at the shortest gate, the lengths from the shortest
-to the longest gate at the narrowest finger (9 lengths, 5 for nfet_03v3_nvt), finger counts from 2 to 64 per
-side at two sizes, and two long rows at the longest gate. Eight more sizes per kind have guard rings or are
-mirrors: a ringed pair at the narrowest finger and one of the input pair's size, and mirrors of 1:2:3 and
-1:1 at the narrowest finger, 1:4 at W = 1.81 um, 1:4:2 and 4:4 at W of 2 and 5 um, and 1:8 at W = 28 um and
-the longest gate. All 226 were drawn and passed both checks, Magic's LU.2 and LU.3 among them, in 11
-minutes on two cores. Equal mirrors were palindromes in that run. They now take ABBA BAAB units (see the
-mirror array below), which `load_mirror` carries through the primitives' sign-off.
+The size sweep at the end of these notes draws the pair over the range of sizes of every kind.
 
 The reach figure was held once to the kit's own latch-up check. In a scratch copy whose generator keeps the
 ring past its limit, pfet_01v8_lvt rows of 16 fingers per side at L = 1 um passed Magic's LU.3 at W = 28.30 um
@@ -185,6 +177,35 @@ The characterisation row takes the 99% interval of a 40-sample sigma around 1.97
 and the nominal row holds the extracted ratio error within 0.02%, a hundredth of the sigma. A finger
 missing from one side (12.5%) fails it.
 
+## Junctions of the MOS rows
+
+Every MOS row (pair, mirror and pseudo-resistor) writes each finger's drain and source junctions into
+its schematic as ad, as, pd and ps, from the diffusions that it draws. A finger owns an end diffusion
+whole and half of a diffusion that it shares with the next gate. The perimeter counts the gate edge,
+which the kit's models take off again (permod = 1).
+
+| diffusion | length | area | perimeter |
+|---|---|---|---|
+| at a row end | 0.265 um | 0.265 W | 2 × 0.265 + 2 W |
+| between gates, each finger's half | 0.14 um | 0.14 W | 0.28 + W |
+
+For W = 0.42 um this gives 0.1113 um^2 and 1.37 um at an end and 0.0588 um^2 and 0.7 um inside, and
+Magic's extraction of filter_r1 writes the same four figures. `tests/junction.rs` holds one finger of a
+pair (W = 4 um) to these hand figures, measured again on its drawn diffusion and gates, and checks
+that the junctions of a row add up to its diffusion less the channels.
+
+We compared the sums per node with `signoff extract` on load_mirror, input_pair, filter_r1,
+pseudores_series4 and mirror_plvt_tail. Every drain node and every node of the pseudo-resistors agree
+to the digits written. The common source `s` of the rows with dummies does not agree: Magic writes the
+node's whole area once more on the first dummy whose drain and source are both `s` (as = 10.83 um^2 on
+one dummy of load_mirror), so the extraction reads 1.81 times the drawn area on that node (19.605
+against 10.83 um^2). The source node sits on a supply or a tail, where its leakage does not set a
+figure of the OTA. LVS drops these properties (the kit's netgen set-up deletes ad, as, pd and ps), and
+every cell passed it.
+
+With the junctions in the schematic, filter_r1 reads its leakage at 125 C on the schematic as it does
+after extraction (see the pseudo-resistor's middle node).
+
 ## Shielded route
 
 The filter nodes, the gates of gm2 and the common-mode sense node are routed shielded. `ShieldedRoute`
@@ -264,6 +285,14 @@ with a via at its end, and ends in a via2 and via3 stack beside the capacitor, f
 reaches the top-plate bus. The conductor is 0.28 um wide, the narrowest that holds a via2 with its
 enclosures. The grounds stay apart, so that the block above joins them.
 
+- The route starts 0.32 um (one via pad) inside the far edge of the head's met1. The plane starts one
+  end clearance (0.46 um) into the route, so it stays 0.14 um (m1.2) clear of the head at every
+  resistor width. The route once started 0.15 um before the middle of the head, and the plane then
+  crossed the head of every resistor wider than 0.35 um and shorted `out` to the shield net.
+- The route's centre line and the capacitor's place are taken to the grid point below the middle of
+  the head and of the top-plate bus, since a head or a bus can have a middle between grid points. The
+  resistor's moved length is reported as for the poly resistor.
+
 ```
 wiggen prim rcsection --res res_high_po_0p35 --squares 20 --unit 8 --array 2x2 --layer met2 --length 30 \
     --plane met1 --shield vss --name rc_section --out build/prims
@@ -285,7 +314,7 @@ and prints the -3 dB frequency from `in` to `out`. An ideal 10 kOhm and 1 pF rea
 |---|---|---|
 | hand, 7.928 kOhm and 536.3 fF from Magic's carea and cperi | 37.43 MHz | hand calculation |
 | schematic | 37.77 MHz | `signoff sim -j 1 signoff/prims.toml rc_pole --schematic` |
-| extracted | 35.18 MHz | `signoff sim -j 1 signoff/prims.toml rc_pole` |
+| extracted | 35.17 MHz | `signoff run signoff/prims.toml` |
 
 The schematic follows the kit's model of the capacitor, 531.4 fF. The extraction reads 6.0% below the
 hand figure, because Magic adds its met4-to-met3 overlap under the top plates (4.7% of the capacitor, see
@@ -294,6 +323,14 @@ the MIM array) and the route adds 8.3 fF (1.5%). The row `rc_section_pole` holds
 
 The section refuses a route on any layer other than met2, which is a refusal of its own and stands in
 the pending list.
+
+Two more sections of the random draw are cells of the primitives' sign-off. Both passed drc, lvs, pex
+and lef in `signoff run signoff/prims.toml`.
+
+| cell | command | area |
+|---|---|---|
+| rc_wide_plane | `--res res_high_po_1p41 --squares 88.09 --unit 6.545 --array 3x1 --length 40.03 --plane met1` | 9471 um^2 |
+| rc_odd_body | `--res res_high_po_0p69 --squares 3.925 --unit 15.825 --array 4x2 --length 17.765` | 3381 um^2 |
 
 ## Poly resistor
 
@@ -304,7 +341,12 @@ resistor of one of the kit's fixed widths. The device is one of res_high_po and 
 equal segments that stand side by side, 0.48 um apart (poly.9), and are joined in series on met1 at
 alternate ends. Each segment is one kit device in the schematic, and LVS merges them in series. A
 segment's body is squares × W / N long, rounded to the nearest 5 nm point, so 46 squares of 0.69 um in
-four segments are 7.935 um each.
+four segments are 7.935 um each. When the rounding moves the length, the command says so on stderr and
+still writes the cell:
+
+```
+wiggen: note: res_high_po_1p41: 88.09 squares ask for a body of 124.2069 um, drawn as 124.205 um on the 5 nm grid (88.0887 squares)
+```
 
 Each segment is drawn as follows:
 
@@ -458,8 +500,8 @@ Each p+ diffusion of the chain forms a junction with its n-well, and the tie dec
 own-source wells, each device's drain junction lies across its own channel at zero bias. At ss and
 125 C this junction conducts about 1.5e-10 S (Magic's ad and pd), against 1.7e-11 S of channel, and
 the extracted filter_r1 read 12.17 GOhm against a hand figure of 137.24 GOhm (`signoff sim
-signoff/prims.toml pseudores_r` on the own-source cell). The schematic carries no junction areas and
-read 112.85 GOhm.
+signoff/prims.toml pseudores_r` on the own-source cell). The schematic of that run carried no junction
+areas yet and read 112.85 GOhm.
 
 Two trials of the same devices on one well showed where the well must go. With the well on the 0.5 V
 level, the middle node leaked into the well and R1 read 447 GOhm at ss. With the well on vdd, every
@@ -489,13 +531,15 @@ corner's temperature. K = 2000 puts R1 at 1e11 Ohm at tt.
 
 | corner | hand | R1 schematic | R1 extracted | R2 schematic | R2 extracted | gate |
 |---|---|---|---|---|---|---|
-| tt, 27 C, 1.2 V | 103.46 | 106.50 | 107.28 | 1.910 | 3.730 | -0.115 V |
-| ss, 125 C, 1.1 V | 137.24 | 128.38 | 177.72 | 0.620 | 1.063 | +0.048 V |
-| ff, -40 C, 1.3 V | 80.37 | 90.97 | 91.34 | 3.731 | 7.564 | -0.262 V |
+| tt, 27 C, 1.2 V | 103.46 | 106.97 | 107.28 | 1.910 | 3.730 | -0.115 V |
+| ss, 125 C, 1.1 V | 137.24 | 177.11 | 177.72 | 0.618 | 1.063 | +0.048 V |
+| ff, -40 C, 1.3 V | 80.37 | 91.06 | 91.34 | 3.731 | 7.564 | -0.262 V |
 
 R in GOhm, from `signoff sim -j 1 signoff/prims.toml pseudores_r` (extracted) and the same with
-`--schematic`. The extracted figures were read again from the whole primitives' configuration after
-the merge, and agree to the digits shown.
+`--schematic --corner` at each corner. The extracted R1 figures were read again from the whole
+primitives' configuration, and agree to the digits shown. The schematic carries each finger's junction
+areas (see the junctions below). R2 is short enough (L = 1 um) that its length-of-diffusion stress,
+which only the schematic carries in sa and sb, halves its resistance there.
 
 At tt the extracted R1 is 1.037 of the hand figure, and three terms of the model account for it:
 
@@ -506,8 +550,8 @@ At tt the extracted R1 is 1.037 of the hand figure, and three terms of the model
 - One unit at the replica's gate voltage carries 3.2% more at Vsd = Vsg (0.615 V) than at 0.15 V.
 
 Together these predict 1.037. The same terms predict 1.134 at ff against 1.137 read, and 0.945 at ss
-against 0.938 read with the junctions removed (see below). The schematic, whose devices carry sa and sb
-and no junction areas, reads within 1% of the extraction at tt and ff.
+against 0.938 read with the junctions removed (see below). The schematic reads within 0.5% of the
+extraction at all three corners.
 
 ### Leakage of the middle node at 125 C
 
@@ -522,8 +566,8 @@ and the extraction reads 0.937 of it, close to the 0.938 without leakage. An ngs
 bench on the extracted filter_r1 with ad, as, pd and ps removed read 128.67 GOhm, with m1 0.7 mV above
 the ends. At tt and ff the middle node rises by less than 0.05 mV.
 
-The schematic has no junction areas, misses this leakage and reads 128.38 GOhm, below the ss row. The
-row is judged on the extraction, which holds the junctions.
+The row is judged on the extraction. The schematic now carries the same junction areas and reads
+177.11 GOhm at ss, within the row. Before it carried them it read 128.38 GOhm, below the row.
 
 ### Findings for the sizing
 
@@ -688,7 +732,10 @@ wiggen prim mimcap --unit 10 --array 4x4 --split 1:1 [--rail vss] --name miller_
 ```
 
 where `--array` is columns x rows. The unit side takes the kit's range for W and L, 2 to 30 um on the
-5 nm grid, and a unit outside it is refused with that range named.
+5 nm grid, and a unit outside it is refused with that range named. The middle of a unit that is an odd
+multiple of 5 nm falls between grid points, so its met4 stub (see the routing below) stands 2.5 nm left
+of the middle. The stub was once centred exactly, which drew met4 off the grid (x.1b) in every such
+array.
 
 ### Placement
 
@@ -763,10 +810,11 @@ The generator refuses, with one line, three cases of its own, which stand in the
 | mim_unit_max | `--unit 30 --array 2x2 --split 1:1` | 4414 um^2 |
 | mim_dummies | `--unit 4 --array 4x4 --split 1:2 --rail vss` | 825 um^2 |
 | mim_single | `--unit 5 --array 3x3 --split 1` | 466 um^2 |
+| mim_odd_unit | `--unit 14.365 --array 6x7 --split 1:2` | 11807 um^2 |
 
-The first three are the sizes that the OTA plans, and they stand until its sizing replaces them. All
-seven passed drc, lvs, pex and lef in `signoff run signoff/prims.toml --only drc,lvs,pex,lef,rebuilt,spec`,
-with parasitics "c". Areas are signoff's figures.
+The first three are the sizes that the OTA plans, and they stand until its sizing replaces them.
+mim_odd_unit is a failing draw of the random draw (see the size sweep). All eight passed drc, lvs, pex
+and lef in `signoff run signoff/prims.toml`, with parasitics "c". Areas are signoff's figures.
 
 ### Capacitance
 
@@ -817,3 +865,24 @@ Four rows of `signoff/prims.toml` hold miller_cap on its extracted netlist:
   sigma around 0.0231% (0.716 and 1.296 times), as for the pair.
   `signoff run signoff/prims.toml --only drc,lvs,pex,lef,rebuilt,spec` gave 0.0233% on the extracted
   netlist.
+
+## Size sweep
+
+`make size-sweep` draws every primitive at a fixed list of 378 sizes and runs DRC, LVS, LEF and extraction
+on each (`signoff run build/sweep.toml --only drc,lvs,lef,pex`, one typical corner). It is not part of CI.
+A size that the generator refuses fails the sweep with its message.
+
+| primitive | sizes | what is swept |
+|---|---|---|
+| diffpair | 196 | for every kind that the block uses, 17 widths from 0.42 um to 28 um at the shortest gate, the lengths from the shortest to the longest gate at the narrowest finger (9 lengths, 5 for nfet_03v3_nvt), finger counts from 2 to 64 per side at two sizes, two long rows at the longest gate, a ringed pair at the narrowest finger and one of the input pair's size |
+| mirror | 30 | for every kind, 1:2:3 and 1:1 at the narrowest finger, 1:4 at W = 1.81 um, 1:4:2 and 4:4 at W of 2 and 5 um, and 1:8 at W = 28 um and the longest gate |
+| mimcap | 62 | units of 2, 2.005, 3.205, 4.51, 6.755, 7.505, 10, 14.365, 20.165, 25.37, 29.995 and 30 um, each alone, in a row, a column, a square and a 10x10 array, the four splits 1, 1:1, 1:2 and 1:3 shared over the shapes, and two odd-unit arrays of the random draw |
+| polyres | 50 | every one of the ten kit devices in one segment at 0.51, 3.005 and 80 um and folded at 0.51 and 40.005 um a segment, in 100, 78, 63, 47 and 30 segments at the five widths |
+| pseudores | 24 | pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, series 1, 2, 4 and 8, W of 0.42 and 2 um at the shortest and longest gate, both well ties |
+| rcsection | 16 | every kit device, units from 2 to 30 um at odd and even multiples of 5 nm, one to 16 units, routes from 2.005 to 200.01 um, the plane on in 9 and off in 7, and three draws that failed before |
+
+All 378 were drawn and passed DRC (KLayout and Magic's full rules), LVS, LEF and extraction, in
+18 min 39 s on two cores (`make size-sweep` at commit 05bdb7b). The lists
+of the random draw's failing commands are kept in `tests/cases/draws`, and `tests/draws.rs` builds
+each of them and reads every vertex of its GDS back for the grid and, for the RC sections, the
+connectivity of its ports. Equal mirrors of 4:4 are drawn as ABBA BAAB units, as in `load_mirror`.
