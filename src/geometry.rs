@@ -89,27 +89,23 @@ pub fn um_to_nm(value: f64, what: &str) -> Result<i64, String> {
 
 /// Prints square nanometres as square micrometres with no trailing zeros.
 pub fn nm2_to_um2(nm2: i64) -> String {
-    let sign = if nm2 < 0 { "-" } else { "" };
-    let magnitude = nm2.abs();
-    let (whole, fraction) = (magnitude / 1_000_000, magnitude % 1_000_000);
-    if fraction == 0 {
-        format!("{sign}{whole}")
-    } else {
-        let digits = format!("{fraction:06}");
-        format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
-    }
+    decimal(nm2, 6)
 }
 
 /// Prints nanometres as micrometres with no trailing zeros.
 pub fn nm_to_um(nm: i64) -> String {
-    let sign = if nm < 0 { "-" } else { "" };
-    let magnitude = nm.abs();
-    let whole = magnitude / 1000;
-    let fraction = magnitude % 1000;
+    decimal(nm, 3)
+}
+
+/// `value` divided by 10 to the `digits`, exactly, with no trailing zeros.
+fn decimal(value: i64, digits: usize) -> String {
+    let sign = if value < 0 { "-" } else { "" };
+    let scale = 10_i64.pow(digits as u32);
+    let (whole, fraction) = (value.abs() / scale, value.abs() % scale);
     if fraction == 0 {
         format!("{sign}{whole}")
     } else {
-        let digits = format!("{fraction:03}");
+        let digits = format!("{fraction:0digits$}");
         format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
     }
 }
@@ -117,6 +113,17 @@ pub fn nm_to_um(nm: i64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn decimals_are_exact() {
+        assert_eq!(nm_to_um(265), "0.265");
+        assert_eq!(nm_to_um(-1_500), "-1.5");
+        assert_eq!(nm_to_um(20_000), "20");
+        assert_eq!(nm2_to_um2(58_800), "0.0588");
+        assert_eq!(nm2_to_um2(111_300), "0.1113");
+        assert_eq!(nm2_to_um2(25), "0.000025");
+        assert_eq!(nm2_to_um2(4_000_000), "4");
+    }
 
     #[test]
     fn intersection_needs_area() {
