@@ -171,7 +171,7 @@ impl Cell {
     }
 
     /// The first shape or pin with a corner off the manufacturing grid.
-    pub fn off_grid(&self) -> Option<(&'static str, Rect)> {
+    fn off_grid(&self) -> Option<(&'static str, Rect)> {
         let shapes = self.shapes.iter().map(|shape| (shape.layer.name, shape.rect));
         let pins = self.pins.iter().map(|pin| (pin.layer.name, pin.rect));
         shapes.chain(pins).find(|(_, rect)| !rect.on_grid())

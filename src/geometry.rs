@@ -8,6 +8,11 @@ pub fn snap_down(nm: i64) -> i64 {
     nm - nm.rem_euclid(GRID)
 }
 
+/// The grid point at or below the middle of `a` and `b`, which may fall between grid points.
+pub fn middle(a: i64, b: i64) -> i64 {
+    snap_down((a + b).div_euclid(2))
+}
+
 /// Half of `nm`, rounded up to the grid: what each side takes when a shape grows by `nm` about its centre.
 pub fn half_up(nm: i64) -> i64 {
     (nm + 2 * GRID - 1).div_euclid(2 * GRID) * GRID
@@ -113,6 +118,15 @@ fn decimal(value: i64, digits: usize) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn middle_takes_the_grid_point_below() {
+        assert_eq!(middle(0, 14_365), 7_180);
+        assert_eq!(middle(0, 14_370), 7_185);
+        assert_eq!(middle(-15, 0), -10);
+        assert_eq!(middle(-10, 0), -5);
+        assert_eq!(middle(14_365, 0), 7_180);
+    }
 
     #[test]
     fn decimals_are_exact() {

@@ -5,6 +5,7 @@ use std::process::Command;
 use gds21::{GdsElement, GdsLibrary};
 use wiggen::check::layout::flatten;
 use wiggen::check::net::Netlist;
+use wiggen::geometry::GRID;
 
 const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/draws");
 
@@ -52,7 +53,7 @@ fn off_grid(gds: &Path) -> Vec<(i16, i32, i32)> {
         for element in &structure.elems {
             if let GdsElement::GdsBoundary(boundary) = element {
                 for point in &boundary.xy {
-                    if point.x % 5 != 0 || point.y % 5 != 0 {
+                    if point.x as i64 % GRID != 0 || point.y as i64 % GRID != 0 {
                         points.push((boundary.layer, point.x, point.y));
                     }
                 }

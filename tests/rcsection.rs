@@ -47,10 +47,7 @@ fn longer_route_widens_the_cell() {
 #[test]
 fn on_grid_and_under_the_view_bound() {
     let cell = section("met2", 60_000).build().unwrap();
-    assert!(cell
-        .shapes
-        .iter()
-        .all(|shape| [shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1].iter().all(|value| value % 5 == 0)));
+    assert!(cell.shapes.iter().all(|shape| shape.rect.on_grid()));
     for (file, bytes) in cell.views().unwrap() {
         assert!(bytes.len() < MAX_VIEW_BYTES, "{file}: {} bytes", bytes.len());
     }

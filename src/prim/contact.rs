@@ -1,5 +1,5 @@
 use crate::cell::Cell;
-use crate::geometry::{snap_down, Rect};
+use crate::geometry::{middle, snap_down, Rect};
 use crate::tech::rule::*;
 use crate::tech::*;
 
@@ -39,7 +39,7 @@ pub fn draw_tie(cell: &mut Cell, tap: Rect, inset: i64) -> Result<Rect, String> 
     cell.add(TAP, tap);
     let vertical = tap.height() >= tap.width();
     let (lo, hi, center) =
-        if vertical { (tap.y0, tap.y1, (tap.x0 + tap.x1) / 2) } else { (tap.x0, tap.x1, (tap.y0 + tap.y1) / 2) };
+        if vertical { (tap.y0, tap.y1, middle(tap.x0, tap.x1)) } else { (tap.x0, tap.x1, middle(tap.y0, tap.y1)) };
     let square = |along: i64, size: i64| if vertical { cut(center, along, size) } else { cut(along, center, size) };
     let strip = |from: i64, to: i64, half: i64| {
         if vertical {

@@ -1,6 +1,6 @@
 use super::contact::{cut, cut_positions};
 use crate::cell::{check_name, Cell, Passive};
-use crate::geometry::{nm_to_um, snap_down, Rect};
+use crate::geometry::{middle, nm_to_um, Rect};
 use crate::tech::passive::MIM_M3;
 use crate::tech::rule::*;
 use crate::tech::*;
@@ -247,8 +247,7 @@ impl MimArray {
                     cell.add(VIA3, cut(x, y, VIA3_1));
                 }
             }
-            // An odd unit puts the true middle between grid points, so the stub sits on the one below.
-            let middle = capm.x0 + snap_down(self.unit / 2);
+            let middle = middle(capm.x0, capm.x1);
             let plate = capm.grow(CAPM_3);
 
             match unit {

@@ -220,10 +220,9 @@ impl Row {
             }
         };
         for (index, gate) in self.gates.iter().enumerate() {
-            let (left, right) = (&self.diffusions[index], &self.diffusions[index + 1]);
-            let source_left = *left == gate.source;
-            let (drain, source) = if source_left { (right, left) } else { (left, right) };
-            let (drain_side, source_side) = if source_left { (index + 1, index) } else { (index, index + 1) };
+            let (left, right) = ((index, &self.diffusions[index]), (index + 1, &self.diffusions[index + 1]));
+            let ((drain_side, drain), (source_side, source)) =
+                if *left.1 == gate.source { (right, left) } else { (left, right) };
             cell.devices.push(Device {
                 name: gate.device.clone(),
                 nets: [drain.clone(), gate.net.clone(), source.clone(), gate.bulk.clone()],

@@ -68,6 +68,11 @@ impl PolyRes {
 
     /// Body length of one segment in nm: squares x W / segments, to the nearest grid point.
     pub fn segment_length(&self) -> Result<i64, String> {
+        self.body().map(|(_, length)| length)
+    }
+
+    /// The body that the squares ask for, unrounded, and the one drawn, in nm.
+    fn body(&self) -> Result<(f64, i64), String> {
         if !self.squares.is_finite() || self.squares <= 0.0 {
             return Err(format!("squares must be a positive number, got {}", self.squares));
         }
@@ -91,23 +96,22 @@ impl PolyRes {
                 nm_to_um(LICON_8A)
             ));
         }
-        Ok(length)
+        Ok((exact, length))
     }
 
-    fn check(&self) -> Result<i64, String> {
+    fn check(&self) -> Result<(f64, i64), String> {
         check_name(&self.name, "cell")?;
         check_name(&self.rail, "rail")?;
         if self.rail == "r0" || self.rail == "r1" {
             return Err(format!("rail '{}' would join a resistor terminal", self.rail));
         }
-        self.segment_length()
+        self.body()
     }
 
     pub fn build(&self) -> Result<Cell, String> {
-        let length = self.check()?;
+        let (exact, length) = self.check()?;
         let w = self.res.w;
         let count = self.segments;
-        let exact = self.squares * w as f64 / count as f64;
         let pitch = w + POLY_9;
         let model = self.res.model;
 

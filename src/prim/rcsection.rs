@@ -3,7 +3,7 @@ use super::mimcap::MimArray;
 use super::polyres::PolyRes;
 use super::route::{ShieldedRoute, Stack};
 use crate::cell::{check_name, Cell};
-use crate::geometry::{nm_to_um, snap_down, Rect, GRID};
+use crate::geometry::{middle, nm_to_um, Rect, GRID};
 use crate::tech::rule::*;
 use crate::tech::*;
 
@@ -81,12 +81,11 @@ impl RcSection {
         // The plane starts one end clearance into the route, a via pad and a met1 space. Starting the
         // route one via pad inside the head's far edge leaves the plane that space clear of the head,
         // whatever the resistor's width.
-        let y = snap_down((head.y0 + head.y1) / 2);
+        let y = middle(head.y0, head.y1);
         let x0 = head.x1 - self.stack.pad();
         let x1 = x0 + self.length;
-        let width = CONDUCTOR;
         let route = ShieldedRoute::new(self.stack, &[(x0, y), (x1, y)])
-            .width(width)
+            .width(CONDUCTOR)
             .plane(self.plane)
             .net("out")
             .shield(&self.shield);
@@ -113,7 +112,7 @@ impl RcSection {
         // CAPACITOR BESIDE THE STACK, ITS TOP BUS CENTRED ON THE ROUTE
         let cap_box = capacitor.bbox().ok_or("capacitor has no shapes")?;
         let dx = pad3.x1 + CAP_GAP - cap_box.x0;
-        let dy = snap_down(y - (top.y0 + top.y1) / 2);
+        let dy = y - middle(top.y0, top.y1);
         cell.place(&capacitor, dx, dy, "c_", &[("top1", "out"), ("bot1", "bot")])?;
         let top = top.translate(dx, dy);
         let half4 = (VIA3_1 / 2 + M4_3).max(M4_1 / 2);
@@ -127,7 +126,7 @@ impl RcSection {
             self.name,
             description(&resistor),
             description(&capacitor),
-            nm_to_um(width),
+            nm_to_um(CONDUCTOR),
             nm_to_um(self.length),
             self.shield,
             if self.plane { ", plane on met1" } else { "" }
