@@ -154,6 +154,41 @@ size-sweep: $(WIGGEN)
 	$(PYTHON) benches/prims/size_sweep.py --out build/sweep
 	signoff run build/sweep.toml --only drc,lvs,lef,pex
 
+# SIZING TABLES
+# gm/ID, pseudo-resistor, MOS capacitor and passive corner tables of the kit's models, which the sizing of
+# the OTA reads. The tables are committed. table-check rebuilds one of them and compares it byte for byte.
+TABLES := sizing/tables
+TABLE_JOBS ?= 4
+TABLE_CHECK := mos/pfet_01v8_lvt_l1_vds0p6_tt
+
+.PHONY: tables table-check
+
+tables: $(WIGGEN)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m sizing.tables --out $(TABLES) --jobs $(TABLE_JOBS)
+
+table-check: $(WIGGEN)
+	rm -rf build/table-check
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m sizing.tables --out build/table-check --work build/table-check/runs \
+		--only $(TABLE_CHECK)
+	cmp build/table-check/$(TABLE_CHECK).txt $(TABLES)/$(TABLE_CHECK).txt
+
+# SIZING
+# The OTA's sizing file and its report from the targets and the committed tables. sizing-check writes both
+# into build/ and compares them with the committed files.
+SIZING_FILES := sizing/ota_1v2.toml doc/sizing.md
+
+.PHONY: sizing sizing-check
+
+sizing:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m sizing --out sizing/ota_1v2.toml --report doc/sizing.md
+
+sizing-check:
+	rm -rf build/sizing-check
+	mkdir -p build/sizing-check
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m sizing --out build/sizing-check/ota_1v2.toml --report build/sizing-check/sizing.md
+	cmp build/sizing-check/ota_1v2.toml sizing/ota_1v2.toml
+	cmp build/sizing-check/sizing.md doc/sizing.md
+
 # SIGN-OFF
 signoff-prims: prims
 	signoff run signoff/prims.toml

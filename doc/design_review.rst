@@ -12,8 +12,10 @@ array, the poly resistor, the pseudo-resistor and the shielded route). The OTA's
 dummies at each end that continue the diffusion) sits in its n-well ring, and its first-stage load
 ``load_mirror`` (nfet_01v8_lvt, 8 fingers of 3 by 2 µm per side) in a p-tap ring. Both are signed off
 alone in the primitives' configuration, beside other pairs and mirrors at other kinds and edge sizes.
-Nearly every covering test therefore belongs to a later step of the order of work in the plan, and
-the table names that step. A test marked "not run yet" has not been run in any form.
+The OTA's sizing (the first half of the fourth step) is built too: the gm/ID and pseudo-resistor
+tables of the kit's models in ``sizing/tables``, ``python3 -m sizing`` and its report
+``doc/sizing.md``. No netlist of the OTA exists yet, so every covering bench belongs to a later step,
+and the table names that step. A test marked "not run yet" has not been run in any form.
 
 Findings of the first review
 ----------------------------
@@ -35,8 +37,10 @@ Findings of the first review
      - A2's output is mirrored down to the gm2 gate level (at most 0.5 V at ss 1.1 V). The error
        amplifier has a folded output whose pole is counted in the CMFB loop. The sizing checks the
        headroom of every stack at every corner and crossing.
-     - Step 4: sizing headroom table, op bench at three corners, ``os_pm_deg`` and ``cm_pm_deg``.
-       Not run yet.
+     - Sizing: the headroom table of ``doc/sizing.md`` (every stack at the three corners and eight
+       crossings, "A2 to gm2" among them). A stack without headroom at a signed-off corner stops the
+       run (``tests/test_sizing_command.py``), and the seven crossings without it are pending rows.
+       Op bench, ``os_pm_deg`` and ``cm_pm_deg``: step 4 netlist, not run yet.
    * - 2
      - T0 did not add up (10 × 1/20 × 1000 is 500, not 100). With p2 = 1.5·ξ1 the offset-loop
        margin was 60° at tt but 48° to 52° at ff −40 °C. Single-pole formulas put ξ1 7.7 times off,
@@ -45,8 +49,10 @@ Findings of the first review
      - T0 near 100 at tt, checked at every corner. p2 ≥ 2.5·ξ1 from the full ladder at the corner
        with the largest T0. C2 ≥ 0.25 pF, so routing stays under 5% of it. The split of T0 between
        A2 and gm2 is revised by the first case of the second review below.
-     - Step 4: ``offset_loop_phase_margin`` at three corners, sizing held to loopgain at one point.
-       Step 6 repeats it after extraction. Not run yet.
+     - Sizing: T0, ξ1, ξ2 and the offset-loop margin from the full ladder with A2's pole, with and
+       without 5% of wiring on C2, in the offset loop table of ``doc/sizing.md``. The ladder's corners
+       are held to an ngspice AC run of the same loop within 5% (``tests/test_sizing_spice.py``).
+       ``offset_loop_phase_margin`` on the netlist: step 4, then step 6 after extraction. Not run yet.
    * - 3
      - R2 = 1e11 Ω puts 0.61 µV/√Hz on the gm2 gate at 10 kHz (p2 = 150 Hz). Through gm2/gm1 = 1/20
        and two filters this is 43 nV/√Hz at tt and 50 nV/√Hz at ss, over the 40 nV/√Hz row before
@@ -54,8 +60,9 @@ Findings of the first review
      - high
      - The noise budget counts e = √(2·4kT·R2)·(p2/f)·(gm2/gm1) and holds it under 10 nV/√Hz at
        ss, with R2 of a few GΩ. The second review raises gm2/gm1 to 1/10, so C2 grows with it.
-     - Step 4: noise row at three corners, R2 term held to ``.noise`` within 30% at one point.
-       Not run yet.
+     - Sizing: the noise table of ``doc/sizing.md`` by contributor at every condition. The R2 term is
+       held to ``.noise`` of a linear deck within 10% (``tests/test_sizing_spice.py``). Noise row on
+       the netlist: step 4, not run yet.
    * - 4
      - One replica bias cannot serve pseudo-resistors at different DC levels. A pfet_01v8 at one
        gate voltage measured 1.95e11 Ω with its source at 0.6 V and 9e7 Ω at 0.9 V, so ξ1 moves
@@ -64,8 +71,11 @@ Findings of the first review
      - One replica per DC level, with its source tied to that level and its current and device
        ratio stated by the sizing.
      - Step 3: rows of ``filter_r1`` at three corners with its gate from a replica at its own level
-       (run, see the third step below). Step 4: sizing table per group and corner, ``xi1`` row.
-       Step 7: crossings. Not run yet.
+       (run, see the third step below). Sizing: the pseudo-resistor group tables of
+       ``doc/sizing.md`` (four groups, each with its replica's unit count, current, gate and
+       leakage, at every condition), from ``sizing/tables/pseudores``. One table value is held to a
+       DC run of the series pair within 10% (``tests/test_sizing_tables.py``). ``xi1`` row: step 4,
+       not run yet.
    * - 5
      - The twin bench printed ``offset_twin_uv`` while the locked row reads
        ``offset_twin.offset_uv``, so the row never got a figure. The AC sweep began at 1 Hz and
@@ -108,8 +118,9 @@ Findings of the first review
      - medium
      - GBW of 16 MHz at tt, with gm6 scaled to keep the second pole at twice GBW. The sizing checks
        the passive corners.
-     - Step 4: ``ugf`` at three corners, sizing at res and cap high and low. Step 7: crossings.
-       Not run yet.
+     - Sizing: GBW at each signed-off corner with res and cap high and low, from the passive table
+       ``sizing/tables/passives.txt`` (11.8 MHz at ff with both high). ``ugf`` on the netlist: step 4.
+       Step 7: crossings. Not run yet.
    * - 10
      - Equation (14) with the kit's 10.89 mV·µm gives 1.54 mV for a 100 µm² pair alone, about 18 µV
        residual at tt and 36 µV at ss where T0 halves. The 20 µV stretch row fails at ss.
@@ -120,8 +131,10 @@ Findings of the first review
        40 mismatch samples is a characterisation row of the primitives' sign-off. The kit's threshold
        mismatch gives 1.09 mV between the sides, and the pair's operating point turns this into an
        offset σ of 998 µV (see the third finding of the first step's review below). The schematic
-       gave 1005 µV over 3000 samples. Steps 5 and 6: ``offset_sigma``, ``offset_sigma_stretch`` and
-       the 500-sample run at tt. Not run yet.
+       gave 1005 µV over 3000 samples. Sizing: σ(Vos1), σ(Vos2), the residual by equation (14) and
+       the compensation by equation (15) per condition in ``doc/sizing.md``, with the kit's
+       constants read from its model files (23 µV at tt, 21 µV at ss, 28 µV at ff). Steps 5 and 6:
+       ``offset_sigma``, ``offset_sigma_stretch`` and the 500-sample run at tt. Not run yet.
    * - 11
      - CI did not fit its hour. The plan asked for 544 ngspice runs at about 3.5 s of library
        reading each, with 120-sample spec faults and twin samples at three corners, on top of DRC,
@@ -138,7 +151,11 @@ Findings of the first review
      - medium
      - About 10 µA per input device at W of 200 to 400 µm. GBW is checked at ss 125 °C and
        ff −40 °C, and the tail's temperature law is stated.
-     - Step 4: sizing tables, ``ugf`` at three corners. Not run yet.
+     - Sizing: gm/ID tables of every kind and length at five conditions in ``sizing/tables/mos``,
+       one entry held to a separate deck within 2% (``tests/test_sizing_tables.py``). The input
+       pair reaches 17.1 S/A at 10 µA at tt. The beta multiplier's law is solved at each condition
+       (its current is 0.86 of tt at ff and 1.24 at ss), and GBW reads 16.0, 17.0 and 15.5 MHz at
+       tt, ss and ff. ``ugf`` on the netlist: step 4, not run yet.
 
 Findings of the review of the first step
 -----------------------------------------
@@ -319,6 +336,71 @@ junction areas.
 
 ``make size-sweep`` now draws every primitive, 378 sizes in a fixed list, and runs DRC, LVS, LEF and
 extraction on each (see the primitives notes for the counts and the run).
+
+What the sizing adds
+--------------------
+
+The sizing takes every number of the block from tables of the kit's models and then works out, at the
+three corners and eight crossings, the figures that decide whether the design can work. The cases
+below are the ones that it covers. Each names the table of ``doc/sizing.md`` or the test that
+carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Case
+     - What the sizing does
+     - Table or test
+   * - 13, A2's swing
+     - A2 runs at a gain of 1.2 with gm2 at 0.08·gm1. Its input and output swing under the sine
+       test, with the DC drive of a 3σ offset, stand beside its cut-off. The native pair's source
+       follows its gates, so A2's pole sits at its input (a poly resistor and a MOS capacitor),
+       which leaves the pair a fifth of the 10 kHz swing.
+     - "A2 swing" table and the A2 stack of the headroom table.
+   * - 16, replica below vss
+     - The filters and CM senses use pfet_01v8_lvt units with wells 0.2 V above each level. Every
+       replica's gate stays at least 0.1 V above vss at the three corners. R2 uses units of
+       16 µm, since at 4 µm its replica's gate fell below that at ff.
+     - Replica rows of the headroom table and the replica gate table. ss −40 °C fails for R2 and
+       the CM sense, and both are pending rows.
+   * - 18 and 23, leakage
+     - Every junction past R1's first unit is counted from the leakage table, and the filter's DC
+       gain follows from the exponential law of the units: 0.910 at ss 125 °C with R1 of two
+       4e8 Ω units.
+     - "Filters" table. ``tests/test_sizing_filter.py`` holds the DC gain at ss to an AC run of the
+       filter alone on wiggen's netlists within 5% (0.921 against 0.910).
+   * - 19, gmin
+     - Every sweep sets gmin to 1e-15 S, and the pseudo-resistor sweeps 1e-18 S.
+     - Headers of every table in ``sizing/tables``.
+   * - 20, loop ports
+     - Nothing in the sizing. The ports belong to the netlist.
+     - Step 4 netlist, not built yet.
+   * - 21, replica of the group's unit
+     - Each replica is built of its group's own unit, with its count and current stated.
+     - Replica table of ``doc/sizing.md``.
+   * - 22, wiring on C2
+     - The offset-loop margin is taken again with 5% of C2's drawn value added. C2 is mostly the gm2
+       gates (3.4 pF), and its drawn part is 0.25 pF.
+     - "with wiring" column of the offset loop table. The extracted figure waits for step 6.
+   * - 24, filter charge
+     - The charge through the start-up path is worked out with the gate lines at vss. It takes 1.2 to
+       1.9 ms at the signed-off corners, longer than the plan's 1 ms, because C1 is 75 pF.
+     - Charge time column of the "Filters" table, pending row ``design:sizing:filter_charge``.
+   * - 25, rectification
+     - The rise of the filter nodes under the sine test is the Bessel-function mean of R1's units
+       at A2's 10 kHz swing, 7 to 10 mV at the signed-off corners, beside the gm2 gate ceiling.
+     - "Filters" table.
+   * - 26, least C2
+     - C2, with the gm2 gates, is the least that keeps the R2 term at 10 nV/√Hz at ss for the
+       ladder's second pole.
+     - Noise table. ``tests/test_sizing_spice.py`` holds the R2 term to ``.noise`` within 10%.
+
+What binds the sizing is the product of three limits. The leakage at ss 125 °C holds R1 near 8e8 Ω
+(cases 18 and 23). R2's replica gate (case 16) and the R2 noise (case 26) hold the second pole near
+870 Hz, so ξ1 stays near 300 Hz. The startup row with a 3σ offset needs (gm2/gm1)·A2 of about 0.1,
+which with A1 near 62 dB puts T0 at 121. C1 = T0/(2π·ξ1·R1) then comes to 75 pF a filter, and the
+cells add up to about 81,000 µm², twice the area row. The area row is a stretch row, and it gives way.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -1,0 +1,671 @@
+"""Sizing of the FDSFI OTA at tt, and its figures at every condition."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ladder, limits, loop
+from .kit import CONDITIONS, vth_mismatch
+from .physics import thermal_voltage
+from .units import UnitError, parse
+
+GRID_UM = 0.005
+MAX_FINGER_UM = 10.0
+VDS_SATURATED = 0.6
+GATE_LINE_LOW = 0.0          # the start-up path holds the pseudo-resistor gates at vss
+SETTLE = 0.01
+C2_LEAST = 0.25e-12
+
+
+class SizingError(ValueError):
+    """A refusal with one line that names its cause."""
+
+
+class HeadroomError(SizingError):
+    pass
+
+
+# TARGETS
+SCHEMA = {
+    "amplifier": {"gbw": "Hz", "load": "F", "input_cm": "V", "second_pole_over_gbw": "", "sine_input": "V",
+                  "sine_frequency": "Hz", "noise_frequency": "Hz"},
+    "loop": {"t0": "", "xi1": "Hz", "p2_over_xi1": "", "a2_gain": "", "a2_pole": "Hz", "gm2_over_gm1": "",
+             "c2_wiring": "%", "r2_noise": "V", "filter_gain": ""},
+    "currents": {"tail": "A", "cmfb": "A", "cmfb_fold": "A", "a2": "A", "a2_fold": "A",
+                 "bias_core": "A", "replica": "A"},
+    "passives": {"miller": "name", "nulling": "name", "bias": "name", "a2_degeneration": "name", "a2_input": "name",
+                 "c1": "name", "c2": "name", "a2_input_cap": "name", "a2_cap": "F", "a2_linear": "V",
+                 "cmfb_bridge": "F"},
+    "pseudores": {"r1_unit": "ohm", "r1_units": "count", "r1_l": "um", "r2_units": "count", "r2_l": "um",
+                  "cmfb_sense": "ohm", "cmfb_units": "count", "a2_sense": "ohm", "a2_units": "count",
+                  "sense_l": "um", "well": "name"},
+}
+DEVICES = {
+    "input_pair": {"kind": "name", "l": "um", "finger": "um", "fingers": "count", "sigma_measured": "V"},
+    "tail": None, "load": None, "gm2": None, "gm2_tail": None, "source": None, "driver": None,
+    "cmfb_pair": None, "cmfb_tail": None, "cmfb_source": None, "cmfb_cascode": None, "cmfb_mirror": None,
+    "a2_pair": None, "a2_tail": None, "a2_source": None, "a2_cascode": None, "a2_sink": None,
+    "bias_core": {"kind": "name", "l": "um", "gm_id": "", "ratio": ""},
+    "bias_mirror": None,
+}
+BY_GM_ID = {"kind": "name", "l": "um", "gm_id": ""}
+CAPACITORS = {"mim", "moscap"}
+RESISTORS = {"res_high_po_0p35": "res_high_po_0p35_ohm", "res_xhigh_po_0p69": "res_xhigh_po_0p69_ohm"}
+
+
+def read_value(section, key, value, unit):
+    where = f"{section}.{key}"
+    try:
+        if unit == "name":
+            if not isinstance(value, str) or not value:
+                raise UnitError(f"{value!r} is not a name")
+            return value
+        if unit == "count":
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise UnitError(f"{value!r} is not a positive count")
+            return value
+        if unit == "%":
+            if not isinstance(value, str) or not value.rstrip().endswith("%"):
+                raise UnitError(f"{value!r} is not a percentage")
+            return parse(value.rstrip()[:-1], "") / 100
+        number = parse(value, unit)
+    except UnitError as error:
+        raise SizingError(f"targets: {where}: {error}") from None
+    if number <= 0 and key != "input_cm":
+        raise SizingError(f"targets: {where}: {value!r} must be positive")
+    return number
+
+
+def read_targets(path):
+    try:
+        raw = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SizingError(f"targets: cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"targets: {path}: {error}") from None
+    targets = {}
+    for section, keys in SCHEMA.items():
+        values = raw.get(section)
+        if not isinstance(values, dict):
+            raise SizingError(f"targets: section [{section}] is missing")
+        targets[section] = {}
+        for key, unit in keys.items():
+            if key not in values:
+                raise SizingError(f"targets: {section}.{key} is missing")
+            targets[section][key] = read_value(section, key, values[key], unit)
+        for key in values:
+            if key not in keys:
+                raise SizingError(f"targets: {section}.{key} is not a known key")
+    devices = raw.get("devices")
+    if not isinstance(devices, dict):
+        raise SizingError("targets: section [devices] is missing")
+    targets["devices"] = {}
+    for name, schema in DEVICES.items():
+        schema = schema or BY_GM_ID
+        values = devices.get(name)
+        if not isinstance(values, dict):
+            raise SizingError(f"targets: devices.{name} is missing")
+        entry = {}
+        for key, unit in schema.items():
+            if key not in values:
+                raise SizingError(f"targets: devices.{name}.{key} is missing")
+            entry[key] = read_value(f"devices.{name}", key, values[key], unit)
+        for key in values:
+            if key not in schema:
+                raise SizingError(f"targets: devices.{name}.{key} is not a known key")
+        # a finger of 4 um lies inside every kind's width bins, so this holds the length alone
+        try:
+            limits.mos(entry["kind"]).check(entry.get("finger", 4.0), entry["l"])
+        except limits.LimitError as error:
+            raise SizingError(f"targets: devices.{name}: {error}") from None
+        targets["devices"][name] = entry
+    for name in devices:
+        if name not in DEVICES:
+            raise SizingError(f"targets: devices.{name} is not a device of the block")
+    for key in ("miller", "c2", "c1", "a2_input_cap"):
+        if targets["passives"][key] not in CAPACITORS:
+            raise SizingError(f"targets: passives.{key} must be one of {', '.join(sorted(CAPACITORS))}")
+    for key in ("nulling", "bias", "a2_degeneration", "a2_input"):
+        if targets["passives"][key] not in RESISTORS:
+            raise SizingError(f"targets: passives.{key} must be one of {', '.join(sorted(RESISTORS))}")
+    if targets["passives"]["miller"] != "mim":
+        raise SizingError("targets: passives.miller must be mim, since the Miller capacitors stay MIM")
+    if targets["pseudores"]["well"] not in ("lifted", "vdd"):
+        raise SizingError("targets: pseudores.well must be lifted or vdd")
+    return targets
+
+
+# DEVICES
+@dataclass
+class Device:
+    name: str
+    kind: str
+    l: float           # um
+    finger: float      # um
+    fingers: int
+    current: float     # A at tt
+    count: int = 1     # instances in the block (2 for each side of a pair)
+    role: str = ""
+
+    @property
+    def w(self):
+        return self.finger * self.fingers
+
+
+def snap_up(value):
+    return math.ceil(round(value / GRID_UM, 6)) * GRID_UM
+
+
+def layout(name, kind, l_um, width, current, count, role):
+    """Fingers of at most MAX_FINGER_UM, in pairs, for a total width (um); refused outside the kit's limits."""
+    fingers = max(2, 2 * math.ceil(width / MAX_FINGER_UM / 2))
+    finger = round(max(snap_up(width / fingers), limits.mos(kind).w_min / 1000), 3)
+    try:
+        limits.mos(kind).check(finger, l_um)
+    except limits.LimitError as error:
+        raise SizingError(f"{name}: {error}") from None
+    return Device(name, kind, l_um, finger, fingers, current, count, role)
+
+
+@dataclass
+class Design:
+    targets: dict
+    devices: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)      # passives and derived numbers at tt
+    bias: dict = field(default_factory=dict)        # core current by condition, once the bias is sized
+
+
+def size(targets, kit, hold_t0=True):
+    """Every device, resistor, capacitor and current at tt."""
+    design = Design(targets)
+    devices, values = design.devices, design.values
+    spec = targets["devices"]
+    amp, loop_t, currents, passives, pseudo = (targets[key] for key in ("amplifier", "loop", "currents", "passives", "pseudores"))
+
+    def by_gm_id(name, current, count, role):
+        entry = spec[name]
+        density = kit.density(entry["kind"], entry["l"], "tt", VDS_SATURATED, entry["gm_id"])
+        devices[name] = layout(name, entry["kind"], entry["l"], current / density, current, count, role)
+        return devices[name]
+
+    # first stage
+    pair = spec["input_pair"]
+    try:
+        limits.mos(pair["kind"]).check(pair["finger"], pair["l"])
+    except limits.LimitError as error:
+        raise SizingError(f"input_pair: {error}") from None
+    i1 = currents["tail"] / 2
+    devices["input_pair"] = Device("input_pair", pair["kind"], pair["l"], pair["finger"], pair["fingers"], i1, 2,
+                                   "first-stage input pair")
+    gm1 = kit.point(pair["kind"], pair["l"], "tt", VDS_SATURATED, devices["input_pair"].w, i1)["gm"]
+    by_gm_id("tail", currents["tail"], 1, "first-stage tail")
+
+    gm2 = loop_t["gm2_over_gm1"] * gm1
+    i2 = gm2 / spec["gm2"]["gm_id"]
+    by_gm_id("gm2", i2, 2, "offset transconductor gm2")
+    by_gm_id("gm2_tail", 2 * i2, 1, "gm2 tail")
+    by_gm_id("load", i1 + i2, 2, "first-stage load, gate on cmi")
+
+    # second stage and compensation
+    cc = gm1 / (2 * math.pi * amp["gbw"])
+    bridge = passives["cmfb_bridge"]
+    load = amp["load"] + bridge
+    driver = spec["driver"]
+    density = kit.density(driver["kind"], driver["l"], "tt", VDS_SATURATED, driver["gm_id"])
+    gm6, c_inner, i6 = 0.0, 0.0, 0.0
+    for _ in range(30):
+        pole = amp["second_pole_over_gbw"] * amp["gbw"]
+        gm6 = 2 * math.pi * pole * (c_inner * cc + c_inner * load + cc * load) / cc
+        i6 = gm6 / driver["gm_id"]
+        devices["driver"] = layout("driver", driver["kind"], driver["l"], i6 / density, i6, 2, "second-stage driver")
+        c_inner = kit.point(driver["kind"], driver["l"], "tt", VDS_SATURATED, devices["driver"].w, i6)["cgg"]
+        if gm6 > 1.0:
+            raise SizingError("the second stage cannot place its pole: the driver's gate loads the first stage too much")
+    by_gm_id("source", i6, 2, "second-stage current source")
+    rz = (1 + load / cc) / gm6
+    values.update(gm1=gm1, gm2=gm2, gm6=gm6, cc=cc, rz=rz, c_inner=c_inner, c_load=load)
+
+    # output CMFB amplifier: native pair folded into PMOS cascodes, NMOS mirror whose output is cmo
+    i8, fold = currents["cmfb"], currents["cmfb_fold"]
+    by_gm_id("cmfb_pair", i8, 2, "CMFB error amplifier pair")
+    by_gm_id("cmfb_tail", 2 * i8, 1, "CMFB tail")
+    by_gm_id("cmfb_source", i8 + fold, 2, "CMFB fold current source")
+    by_gm_id("cmfb_cascode", fold, 2, "CMFB folded cascode")
+    by_gm_id("cmfb_mirror", fold, 2, "CMFB output mirror, its output is cmo")
+
+    # A2: degenerated native pair folded into the outputs, an RC low-pass before it sets its pole
+    i_a2, a2_fold = currents["a2"], currents["a2_fold"]
+    span = passives["a2_linear"] / i_a2
+    pair_a2 = by_gm_id("a2_pair", i_a2, 2, "A2 input pair")
+    gm9 = kit.point(pair_a2.kind, pair_a2.l, "tt", VDS_SATURATED, pair_a2.w, i_a2)["gm"]
+    degeneration = span - 2 / gm9
+    if degeneration <= 0:
+        raise SizingError("A2: its pair alone gives more than the degeneration asked; lower a2_pair gm_id")
+    r_out = loop_t["a2_gain"] * span
+    r_in = 1 / (2 * math.pi * loop_t["a2_pole"] * passives["a2_cap"])
+    by_gm_id("a2_tail", i_a2, 2, "A2 tail, one each side")
+    by_gm_id("a2_source", i_a2 + a2_fold, 2, "A2 fold current source")
+    by_gm_id("a2_cascode", a2_fold, 2, "A2 folded cascode")
+    by_gm_id("a2_sink", a2_fold, 2, "A2 output sink, gate on A2's CM sense")
+    values.update(a2_current=i_a2, a2_degeneration=degeneration, a2_output_resistor=r_out, a2_input_resistor=r_in,
+                  gm9=gm9)
+
+    # bias: weak-inversion beta multiplier
+    core = spec["bias_core"]
+    i_core = currents["bias_core"]
+    unit_core = by_gm_id("bias_core", i_core, 1, "beta multiplier unit device")
+    ratio = round(core["ratio"])
+    devices["bias_core_k"] = Device("bias_core_k", unit_core.kind, unit_core.l, unit_core.finger,
+                                    unit_core.fingers * ratio, i_core, 1, f"beta multiplier, {ratio} units")
+    vgs_unit = kit.point(unit_core.kind, unit_core.l, "tt", VDS_SATURATED, unit_core.w, i_core)["vgs"]
+    vgs_wide = kit.point(unit_core.kind, unit_core.l, "tt", VDS_SATURATED, devices["bias_core_k"].w, i_core)["vgs"]
+    r_bias = (vgs_unit - vgs_wide) / i_core
+    by_gm_id("bias_mirror", i_core, 2, "beta multiplier mirror")
+    values.update(r_bias=r_bias, bias_ratio=ratio)
+
+    # pseudo-resistor groups, each with its own replica
+    level_a2 = kit.point(devices["a2_sink"].kind, devices["a2_sink"].l, "tt", VDS_SATURATED,
+                         devices["a2_sink"].w, a2_fold)["vgs"]
+    values["replicas"] = replicas = {}
+
+    def replica(name, resistance, condition, level, l_um):
+        gate, current = solve_gate(kit, pseudo["well"], condition, level, resistance, l_um)
+        units = max(1, round(currents["replica"] * scale_at(design, kit, condition) / current))
+        replicas[name] = {"units": units, "current": currents["replica"], "l": l_um}
+
+    level_ss = kit.point(devices["a2_sink"].kind, devices["a2_sink"].l, "ss", VDS_SATURATED,
+                         devices["a2_sink"].w, a2_fold * scale_at(design, kit, "ss"))["vgs"]
+    values.update(level_a2=level_a2)
+    replica("r1", pseudo["r1_unit"], "ss", level_ss, pseudo["r1_l"])
+    replica("cmfb_sense", pseudo["cmfb_sense"] / pseudo["cmfb_units"], "tt", 1.2 / 2, pseudo["sense_l"])
+    replica("a2_sense", pseudo["a2_sense"] / pseudo["a2_units"], "tt", level_a2, pseudo["sense_l"])
+
+    # filter: C1 for xi1 at tt, R2 for the ladder's second pole, and C2 for the R2 noise at ss. The gm2 gates
+    # count in C2, and the drawn part keeps at least C2_LEAST so that routing stays a small share of it.
+    gm2_device = devices["gm2"]
+    gate = kit.point(gm2_device.kind, gm2_device.l, "tt", VDS_SATURATED, gm2_device.w, gm2_device.current)["cgg"]
+    p2 = loop_t["p2_over_xi1"] * loop_t["xi1"]
+    c2 = 5e-12
+    r2 = 1 / (2 * math.pi * p2 * (c2 + gate))
+    c1 = 20e-12
+    for _ in range(12):
+        values.update(c1=c1, c2=c2, r2=r2)
+        replica("r2", r2 / pseudo["r2_units"], "tt", level_a2, pseudo["r2_l"])
+        c1 = solve_c1(design, kit)
+        values["c1"] = c1
+        r1 = unit_resistances(design, kit, "tt")[0] * pseudo["r1_units"]
+        r2 = solve_r2(r1, c1, c2 + gate, p2)
+        values["r2"] = r2
+        replica("r2", r2 / pseudo["r2_units"], "tt", level_a2, pseudo["r2_l"])
+        noise = figures(design, kit, "ss")["noise"]["r2"]
+        c2 = max((c2 + gate) * (noise / loop_t["r2_noise"]) ** 2 - gate, C2_LEAST)
+        r2 = solve_r2(r1, c1, c2 + gate, p2)
+    values.update(c1=c1, c2=c2, r2=r2, gm2_gate=gate)
+    replica("r2", r2 / pseudo["r2_units"], "tt", level_a2, pseudo["r2_l"])
+    values["c1_area"] = c1 / kit.moscap("tt", level_a2) if passives["c1"] == "moscap" else c1 / mim_density(kit, "tt")
+    values["a2_cap_area"] = (passives["a2_cap"] / kit.moscap("tt", 1.2 / 2) if passives["a2_input_cap"] == "moscap"
+                             else passives["a2_cap"] / mim_density(kit, "tt"))
+    values["c2_area"] = c2 / (kit.moscap("tt", level_a2) if passives["c2"] == "moscap" else mim_density(kit, "tt"))
+
+    if hold_t0:
+        check_t0(figures(design, kit, "tt")["t0"], loop_t["t0"])
+    return design
+
+
+def check_t0(t0, target, tolerance=0.25):
+    """Refuses a T0 at tt more than `tolerance` away from its target."""
+    if abs(t0 / target - 1) > tolerance:
+        raise SizingError(f"T0 at tt is {t0:.1f} against the target {target:g}; change gm2_over_gm1, a2_gain "
+                          "or the first stage")
+
+
+def mim_density(kit, condition):
+    return kit.passives(condition)["mim_10x10_f"] / 100.0
+
+
+def solve_gate(kit, well, condition, level, resistance, l_um):
+    """Gate voltage and saturation current of a unit of `resistance` at `level`, by bisection on the current."""
+    low, high = 1e-15, 1e-6
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        _, r = kit.unit(well, condition, level, middle, l_um)
+        if r > resistance:
+            low = middle
+        else:
+            high = middle
+    gate, _ = kit.unit(well, condition, level, middle, l_um)
+    return gate, middle
+
+
+def solve_r2(r1, c1, c2, p2):
+    low, high = 1.0, 1e13
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if ladder.poles(r1, c1, middle, c2)[1] > p2:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def solve_c1(design, kit):
+    target = design.targets["loop"]["xi1"]
+    low, high = 1e-13, 1e-9
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        design.values["c1"] = middle
+        xi1 = figures(design, kit, "tt", quick=True)["xi1"]
+        if xi1 is None or xi1 > target:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+# CONDITIONS
+def scale_at(design, kit, condition):
+    """Bias current at `condition` over its value at tt, from the beta multiplier's own equation."""
+    return core_current(design, kit, condition) / core_current(design, kit, "tt")
+
+
+def core_current(design, kit, condition):
+    if condition not in design.bias:
+        design.bias[condition] = solve_core(design, kit, condition)
+    return design.bias[condition]
+
+
+def solve_core(design, kit, condition):
+    unit, wide = design.devices["bias_core"], design.devices["bias_core_k"]
+    resistor = design.values["r_bias"] * resistance_factor(design, kit, "bias", condition)
+
+    def excess(current):
+        first = kit.point(unit.kind, unit.l, condition, VDS_SATURATED, unit.w, current)["vgs"]
+        second = kit.point(wide.kind, wide.l, condition, VDS_SATURATED, wide.w, current)["vgs"]
+        return first - second - current * resistor
+
+    low, high = unit.current / 20, unit.current * 20
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise SizingError(f"the beta multiplier has no live state between {low:.3g} and {high:.3g} A at {condition}")
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def resistance_factor(design, kit, role, condition):
+    column = RESISTORS[design.targets["passives"][role]]
+    return kit.passives(condition)[column] / kit.passives("tt")[column]
+
+
+def capacitance_factor(kit, condition):
+    return kit.passives(condition)["mim_10x10_f"] / kit.passives("tt")["mim_10x10_f"]
+
+
+def unit_resistances(design, kit, condition):
+    """Small-signal resistance of one unit of R1 and of R2 at `condition`, set by their replicas."""
+    values, pseudo = design.values, design.targets["pseudores"]
+    level = a2_level(design, kit, condition)
+    scale = scale_at(design, kit, condition)
+    result = []
+    for name in ("r1", "r2"):
+        replica = values["replicas"][name]
+        isat = replica["current"] * scale / replica["units"]
+        result.append(kit.unit(pseudo["well"], condition, level, isat, replica["l"])[1])
+    return result
+
+
+def a2_level(design, kit, condition):
+    sink = design.devices["a2_sink"]
+    return kit.point(sink.kind, sink.l, condition, VDS_SATURATED, sink.w,
+                     sink.current * scale_at(design, kit, condition))["vgs"]
+
+
+def points(design, kit, condition):
+    scale = scale_at(design, kit, condition)
+    return {name: dict(kit.point(device.kind, device.l, condition, VDS_SATURATED, device.w, device.current * scale),
+                       current=device.current * scale)
+            for name, device in design.devices.items()}
+
+
+def figures(design, kit, condition, quick=False):
+    """Every figure of the block at one condition."""
+    targets, values, devices = design.targets, design.values, design.devices
+    amp, loop_t, passives, pseudo = (targets[key] for key in ("amplifier", "loop", "passives", "pseudores"))
+    process, vdd, temp, _ = CONDITIONS[condition]
+    ut = thermal_voltage(temp)
+    op = points(design, kit, condition)
+    scale = scale_at(design, kit, condition)
+    cap = capacitance_factor(kit, condition)
+    out = {"condition": condition, "vdd": vdd, "temp": temp, "scale": scale}
+
+    # amplifier
+    gm1, gm6 = op["input_pair"]["gm"], op["driver"]["gm"]
+    r_inner = 1 / (op["input_pair"]["gds"] + op["load"]["gds"] + op["gm2"]["gds"])
+    r_out = 1 / (op["driver"]["gds"] + op["source"]["gds"])
+    cc = values["cc"] * cap
+    rz = values["rz"] * resistance_factor(design, kit, "nulling", condition)
+    c_load = amp["load"] + passives["cmfb_bridge"] * cap
+    c_inner = op["driver"]["cgg"]
+    miller = loop.Miller(gm1, gm6, r_inner, r_out, cc, rz, c_inner, c_load)
+    a1 = gm1 * r_inner * gm6 * r_out
+    frequencies = loop.grid(1e-3, 1e9, 40 if quick else 100)
+    open_loop = loop.amplifier(miller, frequencies)
+    out["a1"] = a1
+    out["gm1"], out["gm6"] = gm1, gm6
+
+    # filter with its leakage
+    level = a2_level(design, kit, condition)
+    r1_unit, r2_unit = unit_resistances(design, kit, condition)
+    well = level + 0.2 if pseudo["well"] == "lifted" else vdd
+    end, inner = kit.leakage(condition, max(well - level, 0.05))
+    n1, n2 = pseudo["r1_units"], pseudo["r2_units"]
+    leak = [inner] * (n1 - 1) + [2 * end] + [inner] * (n2 - 1) + [end]
+    c1 = values["c1"] * (kit.moscap(condition, level) / kit.moscap("tt", values["level_a2"])
+                         if passives["c1"] == "moscap" else cap)
+    c2_drawn = values["c2"] * (kit.moscap(condition, level) / kit.moscap("tt", values["level_a2"])
+                               if passives["c2"] == "moscap" else cap)
+    c2 = c2_drawn + op["gm2"]["cgg"]
+    flt = ladder.Filter(level, ut, [r1_unit] * n1, [r2_unit] * n2, c1, c2, leak)
+    gain_f = ladder.dc_gain(flt)
+    levels = ladder.node_levels(flt)
+    out.update(level=level, r1=r1_unit * n1, r2=r2_unit * n2, c1=c1, c2=c2, filter_gain=gain_f,
+               node1=levels[n1 - 1], gate=levels[-1], leak_end=end, leak_inner=inner,
+               leak_past_first=sum(leak), r1_first_limit=ut / r1_unit)
+
+    # every group's unit and the leakage that its first unit carries back
+    groups = {}
+    for name, group_level, series in (("r1", level, n1), ("r2", level, n2), ("cmfb_sense", vdd / 2, pseudo["cmfb_units"]),
+                                      ("a2_sense", level, pseudo["a2_units"])):
+        replica = values["replicas"][name]
+        isat = replica["current"] * scale / replica["units"]
+        gate_v, r_unit = kit.unit(pseudo["well"], condition, group_level, isat, replica["l"])
+        group_well = group_level + 0.2 if pseudo["well"] == "lifted" else vdd
+        group_end, group_inner = kit.leakage(condition, max(group_well - group_level, 0.05))
+        past = sum(leak) if name == "r1" else group_inner * (series - 1) + group_end
+        groups[name] = {"level": group_level, "gate": gate_v, "r_unit": r_unit, "leak": past,
+                        "limit": ut / r_unit, "replica_current": replica["current"] * scale}
+    out["groups"] = groups
+
+    # A2 and the offset loop
+    a2_gain = values["a2_output_resistor"] / (values["a2_degeneration"] + 2 / op["a2_pair"]["gm"])
+    a2_cap = passives["a2_cap"] * (kit.moscap(condition, vdd / 2) / kit.moscap("tt", 1.2 / 2)
+                                   if passives["a2_input_cap"] == "moscap" else cap)
+    a2_pole = 1 / (2 * math.pi * values["a2_input_resistor"] * resistance_factor(design, kit, "a2_input", condition)
+                   * a2_cap)
+    gm2 = op["gm2"]["gm"]
+    t0 = a1 * gm2 / gm1 * a2_gain * gain_f
+    out.update(a2_gain=a2_gain, a2_pole=a2_pole, t0=t0, gm2=gm2)
+
+    def offset_loop(c2_node):
+        shaped = ladder.Filter(level, ut, [r1_unit] * n1, [r2_unit] * n2, c1, c2_node, leak)
+        return open_loop * (gm2 / gm1) * a2_gain / (1 + 1j * frequencies / a2_pole) * ladder.transfer(shaped, frequencies)
+
+    through = offset_loop(c2)
+    closed = open_loop / (1 + through)
+    xi1, xi2, peak = loop.corners(frequencies, closed)
+    out.update(xi1=xi1, xi2=xi2, peak_gain=peak)
+    if quick:
+        return out
+    out["os_margin"], out["os_crossover"] = loop.margin(frequencies, through)
+    out["os_margin_wired"], _ = loop.margin(frequencies, offset_loop(c2 + loop_t["c2_wiring"] * c2_drawn))
+    single = 1 / (2 * math.pi * (flt.r1_units[0] * n1 * (c1 + c2) + r2_unit * n2 * c2))
+    pole_a1 = gbw_of(gm1, cc) / a1
+    out["xi_paper"] = loop.paper_corners(t0, pole_a1, single)
+    out["ladder_poles"] = ladder.poles(r1_unit * n1, c1, r2_unit * n2, c2)
+
+    # amplifier figures
+    out["gbw"] = gbw_of(gm1, cc)
+    out["dm_margin"], out["ugf"] = loop.margin(frequencies, open_loop)
+    out["second_pole"] = gm6 * cc / (2 * math.pi * (c_inner * cc + c_inner * c_load + cc * c_load))
+    out["zero"] = 1 / (2 * math.pi * cc * (rz - 1 / gm6)) if rz > 1 / gm6 else -1 / (2 * math.pi * cc * (1 / gm6 - rz))
+    out["third_pole"] = 1 / (2 * math.pi * rz * c_inner)
+
+    # sine test
+    f_sine = amp["sine_frequency"]
+    at_sine = float(np.interp(math.log(f_sine), np.log(frequencies), np.abs(closed)))
+    vo = amp["sine_input"] * at_sine
+    a2_input = vo / math.hypot(1, f_sine / a2_pole)
+    a2_ac = a2_gain * a2_input
+    out.update(sine_output=vo, a2_input=a2_input, a2_ac=a2_ac)
+
+    # noise at the noise frequency, input-referred, both halves
+    f_noise = amp["noise_frequency"]
+    scale_noise = math.sqrt(1e4 / f_noise)
+
+    def density(name):
+        return math.hypot(op[name]["en_thermal"], op[name]["en_flicker"] * scale_noise)
+
+    stage1 = abs(gm1 / (1 / r_inner + 2j * math.pi * f_noise * cc))
+    noise = {
+        "pair_thermal": math.sqrt(2) * op["input_pair"]["en_thermal"],
+        "pair_flicker": math.sqrt(2) * op["input_pair"]["en_flicker"] * scale_noise,
+        "loads": math.sqrt(2) * op["load"]["gm"] / gm1 * density("load"),
+        "gm2": math.sqrt(2) * gm2 / gm1 * density("gm2"),
+        "second_stage": math.sqrt(2) * math.hypot(density("driver"), op["source"]["gm"] / gm6 * density("source"))
+        / stage1,
+        "r2": ladder.r2_noise(temp, r2_unit * n2, c2, f_noise, gm2 / gm1),
+    }
+    noise["total"] = math.sqrt(sum(value ** 2 for value in noise.values()))
+    out["noise"] = noise
+
+    # offset by equation (14)
+    spec = design.targets["devices"]
+    sigma_pair = spec["input_pair"]["sigma_measured"]
+
+    def sigma_vt(name):
+        device = devices[name]
+        return math.sqrt(2) * vth_mismatch(device.kind) / math.sqrt(device.w * device.l)
+
+    sigma1 = math.hypot(sigma_pair, op["load"]["gm"] / gm1 * sigma_vt("load"))
+    sigma_gm2 = sigma_vt("gm2")
+    span = values["a2_degeneration"] + 2 / op["a2_pair"]["gm"]
+    sigma2 = math.sqrt(sigma_vt("a2_pair") ** 2 + (op["a2_source"]["gm"] * span * sigma_vt("a2_source")) ** 2
+                       + (op["a2_sink"]["gm"] * span * sigma_vt("a2_sink")) ** 2)
+    residual = math.sqrt((sigma1 / (1 + t0)) ** 2 + (gm2 / gm1 * sigma_gm2 / (1 + t0)) ** 2
+                         + (t0 / (1 + t0) * sigma2 / a1) ** 2)
+    paper = math.hypot(gm1 / gm2 / (a1 * a2_gain) * sigma1, sigma2 / a1)
+    out["offset"] = {"sigma1": sigma1, "sigma_gm2": sigma_gm2, "sigma2": sigma2, "residual": residual,
+                     "equation14": paper, "compensation": 100 * (1 - sigma2 / (a1 * sigma1)),
+                     "twin": sigma1, "startup_offset": 3 * sigma1,
+                     "startup_output": a1 * 3 * sigma1 / (1 + t0)}
+    drive = gm1 / gm2 * 3 * sigma1 / (a2_gain * gain_f)
+    out["a2_drive"] = drive
+
+    out["headroom"] = headroom(design, kit, condition, op, level, out)
+
+    # rectified rise behind R1 under the sine, and the start-up charge
+    per_unit = a2_ac / 2 / n1
+    out["rise"] = n1 * ladder.rectified_rise(per_unit, ut)
+    out["ceiling"] = vdd - op["gm2"]["vgs"] - op["gm2_tail"]["vdsat"]
+    r1_on = on_resistance(kit, pseudo["well"], condition, level, pseudo["r1_l"])
+    r2_on = on_resistance(kit, pseudo["well"], condition, level, pseudo["r2_l"])
+    out["charge_time"] = ladder.charge_time(r1_on * n1 * (c1 + c2) + r2_on * n2 * c2, 1.0, SETTLE)
+
+    # supply current by branch
+    current = {
+        "bias": (2 + 1) * op["bias_core"]["current"] + sum(r["current"] for r in values["replicas"].values()) * scale,
+        "first_stage": op["tail"]["current"],
+        "second_stage": 2 * op["driver"]["current"],
+        "cmfb": 2 * op["cmfb_source"]["current"],
+        "a2": 2 * op["a2_source"]["current"],
+        "gm2": op["gm2_tail"]["current"],
+    }
+    current["total"] = sum(current.values())
+    out["current"] = current
+    return out
+
+
+def gbw_of(gm1, cc):
+    return gm1 / (2 * math.pi * cc)
+
+
+def on_resistance(kit, well, condition, level, l_um):
+    """Resistance of one unit with its gate held at vss, at the table's level nearest to `level`."""
+    data = kit.unit_table(well, condition, l_um)
+    levels = data.column("level_v")
+    steps = sorted(set(np.round(levels, 6)))
+    nearest = min(steps, key=lambda step: abs(step - level))
+    rows = np.abs(levels - nearest) < 1e-6
+    gate, resistance = data.column("vg_v")[rows], data.column("r_ohm")[rows]
+    return float(np.exp(np.interp(GATE_LINE_LOW, gate, np.log(resistance))))
+
+
+# HEADROOM
+def headroom(design, kit, condition, op, level, out):
+    """Margin (V) of every stack; a negative margin is a stack without headroom."""
+    amp = design.targets["amplifier"]
+    vdd = CONDITIONS[condition][1]
+    vcm = vdd / 2
+    vicm = amp["input_cm"]
+    swing = out["sine_output"] / 2
+    pair_source = vicm + op["input_pair"]["vgs"]
+    first_drain = op["driver"]["vgs"]
+    stacks = {}
+    stacks["first stage"] = min(
+        vdd - pair_source - op["tail"]["vdsat"],
+        pair_source - first_drain - op["input_pair"]["vdsat"],
+        first_drain - op["load"]["vdsat"],
+    )
+    stacks["second stage"] = min(vdd - vcm - swing - op["source"]["vdsat"], vcm - swing - op["driver"]["vdsat"])
+    native_source = vcm - op["cmfb_pair"]["vgs"]
+    cmo = op["load"]["vgs"]
+    fold_top = vdd - op["cmfb_source"]["vdsat"]
+    stacks["CMFB amplifier"] = min(
+        native_source - op["cmfb_tail"]["vdsat"],
+        fold_top - native_source - op["cmfb_pair"]["vdsat"],
+        fold_top - op["cmfb_cascode"]["vdsat"] - cmo,
+        cmo - op["cmfb_mirror"]["vdsat"],
+    )
+    a2_swing = out["a2_input"] / 2
+    a2_source = vcm + a2_swing - op["a2_pair"]["vgs"]
+    a2_out = out["a2_ac"] / 2 + out["a2_drive"] / 2
+    fold_top = vdd - op["a2_source"]["vdsat"]
+    stacks["A2"] = min(
+        vcm - a2_swing - op["a2_pair"]["vgs"] - op["a2_tail"]["vdsat"],
+        fold_top - a2_source - op["a2_pair"]["vdsat"],
+        fold_top - op["a2_cascode"]["vdsat"] - level - a2_out,
+        level - a2_out - op["a2_sink"]["vdsat"],
+    )
+    gate = out["gate"]
+    gm2_source = gate + op["gm2"]["vgs"]
+    stacks["A2 to gm2"] = min(vdd - gm2_source - op["gm2_tail"]["vdsat"],
+                              gm2_source - first_drain - op["gm2"]["vdsat"])
+    core, wide, mirror = op["bias_core"], op["bias_core_k"], op["bias_mirror"]
+    drop = core["current"] * design.values["r_bias"] * resistance_factor(design, kit, "bias", condition)
+    stacks["beta multiplier"] = min(vdd - core["vgs"] - mirror["vdsat"],
+                                    vdd - mirror["vgs"] - drop - wide["vdsat"])
+    # the start-up injector (gate pulled to vdd while the core is off) must conduct and pull the mirror's gates down
+    stacks["start-up"] = vdd - core["vth"] - mirror["vgs"]
+    pseudo = design.targets["pseudores"]
+    for name, group_level in (("r1", level), ("r2", level), ("cmfb_sense", vcm), ("a2_sense", level)):
+        replica = design.values["replicas"][name]
+        isat = replica["current"] * op["bias_core"]["current"] / design.devices["bias_core"].current / replica["units"]
+        gate_v, _ = kit.unit(pseudo["well"], condition, group_level, isat, replica["l"])
+        stacks[f"replica {name}"] = gate_v - 0.1
+    return stacks

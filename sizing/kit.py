@@ -1,0 +1,186 @@
+"""Operating points and constants of the kit's devices, from the committed tables."""
+
+import math
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from . import table
+from .physics import thermal_voltage
+
+
+class KitError(ValueError):
+    pass
+
+
+# CONDITIONS
+# name: (process, vdd, temperature, passives); the first three are signed off, the rest are crossings
+CONDITIONS = {
+    "tt": ("tt", 1.2, 27, "nom"),
+    "ss": ("ss", 1.1, 125, "nom"),
+    "ff": ("ff", 1.3, -40, "nom"),
+    "ss_cold": ("ss", 1.1, -40, "nom"),
+    "ff_hot": ("ff", 1.1, 125, "nom"),
+    "tt_rc_high": ("tt", 1.2, 27, "high"),
+    "tt_rc_low": ("tt", 1.2, 27, "low"),
+    "ss_rc_high": ("ss", 1.1, 125, "high"),
+    "ss_rc_low": ("ss", 1.1, 125, "low"),
+    "ff_rc_high": ("ff", 1.3, -40, "high"),
+    "ff_rc_low": ("ff", 1.3, -40, "low"),
+}
+SIGNED_OFF = ("tt", "ss", "ff")
+
+
+def device_condition(name):
+    """The condition whose MOS tables serve `name`; the passive corners leave the devices alone."""
+    process, vdd, temp, _ = CONDITIONS[name]
+    for candidate, (p, v, t, passives) in CONDITIONS.items():
+        if passives == "nom" and (p, v, t) == (process, vdd, temp):
+            return candidate
+    raise KitError(f"no device tables serve condition {name}")
+
+
+class Kit:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.cache = {}
+
+    def mos(self, kind, l_um, condition, vds):
+        key = ("mos", kind, l_um, condition, vds)
+        if key not in self.cache:
+            self.cache[key] = table.mos(self.folder, kind, l_um, device_condition(condition), vds)
+        return self.cache[key]
+
+    def point(self, kind, l_um, condition, vds, w_um, current):
+        """Operating point of a device of total width w_um carrying `current`, by current density."""
+        data = self.mos(kind, l_um, condition, vds)
+        density = current / w_um
+        id_w = data.column("id_w")
+        if not id_w[0] <= density <= id_w[-1] and not id_w[-1] <= density <= id_w[0]:
+            raise KitError(
+                f"{kind} L {l_um} um at {condition}: {density * 1e9:.4g} nA/um is outside the swept densities"
+            )
+        w_table = float(data.header["w_um"])
+
+        def at(column):
+            return float(np.interp(math.log(density), np.log(id_w), data.column(column)))
+
+        gm_id = at("gm_id")
+        ut = thermal_voltage(CONDITIONS[condition][2])
+        return {
+            "vgs": at("vgs_v"),
+            "vth": at("vth_v"),
+            "gm_id": gm_id,
+            "gm": gm_id * current,
+            "gds": gm_id * current / at("gm_gds"),
+            "cgg": at("cgg_f") * w_um / w_table,
+            "ft": at("ft_hz"),
+            "vdsat": max(2 / gm_id, 4 * ut),
+            "en_thermal": at("en_thermal") * math.sqrt(w_table / w_um),
+            "en_flicker": at("en_flicker") * math.sqrt(w_table / w_um),
+        }
+
+    def density(self, kind, l_um, condition, vds, gm_id):
+        """Current density (A/um) at which the device reaches `gm_id`, on the side of strong inversion."""
+        data = self.mos(kind, l_um, condition, vds)
+        ratio, id_w = data.column("gm_id"), data.column("id_w")
+        peak = int(np.argmax(ratio))
+        falling, densities = ratio[peak:], id_w[peak:]
+        if not falling[-1] <= gm_id <= falling[0]:
+            raise KitError(
+                f"{kind} L {l_um} um at {condition}: gm/ID of {gm_id:g} S/A is outside {falling[-1]:.3g} to "
+                f"{falling[0]:.3g}"
+            )
+        return float(np.exp(np.interp(-gm_id, -falling, np.log(densities))))
+
+    def unit_table(self, well, condition, l_um):
+        key = ("pseudores", well, condition, l_um)
+        if key not in self.cache:
+            self.cache[key] = table.pseudores(self.folder, well, device_condition(condition), l_um)
+        return self.cache[key]
+
+    def unit(self, well, condition, level, isat, l_um):
+        """Gate voltage and small-signal resistance of one pseudo-resistor unit saturating at `isat`."""
+        data = self.unit_table(well, condition, l_um)
+        levels = data.column("level_v")
+        steps = sorted(set(np.round(levels, 6)))
+        if not steps[0] <= level <= steps[-1]:
+            raise KitError(f"pseudo-resistor level {level:.3f} V at {condition} is outside {steps[0]} to {steps[-1]} V")
+        upper = next(index for index, value in enumerate(steps) if value >= level)
+        lower = max(upper - 1, 0)
+        results = []
+        for step in (steps[lower], steps[upper]):
+            rows = np.abs(levels - step) < 1e-6
+            gate, currents, resistance = data.column("vg_v")[rows], data.column("isat_a")[rows], data.column("r_ohm")[rows]
+            order = np.argsort(currents)
+            if not currents[order][0] <= isat <= currents[order][-1]:
+                raise KitError(f"a unit current of {isat:.3g} A at {condition} and {step} V is outside the table")
+            gate_at = float(np.interp(math.log(isat), np.log(currents[order]), gate[order]))
+            r_at = float(np.exp(np.interp(math.log(isat), np.log(currents[order]), np.log(resistance[order]))))
+            results.append((step, gate_at, r_at))
+        (low, gate_low, r_low), (high, gate_high, r_high) = results
+        share = 0.0 if high == low else (level - low) / (high - low)
+        return gate_low + share * (gate_high - gate_low), math.exp(math.log(r_low) + share * math.log(r_high / r_low))
+
+    def unit_geometry(self, l_um):
+        """Kind and W (um) of the pseudo-resistor unit that the tables were swept with at length l_um."""
+        data = table.pseudores(self.folder, "lifted", "tt", l_um)
+        return {"kind": data.key("kind"), "w": data.number("w_um"), "l": data.number("l_um")}
+
+    def leakage(self, condition, reverse):
+        """Leakage (A) of one end junction and of one shared inner junction at a reverse bias (V)."""
+        key = ("leak", condition)
+        if key not in self.cache:
+            self.cache[key] = table.leakage(self.folder, device_condition(condition))
+        data = self.cache[key]
+        bias = data.column("reverse_v")
+        if not bias[0] <= reverse <= bias[-1]:
+            raise KitError(f"a junction reverse bias of {reverse:.3f} V at {condition} is outside the table")
+        return float(np.interp(reverse, bias, data.column("end_a"))), float(np.interp(reverse, bias, data.column("inner_a")))
+
+    def moscap(self, condition, gate):
+        key = ("moscap", condition)
+        if key not in self.cache:
+            self.cache[key] = table.moscap(self.folder, device_condition(condition))
+        data = self.cache[key]
+        return float(np.interp(gate, data.column("vg_v"), data.column("c_f_per_um2")))
+
+    def passives(self, condition):
+        if "passives" not in self.cache:
+            self.cache["passives"] = table.passives(self.folder)
+        values = self.cache["passives"]
+        process, vdd, temp, passives = CONDITIONS[condition]
+        key = (device_condition(condition), passives)
+        if key not in values:
+            raise KitError(f"the passive table has no row for {key[0]} {key[1]}")
+        return values[key]
+
+
+# MISMATCH
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
+
+
+@lru_cache(maxsize=None)
+def vth_mismatch(kind, models=MODELS):
+    """The kit's threshold mismatch constant (V um) for one device of `kind`, with its delvto scale."""
+    try:
+        constants = (models / "models_global.spice").read_text()
+        devices = (models / "models_fet.spice").read_text()
+    except OSError as error:
+        raise KitError(f"cannot read the kit's models: {error}") from error
+    body = re.search(rf"\.subckt\s+sky130_fd_pr__{kind}\s.*?\.ends", devices, re.S)
+    if not body:
+        raise KitError(f"the kit's models have no subcircuit for {kind}")
+    name = re.search(r"sw_mm_vth0_(\w+?)\*mismatch_factor", body.group(0))
+    if not name:
+        raise KitError(f"{kind} has no threshold mismatch term in the kit's models")
+    value = re.search(rf"sw_mm_vth0_{name.group(1)}\s*=\s*([-+\d.eE]+)", constants)
+    if not value:
+        raise KitError(f"the kit defines no sw_mm_vth0_{name.group(1)}")
+    scale = re.search(r"delvto\s*=\s*\{[^}]*?([\d.]+)\*swx_vth", body.group(0))
+    uses_swx = re.search(r"swx_vth\s*=\s*\{[^}]*sw_mm_vth0", body.group(0))
+    factor = float(scale.group(1)) if scale and uses_swx else 1.0
+    return float(value.group(1)) * factor

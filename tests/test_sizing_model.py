@@ -1,0 +1,205 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sizing import ladder, loop, units
+from sizing.design import SizingError, read_targets
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGETS = ROOT / "sizing" / "targets.toml"
+
+
+# QUANTITIES
+def test_quantity_with_prefix():
+    assert units.parse("16 MHz", "Hz") == 16e6
+    assert units.parse("20 pF", "F") == pytest.approx(20e-12)
+    assert units.parse("5e8 ohm", "ohm") == 5e8
+
+
+@pytest.mark.parametrize("text, unit", [("16 MHzz", "Hz"), ("abc", "F"), ("20 pF", "A"), ("1.5 V", ""), ("", "V")])
+def test_quantity_refused(text, unit):
+    with pytest.raises(units.UnitError):
+        units.parse(text, unit)
+
+
+# TARGETS
+def edited(tmp_path, old, new):
+    text = TARGETS.read_text()
+    assert old in text
+    path = tmp_path / "targets.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('gbw = "16 MHz"', "", "amplifier.gbw is missing"),
+    ('gbw = "16 MHz"', 'gbw = "16 MHz!"', "cannot be read"),
+    ('gbw = "16 MHz"', 'gbw = "16 MV"', "is not in Hz"),
+    ('load = "1 pF"', 'load = "-1 pF"', "must be positive"),
+    ('r1_units = 2', 'r1_units = "two"', "not a positive count"),
+    ('kind = "pfet_01v8_lvt"', 'kind = "nokit_pfet"', "unknown device kind"),
+    ('c1 = "moscap"', 'c1 = "paper"', "passives.c1 must be one of"),
+])
+def test_targets_refused(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(SizingError, match=message):
+        read_targets(path)
+
+
+def test_targets_garbled_file(tmp_path):
+    path = tmp_path / "targets.toml"
+    path.write_text("[amplifier\ngbw = 1")
+    with pytest.raises(SizingError):
+        read_targets(path)
+
+
+def test_targets_as_committed():
+    targets = read_targets(TARGETS)
+    assert targets["amplifier"]["gbw"] == 16e6
+    assert targets["loop"]["c2_wiring"] == pytest.approx(0.05)
+
+
+# FILTER
+def test_leakage_lifts_the_chain_and_gain_is_its_exponential():
+    ut = 0.0343
+    flt = ladder.Filter(0.5, ut, [5e9, 5e9], [5e9], 8e-12, 3.5e-12, [1.3e-12, 2.6e-12, 1.3e-12])
+    levels = ladder.node_levels(flt)
+    assert levels[0] < levels[1] < levels[2]
+    assert ladder.dc_gain(flt) == pytest.approx(math.exp(-(levels[2] - 0.5) / ut))
+    assert abs(ladder.transfer(flt, [1e-7])[0]) == pytest.approx(ladder.dc_gain(flt), rel=1e-4)
+
+
+def test_no_leakage_is_unity_gain():
+    flt = ladder.Filter(0.4, 0.0257, [1e9], [1e8], 20e-12, 5e-12, [0.0, 0.0])
+    assert ladder.dc_gain(flt) == pytest.approx(1.0)
+    assert ladder.node_levels(flt) == pytest.approx([0.4, 0.4])
+
+
+def test_leakage_list_must_match_the_units():
+    with pytest.raises(ValueError):
+        ladder.node_levels(ladder.Filter(0.4, 0.0257, [1e9], [1e8], 1e-12, 1e-12, [0.0]))
+
+
+def test_ladder_poles_of_equal_sections():
+    # R C R C with equal parts: poles at (3 -+ sqrt 5) / 2 / (2 pi R C)
+    low, high = ladder.poles(1e6, 1e-9, 1e6, 1e-9)
+    base = 1 / (2 * math.pi * 1e-3)
+    assert low == pytest.approx(base * (3 - math.sqrt(5)) / 2)
+    assert high == pytest.approx(base * (3 + math.sqrt(5)) / 2)
+
+
+def test_rectified_rise():
+    ut = 0.0257
+    assert ladder.rectified_rise(0.0, ut) == 0.0
+    small = 0.1 * ut
+    assert ladder.rectified_rise(small, ut) == pytest.approx(small ** 2 / (4 * ut), rel=0.01)
+    assert ladder.bessel_i0(1.0) == pytest.approx(1.2660658777, rel=1e-9)
+    assert ladder.rectified_rise(6 * ut, ut) > ladder.rectified_rise(3 * ut, ut) > 0
+
+
+def test_r2_noise_hand_figure():
+    # 4kT at 398.15 K is 2.1988e-20 J; sqrt(2 * 4kT / 2.27e7) / (2 pi 1e4 7e-12) / 10 = 9.96 nV
+    assert ladder.r2_noise(125, 2.27e7, 7e-12, 1e4, 0.1) == pytest.approx(9.96e-9, rel=0.01)
+
+
+# LOOP
+def single_pole(frequencies, gain, pole):
+    return gain / (1 + 1j * frequencies / pole)
+
+
+def test_margin_of_a_single_pole_is_ninety():
+    frequencies = loop.grid(1, 1e9)
+    margin, crossover = loop.margin(frequencies, single_pole(frequencies, 1000, 1e3))
+    assert margin == pytest.approx(90, abs=0.5)
+    assert crossover == pytest.approx(1e6, rel=0.01)
+
+
+def test_positive_loop_prints_minus_180():
+    frequencies = loop.grid(1, 1e9)
+    assert loop.margin(frequencies, -single_pole(frequencies, 1000, 1e3))[0] == -180.0
+
+
+def test_loop_without_crossing_has_no_margin():
+    frequencies = loop.grid(1, 1e3)
+    assert loop.margin(frequencies, single_pole(frequencies, 1000, 1e3)) == (None, None)
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 1e5), (1e5, 10.0)])
+def test_corners_about_the_peak_in_both_orders(first, second):
+    frequencies = loop.grid(1e-2, 1e8)
+    s = 1j * frequencies
+    band = 100 * (s / first) / (1 + s / first) / (1 + s / second) if first < second else \
+        100 * (s / second) / (1 + s / second) / (1 + s / first)
+    low, high, peak = loop.corners(frequencies, band)
+    assert low == pytest.approx(min(first, second), rel=0.02)
+    assert high == pytest.approx(max(first, second), rel=0.02)
+    assert peak == pytest.approx(100, rel=0.01)
+
+
+def test_corners_without_a_lower_corner():
+    frequencies = loop.grid(1, 1e6)
+    low, high, _ = loop.corners(frequencies, single_pole(frequencies, 10, 1e3))
+    assert low is None and high == pytest.approx(1e3, rel=0.01)
+
+
+def test_paper_corners():
+    # small 4 A0 m: xi1 near A0 m a, xi2 near a
+    xi1, xi2 = loop.paper_corners(60, 1e4, 0.5)
+    assert xi1 == pytest.approx(60 * 0.5, rel=0.01)
+    assert xi2 == pytest.approx(1e4, rel=0.01)
+    assert loop.paper_corners(1000, 1e4, 10) == (None, None)
+
+
+def test_miller_gain_and_unity_crossing():
+    gm1, gm6 = 180e-6, 250e-6
+    cc = gm1 / (2 * math.pi * 16e6)
+    amp = loop.Miller(gm1, gm6, 2e5, 6e4, cc, (1 + 1.1e-12 / cc) / gm6, 0.15e-12, 1.1e-12)
+    frequencies = loop.grid(1, 1e9)
+    response = loop.amplifier(amp, frequencies)
+    assert abs(response[0]) == pytest.approx(gm1 * 2e5 * gm6 * 6e4, rel=1e-3)
+    margin, ugf = loop.margin(frequencies, response)
+    assert ugf == pytest.approx(16e6, rel=0.15)
+    assert 60 < margin < 95
+
+
+# DECISIONS
+def test_t0_window_just_inside_and_just_past():
+    from sizing.design import check_t0
+
+    check_t0(124.9, 100)
+    check_t0(75.1, 100)
+    with pytest.raises(SizingError, match="T0 at tt is 125.1"):
+        check_t0(125.1, 100)
+    with pytest.raises(SizingError):
+        check_t0(74.9, 100)
+
+
+def results_with(margins, gains=None):
+    from sizing.kit import CONDITIONS
+
+    gains = gains or {}
+    return {name: {"headroom": {"first stage": margins.get(name, 0.1)}, "filter_gain": gains.get(name, 0.95)}
+            for name in CONDITIONS}
+
+
+def test_shortfall_at_a_signed_off_corner_stops():
+    from sizing.__main__ import shortfalls
+
+    assert shortfalls(results_with({"tt": 0.0}), 0.9) == []
+    with pytest.raises(SizingError, match="no headroom in the first stage stack at ss"):
+        shortfalls(results_with({"ss": -0.001}), 0.9)
+    with pytest.raises(SizingError, match="DC gain at ff is 0.899"):
+        shortfalls(results_with({}, {"ff": 0.899}), 0.9)
+
+
+def test_shortfalls_at_crossings_are_listed_in_order():
+    from sizing.__main__ import shortfalls
+
+    found = shortfalls(results_with({"ff_hot": -0.002, "ss_cold": -0.001}, {"ss_rc_high": 0.8999}), 0.9)
+    assert [(name, what) for name, what, _ in found] == [
+        ("ss_cold", "first stage"), ("ff_hot", "first stage"), ("ss_rc_high", "filter gain")]

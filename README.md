@@ -50,6 +50,8 @@ make test     # run every test (cargo test and pytest)
 make check-layout       # wiggen check on every primitive that make prims built
 make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
 make size-sweep         # every primitive at 378 sizes, DRC, LVS, LEF and extraction of each (19 minutes on two cores, not in CI)
+make sizing             # sizing/ota_1v2.toml and doc/sizing.md from sizing/targets.toml and the tables
+make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive tables (about 4 minutes, 4 ngspice runs at once)
 ```
 
 The build needs Rust (cargo), Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and the sky130A
@@ -57,12 +59,24 @@ kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judge
 the specification and the faults. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
+## Sizing
+
+The OTA is sized in Python (`python3 -m sizing`, the standard library and numpy) before any netlist is
+written. `make tables` sweeps every device kind and length that the block uses with the kit's ngspice
+models at tt, ss and ff and at the two crossings ss -40 C and ff 125 C, and writes the tables to
+sizing/tables, which are committed. `make sizing` reads them with the design choices in
+sizing/targets.toml and writes the sizing file sizing/ota_1v2.toml and its report doc/sizing.md. A
+stack without headroom at a signed-off corner stops the run with one line that names the stack, and
+bad input is refused the same way. CI runs `make sizing-check`, which holds both outputs to the committed
+files, and `make table-check`, which sweeps one table again and compares it byte for byte.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | src/ | the crate: tech/ (layers, rules, device kinds and the generated limits table), prim/, check/, writers, the command |
 | benches/ | ngspice decks, benches/prims/ for the primitives' characterisation |
+| sizing/ | the sizing package, its targets, the tables of the kit's models and the sizing file |
 | signoff/ | sign-off configurations, the locked specification and the pending list |
 | lef/, netlist/ | committed abstracts and netlists, compared with each build |
 | doc/ | design notes, including the table of review findings |
