@@ -366,10 +366,10 @@ carries it.
        the CM sense, and both are pending rows.
    * - 18 and 23, leakage
      - Every junction past R1's first unit is counted from the leakage table, and the filter's DC
-       gain follows from the exponential law of the units: 0.910 at ss 125 °C with R1 of two
+       gain follows from the exponential law of the units: 0.909 at ss 125 °C with R1 of two
        4e8 Ω units.
      - "Filters" table. ``tests/test_sizing_filter.py`` holds the DC gain at ss to an AC run of the
-       filter alone on wiggen's netlists within 5% (0.921 against 0.910).
+       filter alone on wiggen's netlists within 5% (0.920 against 0.909).
    * - 19, gmin
      - Every sweep sets gmin to 1e-15 S, and the pseudo-resistor sweeps 1e-18 S.
      - Headers of every table in ``sizing/tables``.

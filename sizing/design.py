@@ -407,17 +407,31 @@ def capacitance_factor(kit, condition):
     return kit.passives(condition)["mim_10x10_f"] / kit.passives("tt")["mim_10x10_f"]
 
 
+def replica_unit(design, kit, name, condition, level):
+    """Gate, unit resistance and unit current of a group at `condition`, from its replica.
+
+    Each replica unit's drain junction sits on the gate node and leaks into it, so the sink's current less
+    that leakage is what the channels carry.
+    """
+    pseudo = design.targets["pseudores"]
+    replica = design.values["replicas"][name]
+    current = replica["current"] * scale_at(design, kit, condition)
+    well = level + 0.2 if pseudo["well"] == "lifted" else CONDITIONS[condition][1]
+    isat = current / replica["units"]
+    for _ in range(3):
+        gate, _ = kit.unit(pseudo["well"], condition, level, isat, replica["l"])
+        end, _ = kit.leakage(condition, min(max(well - gate, 0.05), 1.0))
+        isat = current / replica["units"] - end
+        if isat <= 0:
+            raise SizingError(f"the {name} replica's own junctions take all of its current at {condition}")
+    gate, resistance = kit.unit(pseudo["well"], condition, level, isat, replica["l"])
+    return gate, resistance, isat
+
+
 def unit_resistances(design, kit, condition):
     """Small-signal resistance of one unit of R1 and of R2 at `condition`, set by their replicas."""
-    values, pseudo = design.values, design.targets["pseudores"]
     level = a2_level(design, kit, condition)
-    scale = scale_at(design, kit, condition)
-    result = []
-    for name in ("r1", "r2"):
-        replica = values["replicas"][name]
-        isat = replica["current"] * scale / replica["units"]
-        result.append(kit.unit(pseudo["well"], condition, level, isat, replica["l"])[1])
-    return result
+    return [replica_unit(design, kit, name, condition, level)[1] for name in ("r1", "r2")]
 
 
 def a2_level(design, kit, condition):
@@ -483,8 +497,7 @@ def figures(design, kit, condition, quick=False):
     for name, group_level, series in (("r1", level, n1), ("r2", level, n2), ("cmfb_sense", vdd / 2, pseudo["cmfb_units"]),
                                       ("a2_sense", level, pseudo["a2_units"])):
         replica = values["replicas"][name]
-        isat = replica["current"] * scale / replica["units"]
-        gate_v, r_unit = kit.unit(pseudo["well"], condition, group_level, isat, replica["l"])
+        gate_v, r_unit, _ = replica_unit(design, kit, name, condition, group_level)
         group_well = group_level + 0.2 if pseudo["well"] == "lifted" else vdd
         group_end, group_inner = kit.leakage(condition, max(group_well - group_level, 0.05))
         past = sum(leak) if name == "r1" else group_inner * (series - 1) + group_end
@@ -577,11 +590,10 @@ def figures(design, kit, condition, quick=False):
     drive = gm1 / gm2 * 3 * sigma1 / (a2_gain * gain_f)
     out["a2_drive"] = drive
 
-    out["headroom"] = headroom(design, kit, condition, op, level, out)
-
     # rectified rise behind R1 under the sine, and the start-up charge
     per_unit = a2_ac / 2 / n1
     out["rise"] = n1 * ladder.rectified_rise(per_unit, ut)
+    out["headroom"] = headroom(design, kit, condition, op, level, out)
     out["ceiling"] = vdd - op["gm2"]["vgs"] - op["gm2_tail"]["vdsat"]
     r1_on = on_resistance(kit, pseudo["well"], condition, level, pseudo["r1_l"])
     r2_on = on_resistance(kit, pseudo["well"], condition, level, pseudo["r2_l"])
@@ -652,7 +664,7 @@ def headroom(design, kit, condition, op, level, out):
         fold_top - op["a2_cascode"]["vdsat"] - level - a2_out,
         level - a2_out - op["a2_sink"]["vdsat"],
     )
-    gate = out["gate"]
+    gate = out["gate"] + out["rise"]
     gm2_source = gate + op["gm2"]["vgs"]
     stacks["A2 to gm2"] = min(vdd - gm2_source - op["gm2_tail"]["vdsat"],
                               gm2_source - first_drain - op["gm2"]["vdsat"])
@@ -664,8 +676,6 @@ def headroom(design, kit, condition, op, level, out):
     stacks["start-up"] = vdd - core["vth"] - mirror["vgs"]
     pseudo = design.targets["pseudores"]
     for name, group_level in (("r1", level), ("r2", level), ("cmfb_sense", vcm), ("a2_sense", level)):
-        replica = design.values["replicas"][name]
-        isat = replica["current"] * op["bias_core"]["current"] / design.devices["bias_core"].current / replica["units"]
-        gate_v, _ = kit.unit(pseudo["well"], condition, group_level, isat, replica["l"])
+        gate_v, _, _ = replica_unit(design, kit, name, condition, group_level)
         stacks[f"replica {name}"] = gate_v - 0.1
     return stacks

@@ -53,12 +53,7 @@ def test_filter_gain_at_ss_against_an_ac_run(tmp_path):
     pseudo = targets["pseudores"]
     assert (pseudo["r1_units"], pseudo["r2_units"], pseudo["well"]) == (2, 1, "lifted")
 
-    scale = design.scale_at(block, kit, "ss")
-    gates = []
-    for name in ("r1", "r2"):
-        replica = block.values["replicas"][name]
-        isat = replica["current"] * scale / replica["units"]
-        gates.append(kit.unit(pseudo["well"], "ss", figures["level"], isat, replica["l"])[0])
+    gates = [design.replica_unit(block, kit, name, "ss", figures["level"])[0] for name in ("r1", "r2")]
 
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"

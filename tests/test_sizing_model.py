@@ -1,14 +1,11 @@
 import math
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from sizing import ladder, loop, units
 from sizing.design import SizingError, read_targets
+from test_sizing_command import targets_with
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = ROOT / "sizing" / "targets.toml"
@@ -28,14 +25,6 @@ def test_quantity_refused(text, unit):
 
 
 # TARGETS
-def edited(tmp_path, old, new):
-    text = TARGETS.read_text()
-    assert old in text
-    path = tmp_path / "targets.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 @pytest.mark.parametrize("old, new, message", [
     ('gbw = "16 MHz"', "", "amplifier.gbw is missing"),
     ('gbw = "16 MHz"', 'gbw = "16 MHz!"', "cannot be read"),
@@ -46,7 +35,7 @@ def edited(tmp_path, old, new):
     ('c1 = "moscap"', 'c1 = "paper"', "passives.c1 must be one of"),
 ])
 def test_targets_refused(tmp_path, old, new, message):
-    path = edited(tmp_path, old, new)
+    path = targets_with(tmp_path, old, new)
     with pytest.raises(SizingError, match=message):
         read_targets(path)
 
