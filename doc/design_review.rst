@@ -119,7 +119,7 @@ Findings of the first review
      - GBW of 16 MHz at tt, with gm6 scaled to keep the second pole at twice GBW. The sizing checks
        the passive corners.
      - Sizing: GBW at each signed-off corner with res and cap high and low, from the passive table
-       ``sizing/tables/passives.txt`` (11.8 MHz at ff with both high). ``ugf`` on the netlist: step 4.
+       ``sizing/tables/passives.txt`` (11.9 MHz at ff with both high). ``ugf`` on the netlist: step 4.
        Step 7: crossings. Not run yet.
    * - 10
      - Equation (14) with the kit's 10.89 mV·µm gives 1.54 mV for a 100 µm² pair alone, about 18 µV
@@ -133,7 +133,7 @@ Findings of the first review
        offset σ of 998 µV (see the third finding of the first step's review below). The schematic
        gave 1005 µV over 3000 samples. Sizing: σ(Vos1), σ(Vos2), the residual by equation (14) and
        the compensation by equation (15) per condition in ``doc/sizing.md``, with the kit's
-       constants read from its model files (23 µV at tt, 21 µV at ss, 28 µV at ff). Steps 5 and 6:
+       constants read from its model files (23 µV at tt, 21 µV at ss, 28 µV at ff by the residual). Steps 5 and 6:
        ``offset_sigma``, ``offset_sigma_stretch`` and the 500-sample run at tt. Not run yet.
    * - 11
      - CI did not fit its hour. The plan asked for 544 ngspice runs at about 3.5 s of library
@@ -154,7 +154,7 @@ Findings of the first review
      - Sizing: gm/ID tables of every kind and length at five conditions in ``sizing/tables/mos``,
        one entry held to a separate deck within 2% (``tests/test_sizing_tables.py``). The input
        pair reaches 17.1 S/A at 10 µA at tt. The beta multiplier's law is solved at each condition
-       (its current is 0.86 of tt at ff and 1.24 at ss), and GBW reads 16.0, 17.0 and 15.5 MHz at
+       (its current is 0.86 of tt at ff and 1.21 at ss), and GBW reads 16.0, 16.6 and 15.4 MHz at
        tt, ss and ff. ``ugf`` on the netlist: step 4, not run yet.
 
 Findings of the review of the first step
@@ -289,7 +289,8 @@ hand calculation on the extracted netlist, and brings four new hazards to light.
    * - ngspice drops the body's temperature coefficient of res_xhigh_po, which is a behavioural
        resistor in the kit's model, so a simulated beta multiplier on it shows no resistor tempco.
      - The bias resistor's kind is the sizing's choice. res_high_po keeps its coefficient in
-       ngspice.
+       ngspice, and the sizing takes it for the beta multiplier. A2's resistors stay res_xhigh_po,
+       since their ratio sets A2's gain and only A2's input pole moves with the lost coefficient.
      - A res_xhigh_po_0p69 read -0.13% from 25 to 125 °C where its model card gives -22%.
    * - The kit's least length of a poly resistor body (0.5 µm) fails Magic's P+ poly.1a.
      - The generator refuses bodies under 0.51 µm and names the rule.
@@ -366,10 +367,10 @@ carries it.
        the CM sense, and both are pending rows.
    * - 18 and 23, leakage
      - Every junction past R1's first unit is counted from the leakage table, and the filter's DC
-       gain follows from the exponential law of the units: 0.909 at ss 125 °C with R1 of two
+       gain follows from the exponential law of the units: 0.910 at ss 125 °C with R1 of two
        4e8 Ω units.
      - "Filters" table. ``tests/test_sizing_filter.py`` holds the DC gain at ss to an AC run of the
-       filter alone on wiggen's netlists within 5% (0.920 against 0.909).
+       filter alone on wiggen's netlists within 5% (0.921 against 0.910).
    * - 19, gmin
      - Every sweep sets gmin to 1e-15 S, and the pseudo-resistor sweeps 1e-18 S.
      - Headers of every table in ``sizing/tables``.
@@ -384,12 +385,13 @@ carries it.
        gates (3.4 pF), and its drawn part is 0.25 pF.
      - "with wiring" column of the offset loop table. The extracted figure waits for step 6.
    * - 24, filter charge
-     - The charge through the start-up path is worked out with the gate lines at vss. It takes 1.2 to
-       1.9 ms at the signed-off corners, longer than the plan's 1 ms, because C1 is 75 pF.
+     - The charge through the start-up path is worked out with the gate lines at vss. It takes 1.25 to
+       1.93 ms at the signed-off corners, longer than the plan's 1 ms, because C1 is 78 pF.
      - Charge time column of the "Filters" table, pending row ``design:sizing:filter_charge``.
    * - 25, rectification
      - The rise of the filter nodes under the sine test is the Bessel-function mean of R1's units
-       at A2's 10 kHz swing, 7 to 10 mV at the signed-off corners, beside the gm2 gate ceiling.
+       at A2's 10 kHz swing, 7 to 10 mV at the signed-off corners (47 mV at ss −40 °C), beside the
+       gm2 gate ceiling.
      - "Filters" table.
    * - 26, least C2
      - C2, with the gm2 gates, is the least that keeps the R2 term at 10 nV/√Hz at ss for the
@@ -399,8 +401,8 @@ carries it.
 What binds the sizing is the product of three limits. The leakage at ss 125 °C holds R1 near 8e8 Ω
 (cases 18 and 23). R2's replica gate (case 16) and the R2 noise (case 26) hold the second pole near
 870 Hz, so ξ1 stays near 300 Hz. The startup row with a 3σ offset needs (gm2/gm1)·A2 of about 0.1,
-which with A1 near 62 dB puts T0 at 121. C1 = T0/(2π·ξ1·R1) then comes to 75 pF a filter, and the
-cells add up to about 81,000 µm², twice the area row. The area row is a stretch row, and it gives way.
+which with A1 near 62 dB puts T0 at 121. C1 = T0/(2π·ξ1·R1) then comes to 78 pF a filter, and the
+cells add up to about 83,000 µm², twice the area row. The area row is a stretch row, and it gives way.
 
 Cases from a second review of the plan
 --------------------------------------

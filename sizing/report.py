@@ -246,7 +246,7 @@ def report(design, kit, results, crossings, least_gain):
                                                                       for n in CONDITIONS] for key in keys])
 
     out += ["## Offset", "", "σ(Vos1) is the input pair's measured σ with the loads' threshold mismatch referred "
-            "through gm3/gm1. σ(Vos2) is A2's native pair with its loads and sinks referred through the degeneration. "
+            "through gm3/gm1. σ(Vos2) is A2's native pair with its fold current sources and sinks referred through the degeneration. "
             "The residual counts Vos1 and the gm2 pair over (1 + T0) and Vos2 over A1, which is equation (14) with "
             "the loop gain kept finite. The compensation against the uncompensated twin is equation (15). The "
             "startup and sine benches carry 3σ(Vos1) in series with the input.", ""]
