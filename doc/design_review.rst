@@ -51,7 +51,8 @@ Findings of the first review
        A2 and gm2 is revised by the first case of the second review below.
      - Sizing: T0, ξ1, ξ2 and the offset-loop margin from the full ladder with A2's pole, with and
        without 5% of wiring on C2, in the offset loop table of ``doc/sizing.md``. The ladder's corners
-       are held to an ngspice AC run of the same loop within 5% (``tests/test_sizing_spice.py``).
+       are held to an ngspice AC run of the same loop within 5%, and the margin to that loop broken at
+       gm2 within 1° (``tests/test_sizing_spice.py``).
        ``offset_loop_phase_margin`` on the netlist: step 4, then step 6 after extraction. Not run yet.
    * - 3
      - R2 = 1e11 Ω puts 0.61 µV/√Hz on the gm2 gate at 10 kHz (p2 = 150 Hz). Through gm2/gm1 = 1/20

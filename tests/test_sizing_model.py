@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sizing import ladder, loop, units
@@ -192,3 +193,44 @@ def test_shortfalls_at_crossings_are_listed_in_order():
     found = shortfalls(results_with({"ff_hot": -0.002, "ss_cold": -0.001}, {"ss_rc_high": 0.8999}), 0.9)
     assert [(name, what) for name, what, _ in found] == [
         ("ss_cold", "first stage"), ("ff_hot", "first stage"), ("ss_rc_high", "filter gain")]
+
+
+# TABLES AS THE SIZING READS THEM
+def test_thermal_noise_in_weak_inversion_is_near_shot_noise():
+    # 2 q ID is the channel's thermal noise in weak inversion; the kit's BSIM4 reads 13% under it at
+    # VGS 0.05 V, and a noise table off by a factor of two in power would read 23% over or 38% under
+    from sizing import table
+
+    data = table.mos(ROOT / "sizing" / "tables", "pfet_01v8_lvt", 1, "tt", 0.6)
+    row = int(np.argmin(np.abs(data.column("vgs_v") - 0.05)))
+    current, gm, en = (data.column(name)[row] for name in ("id_a", "gm_s", "en_thermal"))
+    hand = math.sqrt(2 * 1.602176634e-19 * current) / gm
+    assert 0.8 < en / hand < 1.0
+
+
+def test_density_takes_the_strong_side_of_the_peak():
+    from sizing.kit import Kit, KitError
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    data = kit.mos("pfet_01v8_lvt", 1, "tt", 0.6)
+    peak = float(np.max(data.column("gm_id")))
+    low, high = kit.density("pfet_01v8_lvt", 1, "tt", 0.6, 10), kit.density("pfet_01v8_lvt", 1, "tt", 0.6, 15)
+    assert low > high
+    assert kit.point("pfet_01v8_lvt", 1, "tt", 0.6, 1.0, low)["gm_id"] == pytest.approx(10, rel=0.01)
+    with pytest.raises(KitError):
+        kit.density("pfet_01v8_lvt", 1, "tt", 0.6, peak * 1.01)
+    with pytest.raises(KitError):
+        kit.point("pfet_01v8_lvt", 1, "tt", 0.6, 1.0, 1.0)
+
+
+def test_unit_between_levels_and_outside_them():
+    from sizing.kit import Kit, KitError
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    gate_low, r_low = kit.unit("lifted", "tt", 0.5, 5e-11, 4)
+    gate_high, r_high = kit.unit("lifted", "tt", 0.55, 5e-11, 4)
+    gate_mid, r_mid = kit.unit("lifted", "tt", 0.525, 5e-11, 4)
+    assert gate_low < gate_mid < gate_high
+    assert min(r_low, r_high) <= r_mid <= max(r_low, r_high)
+    with pytest.raises(KitError):
+        kit.unit("lifted", "tt", 0.95, 5e-11, 4)

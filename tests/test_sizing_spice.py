@@ -37,7 +37,8 @@ c1 node1 0 {c1}
 r2 node1 gate {r2}
 c2 gate 0 {c2}
 * gm2 into the first-stage node, against the input's sense
-g2 0 first gate 0 {{gm2}}
+g2 0 first {control} 0 {{gm2}}
+{probe}
 .options temp={temp} gmin=1e-15
 .control
 set num_threads=1
@@ -51,11 +52,16 @@ print inoise_spectrum
 """
 
 
-def run_deck(tmp_path, temp=125):
+def run_deck(tmp_path, temp=125, broken=False):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     data = tmp_path / "ac.txt"
     deck = DECK.format(**MILLER, gm2=GM_RATIO * MILLER["gm1"], cc=CC, rz=RZ, a2=A2, a2_r=A2_R,
-                       a2_c=1 / (2 * math.pi * A2_R * A2_POLE), r1=R1, c1=C1, r2=R2, c2=C2, temp=temp, data=data)
+                       a2_c=1 / (2 * math.pi * A2_R * A2_POLE), r1=R1, c1=C1, r2=R2, c2=C2, temp=temp, data=data,
+                       control="probe" if broken else "gate", probe="vprobe probe 0 dc 0 ac 1" if broken else "")
+    if broken:
+        deck = deck.replace("vin in 0 dc 0 ac 1", "vin in 0 dc 0 ac 0").replace("let mag = abs(v(out))",
+                                                                               "let mag = -v(gate)")
+        deck = deck.replace("wrdata {} mag".format(data), "wrdata {} real(mag) imag(mag)".format(data))
     (tmp_path / "loop.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -63,7 +69,17 @@ def run_deck(tmp_path, temp=125):
     table = np.loadtxt(data)
     noise = re.findall(r"(?m)^inoise_spectrum = (\S+)$", done.stdout)
     assert noise, done.stdout[-2000:]
+    if broken:
+        return table[:, 0], table[:, 1] + 1j * table[:, 3], float(noise[-1])
     return table[:, 0], table[:, 1], float(noise[-1])
+
+
+def model_loop(frequencies):
+    amp = loop.Miller(MILLER["gm1"], MILLER["gm6"], MILLER["r_inner"], MILLER["r_out"], CC, RZ,
+                      MILLER["c_inner"], MILLER["c_load"])
+    flt = ladder.Filter(0.4, 0.0343, [R1], [R2], C1, C2, [0.0, 0.0])
+    return loop.amplifier(amp, frequencies) * GM_RATIO * A2 / (1 + 1j * frequencies / A2_POLE) * \
+        ladder.transfer(flt, frequencies)
 
 
 def model_closed(frequencies):
@@ -90,3 +106,13 @@ def test_r2_noise_against_ngspice(tmp_path):
     # one filter of the half circuit carries half of the power of the term for both filters
     predicted = ladder.r2_noise(125, R2, C2, 1e4, GM_RATIO) / math.sqrt(2)
     assert predicted == pytest.approx(inoise, rel=0.10)
+
+
+def test_offset_loop_margin_against_ngspice(tmp_path):
+    frequencies, through, _ = run_deck(tmp_path, broken=True)
+    spice_margin, spice_crossover = loop.margin(frequencies, through)
+    grid = loop.grid(1e-3, 1e9, 200)
+    margin, crossover = loop.margin(grid, model_loop(grid))
+    assert spice_margin is not None and 30 < spice_margin < 90
+    assert margin == pytest.approx(spice_margin, abs=1.0)
+    assert crossover == pytest.approx(spice_crossover, rel=0.02)
