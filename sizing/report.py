@@ -15,7 +15,7 @@ SHORT = {"tt": "tt", "ss": "ss", "ff": "ff", "ss_cold": "ss −40", "ff_hot": "f
 
 # The paper's FDSFI figures (0.5 um, 2.2 V), compared and never used as pass marks.
 PAPER = {"gain_db": 61.45, "gbw_mhz": 97.8, "pm_deg": 51.3, "offset_uv": 3.79, "twin_mv": 1.46, "power_mw": 1.1,
-         "xi1_hz": 50.0, "noise_100hz_nv": 440.0}
+         "xi1_hz": 50.0}
 
 
 def number(value, digits=4):
