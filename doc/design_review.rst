@@ -403,7 +403,7 @@ What binds the sizing is the product of three limits. The leakage at ss 125 °C 
 (cases 18 and 23). R2's replica gate (case 16) and the R2 noise (case 26) hold the second pole near
 870 Hz, so ξ1 stays near 300 Hz. The startup row with a 3σ offset needs (gm2/gm1)·A2 of about 0.1,
 which with A1 near 62 dB puts T0 at 121. C1 = T0/(2π·ξ1·R1) then comes to 78 pF a filter, and the
-cells add up to about 83,000 µm², twice the area row. The area row is a stretch row, and it gives way.
+cells add up to about 94,000 µm², more than twice the area row. The area row is a stretch row, and it gives way.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -29,7 +29,7 @@ def shortfalls(results, least_gain):
                 if what == "filter gain":
                     raise design.SizingError(f"the filter's DC gain at {name} is "
                                              f"{results[name]['filter_gain']:.3f}, below {least_gain:g}")
-                raise design.HeadroomError(f"no headroom in the {what} stack at {name} ({margin * 1e3:.0f} mV)")
+                raise design.SizingError(f"no headroom in the {what} stack at {name} ({margin * 1e3:.0f} mV)")
             found.append((name, what, margin))
     return found
 

@@ -18,14 +18,11 @@ VDS_SATURATED = 0.6
 GATE_LINE_LOW = 0.0          # the start-up path holds the pseudo-resistor gates at vss
 SETTLE = 0.01
 C2_LEAST = 0.25e-12
+REPLICA_SINK = 0.1           # V that a replica's current sink needs on its drain, the replica's gate
 
 
 class SizingError(ValueError):
     """A refusal with one line that names its cause."""
-
-
-class HeadroomError(SizingError):
-    pass
 
 
 # TARGETS
@@ -270,17 +267,19 @@ def size(targets, kit, hold_t0=True):
     level_a2 = kit.point(devices["a2_sink"].kind, devices["a2_sink"].l, "tt", VDS_SATURATED,
                          devices["a2_sink"].w, a2_fold)["vgs"]
     values["replicas"] = replicas = {}
+    vcm_tt = CONDITIONS["tt"][1] / 2
 
     def replica(name, resistance, condition, level, l_um):
         gate, current = solve_gate(kit, pseudo["well"], condition, level, resistance, l_um)
-        units = max(1, round(currents["replica"] * scale_at(design, kit, condition) / current))
+        end = replica_leak(kit, pseudo["well"], condition, level, gate)
+        units = max(1, round(currents["replica"] * scale_at(design, kit, condition) / (current + end)))
         replicas[name] = {"units": units, "current": currents["replica"], "l": l_um}
 
     level_ss = kit.point(devices["a2_sink"].kind, devices["a2_sink"].l, "ss", VDS_SATURATED,
                          devices["a2_sink"].w, a2_fold * scale_at(design, kit, "ss"))["vgs"]
     values.update(level_a2=level_a2)
     replica("r1", pseudo["r1_unit"], "ss", level_ss, pseudo["r1_l"])
-    replica("cmfb_sense", pseudo["cmfb_sense"] / pseudo["cmfb_units"], "tt", 1.2 / 2, pseudo["sense_l"])
+    replica("cmfb_sense", pseudo["cmfb_sense"] / pseudo["cmfb_units"], "tt", vcm_tt, pseudo["sense_l"])
     replica("a2_sense", pseudo["a2_sense"] / pseudo["a2_units"], "tt", level_a2, pseudo["sense_l"])
 
     # filter: C1 for xi1 at tt, R2 for the ladder's second pole, and C2 for the R2 noise at ss. The gm2 gates
@@ -305,10 +304,9 @@ def size(targets, kit, hold_t0=True):
         r2 = solve_r2(r1, c1, c2 + gate, p2)
     values.update(c1=c1, c2=c2, r2=r2, gm2_gate=gate)
     replica("r2", r2 / pseudo["r2_units"], "tt", level_a2, pseudo["r2_l"])
-    values["c1_area"] = c1 / kit.moscap("tt", level_a2) if passives["c1"] == "moscap" else c1 / mim_density(kit, "tt")
-    values["a2_cap_area"] = (passives["a2_cap"] / kit.moscap("tt", 1.2 / 2) if passives["a2_input_cap"] == "moscap"
-                             else passives["a2_cap"] / mim_density(kit, "tt"))
-    values["c2_area"] = c2 / (kit.moscap("tt", level_a2) if passives["c2"] == "moscap" else mim_density(kit, "tt"))
+    values["c1_area"] = capacitor_area(design, kit, "c1", c1, level_a2)
+    values["a2_cap_area"] = capacitor_area(design, kit, "a2_input_cap", passives["a2_cap"], vcm_tt)
+    values["c2_area"] = capacitor_area(design, kit, "c2", c2, level_a2)
 
     if hold_t0:
         check_t0(figures(design, kit, "tt")["t0"], loop_t["t0"])
@@ -326,43 +324,36 @@ def mim_density(kit, condition):
     return kit.passives(condition)["mim_10x10_f"] / 100.0
 
 
-def solve_gate(kit, well, condition, level, resistance, l_um):
-    """Gate voltage and saturation current of a unit of `resistance` at `level`, by bisection on the current."""
-    low, high = 1e-15, 1e-6
-    for _ in range(80):
+def bisect(low, high, below, steps=80):
+    """The point between low and high (both positive) where `below(x)` turns false, halving in log."""
+    for _ in range(steps):
         middle = math.sqrt(low * high)
-        _, r = kit.unit(well, condition, level, middle, l_um)
-        if r > resistance:
+        if below(middle):
             low = middle
         else:
             high = middle
-    gate, _ = kit.unit(well, condition, level, middle, l_um)
-    return gate, middle
+    return math.sqrt(low * high)
+
+
+def solve_gate(kit, well, condition, level, resistance, l_um):
+    """Gate voltage and saturation current of a unit of `resistance` at `level`."""
+    current = bisect(1e-15, 1e-6, lambda isat: kit.unit(well, condition, level, isat, l_um)[1] > resistance)
+    return kit.unit(well, condition, level, current, l_um)[0], current
 
 
 def solve_r2(r1, c1, c2, p2):
-    low, high = 1.0, 1e13
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if ladder.poles(r1, c1, middle, c2)[1] > p2:
-            low = middle
-        else:
-            high = middle
-    return middle
+    return bisect(1.0, 1e13, lambda r2: ladder.poles(r1, c1, r2, c2)[1] > p2)
 
 
 def solve_c1(design, kit):
     target = design.targets["loop"]["xi1"]
-    low, high = 1e-13, 1e-9
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        design.values["c1"] = middle
+
+    def below(c1):
+        design.values["c1"] = c1
         xi1 = figures(design, kit, "tt", quick=True)["xi1"]
-        if xi1 is None or xi1 > target:
-            low = middle
-        else:
-            high = middle
-    return middle
+        return xi1 is None or xi1 > target
+
+    return bisect(1e-13, 1e-9, below, steps=60)
 
 
 # CONDITIONS
@@ -389,13 +380,7 @@ def solve_core(design, kit, condition):
     low, high = unit.current / 20, unit.current * 20
     if excess(low) <= 0 or excess(high) >= 0:
         raise SizingError(f"the beta multiplier has no live state between {low:.3g} and {high:.3g} A at {condition}")
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return middle
+    return bisect(low, high, lambda current: excess(current) > 0)
 
 
 def resistance_factor(design, kit, role, condition):
@@ -407,6 +392,20 @@ def capacitance_factor(kit, condition):
     return kit.passives(condition)["mim_10x10_f"] / kit.passives("tt")["mim_10x10_f"]
 
 
+def capacitor_at(design, kit, role, value, condition, node, node_tt):
+    """A capacitor drawn for `value` at tt: a MOS gate follows its table at its node, a MIM its corner."""
+    if design.targets["passives"][role] == "moscap":
+        return value * kit.moscap(condition, node) / kit.moscap("tt", node_tt)
+    return value * capacitance_factor(kit, condition)
+
+
+def capacitor_area(design, kit, role, value, node_tt):
+    """Plate or gate area (um2) of a capacitor of `value` at tt."""
+    if design.targets["passives"][role] == "moscap":
+        return value / kit.moscap("tt", node_tt)
+    return value / mim_density(kit, "tt")
+
+
 def replica_unit(design, kit, name, condition, level):
     """Gate, unit resistance and unit current of a group at `condition`, from its replica.
 
@@ -416,16 +415,20 @@ def replica_unit(design, kit, name, condition, level):
     pseudo = design.targets["pseudores"]
     replica = design.values["replicas"][name]
     current = replica["current"] * scale_at(design, kit, condition)
-    well = level + 0.2 if pseudo["well"] == "lifted" else CONDITIONS[condition][1]
     isat = current / replica["units"]
     for _ in range(3):
         gate, _ = kit.unit(pseudo["well"], condition, level, isat, replica["l"])
-        end, _ = kit.leakage(condition, min(max(well - gate, 0.05), 1.0))
-        isat = current / replica["units"] - end
+        isat = current / replica["units"] - replica_leak(kit, pseudo["well"], condition, level, gate)
         if isat <= 0:
             raise SizingError(f"the {name} replica's own junctions take all of its current at {condition}")
     gate, resistance = kit.unit(pseudo["well"], condition, level, isat, replica["l"])
     return gate, resistance, isat
+
+
+def replica_leak(kit, well, condition, level, gate):
+    """Leakage of one replica unit's drain junction, which sits on the replica's gate node."""
+    reverse = kit.well_voltage(well, condition, level) - gate
+    return kit.leakage(condition, min(max(reverse, 0.05), 1.0))[0]
 
 
 def unit_resistances(design, kit, condition):
@@ -475,15 +478,15 @@ def figures(design, kit, condition, quick=False):
 
     # filter with its leakage
     level = a2_level(design, kit, condition)
-    r1_unit, r2_unit = unit_resistances(design, kit, condition)
-    well = level + 0.2 if pseudo["well"] == "lifted" else vdd
-    end, inner = kit.leakage(condition, max(well - level, 0.05))
+    group_levels = {"r1": level, "r2": level, "cmfb_sense": vdd / 2, "a2_sense": level}
+    units = {name: replica_unit(design, kit, name, condition, group_level)
+             for name, group_level in group_levels.items()}
+    r1_unit, r2_unit = units["r1"][1], units["r2"][1]
+    end, inner = kit.leakage(condition, max(kit.well_voltage(pseudo["well"], condition, level) - level, 0.05))
     n1, n2 = pseudo["r1_units"], pseudo["r2_units"]
     leak = [inner] * (n1 - 1) + [2 * end] + [inner] * (n2 - 1) + [end]
-    c1 = values["c1"] * (kit.moscap(condition, level) / kit.moscap("tt", values["level_a2"])
-                         if passives["c1"] == "moscap" else cap)
-    c2_drawn = values["c2"] * (kit.moscap(condition, level) / kit.moscap("tt", values["level_a2"])
-                               if passives["c2"] == "moscap" else cap)
+    c1 = capacitor_at(design, kit, "c1", values["c1"], condition, level, values["level_a2"])
+    c2_drawn = capacitor_at(design, kit, "c2", values["c2"], condition, level, values["level_a2"])
     c2 = c2_drawn + op["gm2"]["cgg"]
     flt = ladder.Filter(level, ut, [r1_unit] * n1, [r2_unit] * n2, c1, c2, leak)
     gain_f = ladder.dc_gain(flt)
@@ -494,11 +497,11 @@ def figures(design, kit, condition, quick=False):
 
     # every group's unit and the leakage that its first unit carries back
     groups = {}
-    for name, group_level, series in (("r1", level, n1), ("r2", level, n2), ("cmfb_sense", vdd / 2, pseudo["cmfb_units"]),
-                                      ("a2_sense", level, pseudo["a2_units"])):
-        replica = values["replicas"][name]
-        gate_v, r_unit, _ = replica_unit(design, kit, name, condition, group_level)
-        group_well = group_level + 0.2 if pseudo["well"] == "lifted" else vdd
+    series_of = {"r1": n1, "r2": n2, "cmfb_sense": pseudo["cmfb_units"], "a2_sense": pseudo["a2_units"]}
+    for name, group_level in group_levels.items():
+        replica, series = values["replicas"][name], series_of[name]
+        gate_v, r_unit, _ = units[name]
+        group_well = kit.well_voltage(pseudo["well"], condition, group_level)
         group_end, group_inner = kit.leakage(condition, max(group_well - group_level, 0.05))
         past = sum(leak) if name == "r1" else group_inner * (series - 1) + group_end
         groups[name] = {"level": group_level, "gate": gate_v, "r_unit": r_unit, "leak": past,
@@ -507,8 +510,8 @@ def figures(design, kit, condition, quick=False):
 
     # A2 and the offset loop
     a2_gain = values["a2_output_resistor"] / (values["a2_degeneration"] + 2 / op["a2_pair"]["gm"])
-    a2_cap = passives["a2_cap"] * (kit.moscap(condition, vdd / 2) / kit.moscap("tt", 1.2 / 2)
-                                   if passives["a2_input_cap"] == "moscap" else cap)
+    a2_cap = capacitor_at(design, kit, "a2_input_cap", passives["a2_cap"], condition, vdd / 2,
+                          CONDITIONS["tt"][1] / 2)
     a2_pole = 1 / (2 * math.pi * values["a2_input_resistor"] * resistance_factor(design, kit, "a2_input", condition)
                    * a2_cap)
     gm2 = op["gm2"]["gm"]
@@ -674,8 +677,6 @@ def headroom(design, kit, condition, op, level, out):
                                     vdd - mirror["vgs"] - drop - wide["vdsat"])
     # the start-up injector (gate pulled to vdd while the core is off) must conduct and pull the mirror's gates down
     stacks["start-up"] = vdd - core["vth"] - mirror["vgs"]
-    pseudo = design.targets["pseudores"]
-    for name, group_level in (("r1", level), ("r2", level), ("cmfb_sense", vcm), ("a2_sense", level)):
-        gate_v, _, _ = replica_unit(design, kit, name, condition, group_level)
-        stacks[f"replica {name}"] = gate_v - 0.1
+    for name, group in out["groups"].items():
+        stacks[f"replica {name}"] = group["gate"] - REPLICA_SINK
     return stacks

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import table
+from .tables import CONDITIONS as TABLE_CONDITIONS
 from .physics import thermal_voltage
 
 
@@ -17,30 +18,19 @@ class KitError(ValueError):
 
 
 # CONDITIONS
-# name: (process, vdd, temperature, passives); the first three are signed off, the rest are crossings
-CONDITIONS = {
-    "tt": ("tt", 1.2, 27, "nom"),
-    "ss": ("ss", 1.1, 125, "nom"),
-    "ff": ("ff", 1.3, -40, "nom"),
-    "ss_cold": ("ss", 1.1, -40, "nom"),
-    "ff_hot": ("ff", 1.1, 125, "nom"),
-    "tt_rc_high": ("tt", 1.2, 27, "high"),
-    "tt_rc_low": ("tt", 1.2, 27, "low"),
-    "ss_rc_high": ("ss", 1.1, 125, "high"),
-    "ss_rc_low": ("ss", 1.1, 125, "low"),
-    "ff_rc_high": ("ff", 1.3, -40, "high"),
-    "ff_rc_low": ("ff", 1.3, -40, "low"),
-}
+# name: (process, vdd, temperature, passives). The device tables' five conditions come first, then each
+# signed-off corner with its resistors and capacitors high and low, which leave the devices alone.
 SIGNED_OFF = ("tt", "ss", "ff")
+CONDITIONS = {name: (corner.process, corner.vdd, corner.temp, "nom") for name, corner in TABLE_CONDITIONS.items()}
+CONDITIONS.update({f"{name}_rc_{passives}": (*CONDITIONS[name][:3], passives)
+                   for name in SIGNED_OFF for passives in ("high", "low")})
 
 
 def device_condition(name):
-    """The condition whose MOS tables serve `name`; the passive corners leave the devices alone."""
-    process, vdd, temp, _ = CONDITIONS[name]
-    for candidate, (p, v, t, passives) in CONDITIONS.items():
-        if passives == "nom" and (p, v, t) == (process, vdd, temp):
-            return candidate
-    raise KitError(f"no device tables serve condition {name}")
+    """The condition whose MOS tables serve `name`."""
+    if name not in CONDITIONS:
+        raise KitError(f"unknown condition {name}")
+    return name.split("_rc_")[0]
 
 
 class Kit:
@@ -124,6 +114,21 @@ class Kit:
         (low, gate_low, r_low), (high, gate_high, r_high) = results
         share = 0.0 if high == low else (level - low) / (high - low)
         return gate_low + share * (gate_high - gate_low), math.exp(math.log(r_low) + share * math.log(r_high / r_low))
+
+    def well_voltage(self, well, condition, level):
+        """The well of a pseudo-resistor group at `level`, as the unit tables hold it."""
+        text = self.unit_table(well, condition, 4).key("well_v")
+        lifted = re.fullmatch(r"level \+ ([\d.]+)", text)
+        if lifted:
+            return level + float(lifted.group(1))
+        supply = re.fullmatch(r"([\d.]+) \(vdd\)", text)
+        if supply:
+            return float(supply.group(1))
+        raise KitError(f"the unit table's well_v cannot be read: {text}")
+
+    def squares(self):
+        """Squares of each poly resistor in the passive table."""
+        return table.read(self.folder / "passives.txt", labels=table.PASSIVE_LABELS).number("squares")
 
     def unit_geometry(self, l_um):
         """Kind and W (um) of the pseudo-resistor unit that the tables were swept with at length l_um."""

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .physics import four_kt
+
 
 @dataclass
 class Filter:
@@ -107,8 +109,6 @@ def bessel_i0(x):
 
 def r2_noise(temp_c, r2, c2, frequency, gm_ratio):
     """Input-referred density (V/rtHz) of both filters' R2 at `frequency`, well above the second pole."""
-    from .physics import four_kt
-
     return math.sqrt(2 * four_kt(temp_c) / r2) / (2 * math.pi * frequency * c2) * gm_ratio
 
 

@@ -83,6 +83,20 @@ def mos_table(path=LIMITS_RS):
     return kinds
 
 
+RESISTOR = re.compile(r'pub const \w+: ResLimits = ResLimits \{\s*model: "sky130_fd_pr__(\w+)",\s*w: (\d+),')
+
+
+def resistor_width(kind, path=LIMITS_RS):
+    """The fixed width (um) of a poly resistor kind, from the generated table."""
+    try:
+        widths = dict(RESISTOR.findall(Path(path).read_text()))
+    except OSError as error:
+        raise LimitError(f"cannot read the device limits: {error}") from error
+    if kind not in widths:
+        raise LimitError(f"unknown poly resistor {kind}")
+    return int(widths[kind]) / 1000
+
+
 def mos(kind, path=LIMITS_RS):
     kinds = mos_table(path)
     if kind not in kinds:

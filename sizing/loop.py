@@ -41,7 +41,7 @@ def crossing(frequencies, response):
 
 
 def unwrapped_phase(response):
-    """Phase in degrees, unwrapped from the lowest frequency, with the sign of the gain there."""
+    """Phase in degrees, unwrapped from the lowest frequency."""
     return np.degrees(np.unwrap(np.angle(response)))
 
 

@@ -1,7 +1,5 @@
 """Constants and the thermal voltage."""
 
-import math
-
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
@@ -13,11 +11,3 @@ def thermal_voltage(temp_c):
 
 def four_kt(temp_c):
     return 4 * BOLTZMANN * (temp_c + ZERO_CELSIUS)
-
-
-def parallel(*values):
-    return 1 / sum(1 / value for value in values)
-
-
-def db(ratio):
-    return 20 * math.log10(ratio)

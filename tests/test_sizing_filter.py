@@ -1,16 +1,15 @@
-import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+from benchdeck import build_netlist
 
 from sizing import design
 from sizing.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
-WIGGEN = ROOT / "target" / "release" / "wiggen"
 
 DECK = """* filter F1 alone at ss 125 C, gates from the sizing's replicas
 .lib {library} ss
@@ -38,11 +37,8 @@ print gain
 
 
 def netlist(folder, name, series, length):
-    assert WIGGEN.is_file(), "the wiggen binary is not built"
-    subprocess.run([WIGGEN, "prim", "pseudores", "--dev", "pfet_01v8_lvt", "--series", str(series), "--w", "0.42",
-                    "--l", length, "--well", "vbody", "--name", name, "--out", folder], check=True, timeout=60,
-                   capture_output=True)
-    return (folder / f"{name}.spice").read_text()
+    return build_netlist(folder, ["prim", "pseudores", "--dev", "pfet_01v8_lvt", "--series", str(series), "--w", "0.42",
+                                  "--l", length, "--well", "vbody", "--name", name], name)
 
 
 def test_filter_gain_at_ss_against_an_ac_run(tmp_path):
