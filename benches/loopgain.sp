@@ -1,0 +1,112 @@
+* fdsfi_ota loop gains by voltage probes: differential loop in unity feedback, output CMFB loop, offset loop
+.param vin_cm=0.3
+
+Vsupply vdd 0 {vdd}
+Vvss vss 0 0
+Vvcm vcm 0 {vdd / 2}
+Xdut vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin fdsfi_ota
+Cloadp outp vss 1p
+Cloadn outn vss 1p
+
+* PROBES
+* Every loop is broken where the broken node drives only gates or a high resistance, so a voltage
+* probe alone gives the loop gain. The inputs are the gates of the input pair, fed from ideal
+* sources, cmi is the gates of the first-stage loads, and fip and fin are the first
+* pseudo-resistors of the filters, far above the output resistance of A2. Each probe is a wire at
+* DC, and only one loop is driven in each sweep.
+Vprobe_dmp inp feedn dc 0 ac 0.5
+Vprobe_dmn inn feedp dc 0 ac 0.5 180
+Vprobe_cm cmi cmo dc 0 ac 0
+Vprobe_osp fip a2p dc 0 ac 0
+Vprobe_osn fin a2n dc 0 ac 0 180
+
+* LEVEL SHIFTS
+* Each output returns to the opposite input shifted down by vcm - 0.3 V, so the inputs stay at
+* 0.3 V. The shifts are set to zero gain for the CMFB and offset loops, which are measured open
+* loop, where the offset loop has its full gain.
+Vinput_cm input_cm 0 {vin_cm}
+Eshiftp feedp input_cm outp vcm 1
+Eshiftn feedn input_cm outn vcm 1
+
+.control
+set num_threads=1
+
+* Each loop gain T = -returned / injected must be positive at 10 mHz, where every loop is at its
+* DC gain. A loop that is not prints a margin of -180 and no crossing. Otherwise the phase is
+* unwrapped from 10 mHz and the margin is read where |T| falls through 1. A loop without that
+* crossing leaves its vector at -1 and makes ngspice print an error, so the run fails.
+
+* DIFFERENTIAL LOOP
+ac dec 100 10m 1g
+let loop = -(v(feedn) - v(feedp)) / (v(inp) - v(inn))
+let loop_mag = mag(loop)
+let loop_phase = cph(loop) * 180 / pi
+if real(loop[0]) > 0
+  let dm_crossing_hz = -1
+  meas ac dm_crossing_hz when loop_mag=1 fall=1
+  if dm_crossing_hz > 0
+    set crossing = "$&dm_crossing_hz"
+    meas ac dm_crossing_deg find loop_phase at=$crossing
+    let dm_ugf_mhz = dm_crossing_hz / 1e6
+    let dm_pm_deg = 180 + dm_crossing_deg
+    print dm_ugf_mhz dm_pm_deg
+  else
+    echo Error: dm_ugf_mhz and dm_pm_deg are void because the differential loop gain does not fall through 1
+  end
+else
+  let dm_pm_deg = -180
+  print dm_pm_deg
+end
+
+* CMFB LOOP
+alter @vprobe_dmp[acmag] = 0
+alter @vprobe_dmn[acmag] = 0
+alter @eshiftp[gain] = 0
+alter @eshiftn[gain] = 0
+alter @vprobe_cm[acmag] = 1
+ac dec 100 10m 1g
+let loop = -v(cmo) / v(cmi)
+let loop_mag = mag(loop)
+let loop_phase = cph(loop) * 180 / pi
+if real(loop[0]) > 0
+  let cm_crossing_hz = -1
+  meas ac cm_crossing_hz when loop_mag=1 fall=1
+  if cm_crossing_hz > 0
+    set crossing = "$&cm_crossing_hz"
+    meas ac cm_crossing_deg find loop_phase at=$crossing
+    let cm_pm_deg = 180 + cm_crossing_deg
+    print cm_pm_deg
+  else
+    echo Error: cm_pm_deg is void because the CMFB loop gain does not fall through 1
+  end
+else
+  let cm_pm_deg = -180
+  print cm_pm_deg
+end
+
+* OFFSET LOOP
+alter @vprobe_cm[acmag] = 0
+alter @vprobe_osp[acmag] = 0.5
+alter @vprobe_osn[acmag] = 0.5
+ac dec 100 10m 1g
+let loop = -(v(a2p) - v(a2n)) / (v(fip) - v(fin))
+let loop_mag = mag(loop)
+let loop_phase = cph(loop) * 180 / pi
+if real(loop[0]) > 0
+  let os_crossing_hz = -1
+  meas ac os_crossing_hz when loop_mag=1 fall=1
+  if os_crossing_hz > 0
+    set crossing = "$&os_crossing_hz"
+    meas ac os_crossing_deg find loop_phase at=$crossing
+    let os_pm_deg = 180 + os_crossing_deg
+    print os_pm_deg
+  else
+    echo Error: os_pm_deg is void because the offset loop gain does not fall through 1
+  end
+else
+  let os_pm_deg = -180
+  print os_pm_deg
+end
+.endc
+
+.end

@@ -1,0 +1,324 @@
+import math
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+STANDIN = ROOT / "tests" / "cases" / "benches" / "fdsfi_ota.spice"
+RUNS = ROOT / "build" / "tests" / "ota_benches"
+VDD = 1.2
+LOAD = 1e-12
+KELVIN = 300.15
+BOLTZMANN = 1.380649e-23
+REJECTION_CAP_DB = 200
+INSTANCE = "Xdut vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin fdsfi_ota"
+JOINED = "Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n a2p a2n fdsfi_ota"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+# STAND-IN
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
+    assert found, f"not a SPICE number: {text}"
+    return float(found[1]) * SUFFIXES.get(found[2], 1)
+
+
+def standin_text(**changes):
+    """The stand-in with the defaults given in `changes` replaced."""
+    text = STANDIN.read_text()
+    for name, value in changes.items():
+        text, count = re.subn(rf"(?<=\s){name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, f"the stand-in has no parameter {name}"
+    return text
+
+
+def parameters(text):
+    """The default of every parameter on the stand-in's .subckt line."""
+    header = re.search(r"(?ms)^\.subckt fdsfi_ota .*?(?=^[^+])", text)[0]
+    return {name: spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", header)}
+
+
+# HAND MODEL
+
+# Every stage of the stand-in is a transconductance into a resistor and a capacitor, so each path is
+# a product of single poles. The voltage probe at fip and fin reads the offset loop to about 1e-4,
+# the ratio of the output resistance of A2 to the filter resistor.
+FREQUENCY = np.logspace(-2, 9, 11 * 2000 + 1)
+
+
+def responses(p):
+    s = 2j * np.pi * FREQUENCY
+    gate = 1 / (1 + s * p["rn"] * p["cin"])
+    first = p["r1"] / (1 + s * p["r1"] * p["c1"])
+    second = p["r6"] / (1 + s * p["r6"] * (LOAD + p["cx"]))
+    forward = gate * p["gm1"] * first * p["gm6"] * second
+    a2 = p["ga2"] * p["ra2"] / (1 + s * p["ra2"] * p["ca2"])
+    filtered = 1 / (1 + s * p["rf"] * p["cf"])
+    offset_loop = p["os_sign"] * a2 * filtered * p["gm2"] / p["gm1"] * forward
+    error = p["gme"] * p["re"] / (1 + s * p["re"] * p["ce"])
+    cmfb_loop = p["cm_sign"] * error * p["gml"] * first * p["gm6"] * second
+    return forward / (1 + offset_loop), cmfb_loop, offset_loop
+
+
+def crossing(magnitude, level, start=0, stop=None, falling=True):
+    """Interpolated frequency where `magnitude` passes `level`, the first fall after start or the last rise before stop."""
+    stop = len(magnitude) if stop is None else stop
+    above = magnitude[start:stop] > level
+    passes = np.flatnonzero(above[:-1] & ~above[1:]) if falling else np.flatnonzero(~above[:-1] & above[1:])
+    if len(passes) == 0:
+        return None
+    index = start + (passes[0] if falling else passes[-1])
+    span = np.log(magnitude[index + 1] / magnitude[index])
+    fraction = np.log(level / magnitude[index]) / span
+    return float(FREQUENCY[index] * (FREQUENCY[index + 1] / FREQUENCY[index]) ** fraction)
+
+
+def phase_at(response, frequency):
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    return float(np.interp(np.log(frequency), np.log(FREQUENCY), phase))
+
+
+def margin(loop):
+    if loop[0].real <= 0:
+        return -180.0
+    unity = crossing(np.abs(loop), 1)
+    return 180 + phase_at(loop, unity)
+
+
+def hand_figures(p):
+    gain, cmfb_loop, offset_loop = responses(p)
+    magnitude = np.abs(gain)
+    top = int(np.argmax(magnitude))
+    unity = crossing(magnitude, 1, start=top)
+    corner = crossing(magnitude, magnitude[top] / math.sqrt(2), stop=top + 1, falling=False)
+    dc_cmfb = p["cm_sign"] * p["gme"] * p["re"] * p["gml"] * p["r1"] * p["gm6"] * p["r6"]
+    cmrr = REJECTION_CAP_DB if p["gcm"] == 0 else 20 * math.log10(p["gm1"] / p["gcm"])
+    psrr = REJECTION_CAP_DB if p["gps"] == 0 else 20 * math.log10(p["gm1"] / p["gps"])
+    return {
+        "idd_ua": p["idd"] * 1e6,
+        "vocm_err_mv": (p["natural"] - VDD / 2) / (1 + dc_cmfb) * 1e3,
+        "gain_db": 20 * math.log10(magnitude[top]),
+        "ugf_mhz": unity / 1e6,
+        "pm_deg": 180 + phase_at(gain, unity),
+        "xi1_hz": corner,
+        "cmrr_db": cmrr,
+        "psrr_db": psrr,
+        "dm_ugf_mhz": unity / 1e6,
+        "dm_pm_deg": margin(gain),
+        "cm_pm_deg": margin(cmfb_loop),
+        "os_pm_deg": margin(offset_loop),
+        "en_10k_nv": math.sqrt(4 * BOLTZMANN * KELVIN * 2 * p["rn"]) * 1e9,
+    }
+
+
+# RUNS
+
+@pytest.fixture
+def folder(request):
+    RUNS.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f"{request.node.name[:40]}-", dir=RUNS) as name:
+        yield Path(name)
+
+
+def run(bench, folder, cells):
+    """Everything that ngspice prints for one bench on the netlist text `cells`, at 1.2 V and 27 C, one thread."""
+    title, *rest = (BENCHES / f"{bench}.sp").read_text().split("\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / "bench.sp").write_text("\n".join([title, f".param vdd={VDD}", ".options gmin=1e-15", cells, *rest]))
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    return done.stdout + done.stderr
+
+
+def figures(text, *names):
+    """The value printed for each name, from a run that printed no error; anything else raises ValueError."""
+    errors = re.findall(r"(?m)^Error.*$", text)
+    if errors:
+        raise ValueError(f"the run failed: {errors[0]}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = (.*)$", text)
+        if len(found) != 1:
+            raise ValueError(f"{name} printed {len(found)} times")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {found[0]} is not finite")
+        values[name] = value
+    return values
+
+
+def refused(text, name):
+    """True when the run printed an error and no value for `name`."""
+    return bool(re.search(r"(?m)^Error", text)) and not re.search(rf"(?m)^{name} = ", text)
+
+
+TOLERANCE = {
+    "idd_ua": dict(rel=1e-3),
+    "vocm_err_mv": dict(rel=0.01),
+    "gain_db": dict(abs=0.05),
+    "ugf_mhz": dict(rel=0.01),
+    "pm_deg": dict(abs=0.5),
+    "xi1_hz": dict(rel=0.01),
+    "cmrr_db": dict(abs=0.05),
+    "psrr_db": dict(abs=0.05),
+    "dm_ugf_mhz": dict(rel=0.01),
+    "dm_pm_deg": dict(abs=0.5),
+    "cm_pm_deg": dict(abs=0.5),
+    "os_pm_deg": dict(abs=0.5),
+    "en_10k_nv": dict(rel=0.01),
+}
+
+
+def measured(bench, folder, names, **changes):
+    """Runs a bench on the stand-in with `changes`, holds each figure named to its hand figure, and returns them."""
+    cells = standin_text(**changes)
+    hand = hand_figures(parameters(cells))
+    text = run(bench, folder, cells)
+    values = figures(text, *names)
+    for name in names:
+        assert values[name] == pytest.approx(hand[name], **TOLERANCE[name]), (name, hand[name], text[-2000:])
+    return values
+
+
+# DECK RULES
+
+@pytest.mark.parametrize("bench, instance", [("op", JOINED), ("ac", JOINED), ("loopgain", INSTANCE), ("noise", JOINED)])
+def test_deck_follows_the_bench_rules(bench, instance):
+    lines = (BENCHES / f"{bench}.sp").read_text().split("\n")
+    assert lines[0].startswith("* fdsfi_ota ")
+    assert lines.count(instance) == 1
+    assert "set num_threads=1" in lines
+    for line in lines:
+        assert not re.match(r"(?i)\s*\.(lib|include|options?|temp|subckt)\b", line), line
+        assert not re.match(r"(?i)\s*\.param\s+vdd\b", line), line
+        assert "seed" not in line.lower(), line
+
+
+# OPERATING POINT
+
+# The second stage returns to its own level, 0.1 V off vcm either way, and the CMFB loop divides that
+# by 1 + T0 = 101.
+@pytest.mark.parametrize("natural", ["0.7", "0.5"])
+def test_op_reads_supply_current_and_output_common_mode(folder, natural):
+    measured("op", folder, ["idd_ua", "vocm_err_mv"], natural=natural)
+
+
+# OPEN-LOOP GAIN
+
+AC = ["gain_db", "ugf_mhz", "pm_deg", "xi1_hz", "cmrr_db", "psrr_db"]
+
+
+def test_ac_reads_hand_figures(folder):
+    values = measured("ac", folder, AC)
+    assert values["cmrr_db"] == REJECTION_CAP_DB and values["psrr_db"] == REJECTION_CAP_DB
+
+
+# The common mode and the supply each leak into one first-stage drain, where the input's current also
+# enters, so each ratio is gm1 over the leak at every frequency (53.98 dB and 66.02 dB).
+def test_ac_reads_mismatch_rejection(folder):
+    measured("ac", folder, AC, gcm="0.2u", gps="0.05u")
+
+
+def test_ac_without_lower_corner_fails(folder):
+    text = run("ac", folder, standin_text(gm2="0"))
+    assert refused(text, "xi1_hz"), text[-2000:]
+    with pytest.raises(ValueError):
+        figures(text, "gain_db")
+
+
+# LOOP GAINS
+
+LOOPS = ["dm_ugf_mhz", "dm_pm_deg", "cm_pm_deg", "os_pm_deg"]
+
+
+def test_loopgain_reads_hand_margins(folder):
+    measured("loopgain", folder, LOOPS)
+
+
+# With the offset loop reversed the open-loop gain is negative at DC too, so the differential loop
+# fails its sign check as well.
+@pytest.mark.parametrize("sign, failing, passing", [
+    ("os_sign", ["os_pm_deg", "dm_pm_deg"], ["cm_pm_deg"]),
+    ("cm_sign", ["cm_pm_deg"], ["dm_ugf_mhz", "dm_pm_deg", "os_pm_deg"]),
+])
+def test_positive_loop_prints_failing_margin(folder, sign, failing, passing):
+    values = measured("loopgain", folder, failing + passing, **{sign: "-1"})
+    assert all(values[name] == -180 for name in failing), values
+    assert all(values[name] > 0 for name in passing), values
+
+
+# Each loop below crosses unity past -180 degrees, through a third pole: an input pole at 1.6 MHz
+# with 5 pF more on each output, or the CMFB loop at ten times its gain with the error amplifier's
+# pole at 199 kHz. Its margin must read negative, not as a phase wrapped into one turn.
+@pytest.mark.parametrize("bench, name, changes", [
+    ("ac", "pm_deg", dict(cin="10p", cx="5p")),
+    ("loopgain", "dm_pm_deg", dict(cin="10p", cx="5p")),
+    ("loopgain", "cm_pm_deg", dict(gme="300u", ce="8p", cx="5p")),
+])
+def test_unstable_loop_reads_negative_margin(folder, bench, name, changes):
+    assert measured(bench, folder, [name], **changes)[name] < 0
+
+
+def test_offset_loop_without_gain_fails(folder):
+    text = run("loopgain", folder, standin_text(gm2="0"))
+    assert refused(text, "os_pm_deg"), text[-2000:]
+
+
+# SECOND POLE
+
+# Extra capacitance on each output moves the second pole from 31.8 MHz to 10.6 MHz.
+def test_lower_second_pole_gives_smaller_margins(folder):
+    margins = {}
+    for extra in ["0", "2p"]:
+        margins[extra] = {}
+        for bench, names in [("ac", AC), ("loopgain", LOOPS)]:
+            (folder / f"{bench}_{extra}").mkdir()
+            margins[extra] |= measured(bench, folder / f"{bench}_{extra}", names, cx=extra)
+    for name in ["pm_deg", "dm_pm_deg", "cm_pm_deg"]:
+        assert margins["0"][name] > margins["2p"][name] + 1, (name, margins)
+
+
+# NOISE
+
+# Only the two input resistors of the stand-in are noisy, so the density is sqrt(8 k T rn) at every
+# frequency (18.21 nV/rtHz at 10 kOhm).
+@pytest.mark.parametrize("resistance", ["10k", "40k"])
+def test_noise_reads_input_resistors(folder, resistance):
+    measured("noise", folder, ["en_10k_nv"], rn=resistance)
+
+
+# PARSER
+
+GOOD = "gain_db = 6.171504e+01\nugf_mhz = 9.529498e+00\n"
+
+
+@pytest.mark.parametrize("text", [
+    "ugf_mhz = 9.529498e+00\n",
+    "gain_db = 6.1715.04e+01\nugf_mhz = 9.529498e+00\n",
+    "gain_db = \nugf_mhz = 9.529498e+00\n",
+    "gain_db = nan\nugf_mhz = 9.529498e+00\n",
+    "gain_db = inf\nugf_mhz = 9.529498e+00\n",
+    GOOD + "gain_db = 6.171504e+01\n",
+    GOOD + "Error: measure  unity_hz  when(WHEN) : out of interval\n",
+])
+def test_parser_refuses_missing_or_garbled_figure(text):
+    with pytest.raises(ValueError):
+        figures(text, "gain_db", "ugf_mhz")
+
+
+def test_parser_reads_good_figures():
+    assert figures(GOOD, "gain_db", "ugf_mhz") == {"gain_db": 61.71504, "ugf_mhz": 9.529498}
+
+
+def test_parser_refuses_edited_run(folder):
+    text = run("loopgain", folder, standin_text())
+    assert figures(text, *LOOPS)
+    with pytest.raises(ValueError):
+        figures(re.sub(r"(?m)^os_pm_deg = .*\n", "", text), *LOOPS)
+    with pytest.raises(ValueError):
+        figures(re.sub(r"(?m)^(cm_pm_deg = \S+)$", r"\1x", text), *LOOPS)
