@@ -13,7 +13,7 @@ PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bar
 	rc_section rc_wide_plane rc_odd_body
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
-.PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
+.PHONY: all prims ota views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
 	clean
 
 all: signoff
@@ -99,11 +99,25 @@ $(PRIMS)/%.gds: $(WIGGEN) Makefile
 
 prims: $(PRIM_VIEWS)
 
+# THE OTA
+# Schematic netlists of fdsfi_ota, beta_bias and the uncompensated twin from the sizing file, each merged with
+# the primitive cells that it instantiates. The cells' own netlists go in $(OTA)/cells.
+OTA := build/ota
+SIZING := sizing/ota_1v2.toml
+OTA_NETLISTS := $(OTA)/fdsfi_ota.spice $(OTA)/beta_bias.spice $(OTA)/fdsfi_ota_twin.spice
+
+$(OTA_NETLISTS) &: $(WIGGEN) $(SIZING)
+	rm -rf $(OTA)
+	$(WIGGEN) block fdsfi-ota --sizing $(SIZING) --out $(OTA)
+
+ota: $(OTA_NETLISTS)
+
 # Copies the built abstracts and netlists to the committed views; signoff's rebuilt check compares them.
-views: prims
+views: prims ota
 	mkdir -p lef/prims netlist/prims
 	cp $(PRIMS)/*.lef lef/prims/
 	cp $(PRIMS)/*.spice netlist/prims/
+	cp $(OTA_NETLISTS) netlist/
 
 # LAYOUT RULE CHECK
 # Dummies, centroids and guard rings of every built primitive, held to the intent of each cell. The intent

@@ -21,38 +21,38 @@ Vprobe_osp fip a2p dc 0 ac 0
 Vprobe_osn fin a2n dc 0 ac 0 180
 
 * LEVEL SHIFTS
-* Each output returns to the opposite input shifted down by vcm - 0.3 V, so the inputs stay at
-* 0.3 V. The shifts are set to zero gain for the CMFB and offset loops, which are measured open
-* loop, where the offset loop has its full gain.
+* Each input takes half the differential output about 0.3 V, so the differential loop is in unity
+* feedback while the inputs' common mode stays at 0.3 V. Feeding back the output common mode as
+* well would make a second CM loop through the input pair, which latches the outputs at vdd. The
+* shifts are set to zero gain for the CMFB and offset loops, which are measured open loop, where
+* the offset loop has its full gain.
 Vinput_cm input_cm 0 {vin_cm}
-Eshiftp feedp input_cm outp vcm 1
-Eshiftn feedn input_cm outn vcm 1
+Eshiftp feedp input_cm outp outn 0.5
+Eshiftn feedn input_cm outn outp 0.5
 
 .control
 set num_threads=1
 
 * Each loop gain T = -returned / injected must be positive at 10 mHz, where every loop is at its
-* DC gain. A loop that is not prints a margin of -180 and no crossing. Otherwise the phase is
-* unwrapped from 10 mHz and the margin is read where |T| falls through 1. A loop without that
-* crossing leaves its vector at -1 and makes ngspice print an error, so the run fails.
+* DC gain, and must fall through 1 inside the sweep. A loop that does neither cannot hold its
+* operating point, so it prints a margin of -180 and no crossing. A failed measure would print an
+* error that voids the whole run, and the other loops with it, so the crossing is looked for in the
+* vector first. Otherwise the phase is unwrapped from 10 mHz and the margin is read where |T|
+* falls through 1.
 
 * DIFFERENTIAL LOOP
 ac dec 100 10m 1g
 let loop = -(v(feedn) - v(feedp)) / (v(inp) - v(inn))
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
-if real(loop[0]) > 0
-  let dm_crossing_hz = -1
+let loop_last = loop_mag[length(loop_mag) - 1]
+if real(loop[0]) > 0 and vecmax(loop_mag) > 1 and loop_last < 1
   meas ac dm_crossing_hz when loop_mag=1 fall=1
-  if dm_crossing_hz > 0
-    set crossing = "$&dm_crossing_hz"
-    meas ac dm_crossing_deg find loop_phase at=$crossing
-    let dm_ugf_mhz = dm_crossing_hz / 1e6
-    let dm_pm_deg = 180 + dm_crossing_deg
-    print dm_ugf_mhz dm_pm_deg
-  else
-    echo Error: dm_ugf_mhz and dm_pm_deg are void because the differential loop gain does not fall through 1
-  end
+  set crossing = "$&dm_crossing_hz"
+  meas ac dm_crossing_deg find loop_phase at=$crossing
+  let dm_ugf_mhz = dm_crossing_hz / 1e6
+  let dm_pm_deg = 180 + dm_crossing_deg
+  print dm_ugf_mhz dm_pm_deg
 else
   let dm_pm_deg = -180
   print dm_pm_deg
@@ -68,17 +68,13 @@ ac dec 100 10m 1g
 let loop = -v(cmo) / v(cmi)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
-if real(loop[0]) > 0
-  let cm_crossing_hz = -1
+let loop_last = loop_mag[length(loop_mag) - 1]
+if real(loop[0]) > 0 and vecmax(loop_mag) > 1 and loop_last < 1
   meas ac cm_crossing_hz when loop_mag=1 fall=1
-  if cm_crossing_hz > 0
-    set crossing = "$&cm_crossing_hz"
-    meas ac cm_crossing_deg find loop_phase at=$crossing
-    let cm_pm_deg = 180 + cm_crossing_deg
-    print cm_pm_deg
-  else
-    echo Error: cm_pm_deg is void because the CMFB loop gain does not fall through 1
-  end
+  set crossing = "$&cm_crossing_hz"
+  meas ac cm_crossing_deg find loop_phase at=$crossing
+  let cm_pm_deg = 180 + cm_crossing_deg
+  print cm_pm_deg
 else
   let cm_pm_deg = -180
   print cm_pm_deg
@@ -92,17 +88,13 @@ ac dec 100 10m 1g
 let loop = -(v(a2p) - v(a2n)) / (v(fip) - v(fin))
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
-if real(loop[0]) > 0
-  let os_crossing_hz = -1
+let loop_last = loop_mag[length(loop_mag) - 1]
+if real(loop[0]) > 0 and vecmax(loop_mag) > 1 and loop_last < 1
   meas ac os_crossing_hz when loop_mag=1 fall=1
-  if os_crossing_hz > 0
-    set crossing = "$&os_crossing_hz"
-    meas ac os_crossing_deg find loop_phase at=$crossing
-    let os_pm_deg = 180 + os_crossing_deg
-    print os_pm_deg
-  else
-    echo Error: os_pm_deg is void because the offset loop gain does not fall through 1
-  end
+  set crossing = "$&os_crossing_hz"
+  meas ac os_crossing_deg find loop_phase at=$crossing
+  let os_pm_deg = 180 + os_crossing_deg
+  print os_pm_deg
 else
   let os_pm_deg = -180
   print os_pm_deg

@@ -12,10 +12,12 @@ array, the poly resistor, the pseudo-resistor and the shielded route). The OTA's
 dummies at each end that continue the diffusion) sits in its n-well ring, and its first-stage load
 ``load_mirror`` (nfet_01v8_lvt, 8 fingers of 3 by 2 µm per side) in a p-tap ring. Both are signed off
 alone in the primitives' configuration, beside other pairs and mirrors at other kinds and edge sizes.
-The OTA's sizing (the first half of the fourth step) is built too: the gm/ID and pseudo-resistor
-tables of the kit's models in ``sizing/tables``, ``python3 -m sizing`` and its report
-``doc/sizing.md``. No netlist of the OTA exists yet, so every covering bench belongs to a later step,
-and the table names that step. A test marked "not run yet" has not been run in any form.
+The fourth step is built too: the OTA's sizing (the gm/ID and pseudo-resistor tables of the kit's
+models in ``sizing/tables``, ``python3 -m sizing`` and its report ``doc/sizing.md``), the schematic
+netlists of ``fdsfi_ota``, ``beta_bias`` and the twin, and the op, ac, loopgain and noise benches on
+them at three corners. No layout of the OTA exists yet, so no row is met after extraction, and a
+bench of a later step is named with its step. A test marked "not run yet" has not been run in any
+form.
 
 Findings of the first review
 ----------------------------
@@ -39,8 +41,9 @@ Findings of the first review
        headroom of every stack at every corner and crossing.
      - Sizing: the headroom table of ``doc/sizing.md`` (every stack at the three corners and eight
        crossings, "A2 to gm2" among them). A stack without headroom at a signed-off corner stops the
-       run (``tests/test_sizing_command.py``), and the seven crossings without it are pending rows.
-       Op bench, ``os_pm_deg`` and ``cm_pm_deg``: step 4 netlist, not run yet.
+       run (``tests/test_sizing_command.py``), and the crossings without it are pending rows.
+       op, ``os_pm_deg`` and ``cm_pm_deg`` on the schematic at three corners (see "What the
+       schematic shows"). After extraction: step 6.
    * - 2
      - T0 did not add up (10 × 1/20 × 1000 is 500, not 100). With p2 = 1.5·ξ1 the offset-loop
        margin was 60° at tt but 48° to 52° at ff −40 °C. Single-pole formulas put ξ1 7.7 times off,
@@ -84,8 +87,8 @@ Findings of the first review
      - medium
      - The twin prints ``offset_uv``. The sweep starts at 10 mHz, and a measure that finds no
        crossing fails the run.
-     - Step 4: ac bench, with a bench case that has no crossing. Step 5: offset_twin bench.
-       Not run yet.
+     - ac bench from 10 mHz, and a stand-in case without a crossing whose run fails
+       (``tests/test_ota_benches.py``). Step 5: offset_twin bench, not built yet.
    * - 6
      - The probe's margin cannot tell a positive loop. With the filter outputs swapped at the gm2
        gates it reads 119° or 241°, and the ``.op`` of the offset bench can settle on the balanced
@@ -94,8 +97,9 @@ Findings of the first review
      - The loopgain bench checks the sign of each loop gain at its lowest frequency and unwraps the
        phase from there, so a positive loop prints −180°. Binding rows bound the output after
        start-up and under the sine test. Faults swap the gm2 gates and the CMFB inputs.
-     - Step 4: loopgain bench. Step 5: ``offset_startup``, which needs the second case below to
-       see a latched loop. Step 6: ``offset_loop_sign`` and ``cm_loop_sign``. Not run yet.
+     - loopgain bench at three corners, with stand-ins of each loop reversed
+       (``tests/test_ota_benches.py``). Faults ``offset_loop_sign`` and ``cm_loop_sign`` on the
+       schematic. Step 5: ``offset_startup`` and the fault's second entry, not built yet.
    * - 7
      - A σ-only offset row misses ``gm2_gate_short`` and ``filter_open``. Both move every sample
        alike (the short puts 13 mV at the input and the outputs on one rail), and σ stays small.
@@ -120,8 +124,8 @@ Findings of the first review
      - GBW of 16 MHz at tt, with gm6 scaled to keep the second pole at twice GBW. The sizing checks
        the passive corners.
      - Sizing: GBW at each signed-off corner with res and cap high and low, from the passive table
-       ``sizing/tables/passives.txt`` (11.9 MHz at ff with both high). ``ugf`` on the netlist: step 4.
-       Step 7: crossings. Not run yet.
+       ``sizing/tables/passives.txt`` (11.9 MHz at ff with both high). ``ugf`` on the schematic at
+       three corners, and ss with both high once outside CI. Step 7: crossings, not run yet.
    * - 10
      - Equation (14) with the kit's 10.89 mV·µm gives 1.54 mV for a 100 µm² pair alone, about 18 µV
        residual at tt and 36 µV at ss where T0 halves. The 20 µV stretch row fails at ss.
@@ -156,7 +160,8 @@ Findings of the first review
        one entry held to a separate deck within 2% (``tests/test_sizing_tables.py``). The input
        pair reaches 17.1 S/A at 10 µA at tt. The beta multiplier's law is solved at each condition
        (its current is 0.86 of tt at ff and 1.21 at ss), and GBW reads 16.0, 16.6 and 15.4 MHz at
-       tt, ss and ff. ``ugf`` on the netlist: step 4, not run yet.
+       tt, ss and ff. ``ugf`` on the schematic at three corners, and GBW against gm1/(2π·Cc) at tt
+       (``tests/test_ota_compare.py``).
 
 Findings of the review of the first step
 -----------------------------------------
@@ -377,7 +382,7 @@ carries it.
      - Headers of every table in ``sizing/tables``.
    * - 20, loop ports
      - Nothing in the sizing. The ports belong to the netlist.
-     - Step 4 netlist, not built yet.
+     - See "What the schematic shows".
    * - 21, replica of the group's unit
      - Each replica is built of its group's own unit, with its count and current stated.
      - Replica table of ``doc/sizing.md``.
@@ -386,12 +391,12 @@ carries it.
        gates (3.4 pF), and its drawn part is 0.25 pF.
      - "with wiring" column of the offset loop table. The extracted figure waits for step 6.
    * - 24, filter charge
-     - The charge through the start-up path is worked out with the gate lines at vss. It takes 1.25 to
-       1.93 ms at the signed-off corners, longer than the plan's 1 ms, because C1 is 78 pF.
+     - The charge through the start-up path is worked out with the gate lines at vss. It takes 0.77 to
+       1.6 ms at the signed-off corners, longer than the plan's 1 ms at ff, because C1 is 60 pF.
      - Charge time column of the "Filters" table, pending row ``design:sizing:filter_charge``.
    * - 25, rectification
      - The rise of the filter nodes under the sine test is the Bessel-function mean of R1's units
-       at A2's 10 kHz swing, 7 to 10 mV at the signed-off corners (47 mV at ss −40 °C), beside the
+       at A2's 10 kHz swing, 1 to 6 mV at the signed-off corners (47 mV at ss −40 °C), beside the
        gm2 gate ceiling.
      - "Filters" table.
    * - 26, least C2
@@ -401,9 +406,77 @@ carries it.
 
 What binds the sizing is the product of three limits. The leakage at ss 125 °C holds R1 near 8e8 Ω
 (cases 18 and 23). R2's replica gate (case 16) and the R2 noise (case 26) hold the second pole near
-870 Hz, so ξ1 stays near 300 Hz. The startup row with a 3σ offset needs (gm2/gm1)·A2 of about 0.1,
-which with A1 near 62 dB puts T0 at 121. C1 = T0/(2π·ξ1·R1) then comes to 78 pF a filter, and the
-cells add up to about 94,000 µm², more than twice the area row. The area row is a stretch row, and it gives way.
+900 Hz, so ξ1 stays near 300 Hz. The startup row with a 3σ offset needs (gm2/gm1)·A2 of about 0.1,
+which with A1 near 59 dB puts T0 at 94. C1 = T0/(2π·ξ1·R1) then comes to 60 pF a filter, and the
+cells add up to about 88,000 µm², more than twice the area row. The area row is a stretch row, and it gives way.
+
+What the schematic shows
+------------------------
+
+``wiggen block fdsfi-ota`` turns the sizing file into the schematic netlists of ``fdsfi_ota``,
+``beta_bias`` and the uncompensated twin, from the primitives' own cells. The benches op, ac, loopgain
+and noise run on them in ``signoff run signoff/fdsfi_ota.toml`` at tt, ss 125 °C and ff −40 °C. The
+figures below come from ``signoff sim signoff/fdsfi_ota.toml BENCH --schematic --samples 0`` on the
+netlists of the commit that adds them, and the whole run gives the same. No layout exists yet, so no
+row is met after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Case
+     - What the schematic does
+     - Run or test
+   * - 1, A2 and the CMFB amplifier's levels
+     - A2's folded outputs sit at its sinks' gate-source voltage (0.635 V at tt), below the gm2 gate
+       ceiling of the sizing, and the CMFB amplifier folds into diode loads at the first-stage loads'
+       density, so cmo sits at their gate voltage.
+     - op at three corners (``supply_current``, ``output_cm``). ``os_pm_deg`` 61.6, 70.0 and 65.5°
+       and ``cm_pm_deg`` 84.8, 84.1 and 85.7° at tt, ss and ff.
+   * - 5, sweep from 10 mHz
+     - The ac and loopgain decks sweep from 10 mHz. A measure without its crossing prints an error
+       line, which voids the run.
+     - ``tests/test_ota_benches.py``: a stand-in without an offset loop has no lower corner, and its
+       ac run prints no ``xi1_hz``. ``xi1_hz`` on the schematic reads 362, 257 and 324 Hz.
+   * - 6, sign of each loop
+     - The loopgain deck takes each loop gain's sign at 10 mHz, prints −180 for a loop that is not
+       negative there, and unwraps the phase from there.
+     - ``tests/test_ota_benches.py`` (stand-ins with each loop reversed print −180). Faults
+       ``offset_loop_sign`` and ``cm_loop_sign`` patch the generator, so the schematic changes, and
+       fail ``offset_loop_phase_margin`` and ``cm_phase_margin``.
+   * - 9, GBW at the passive corners
+     - GBW is set by gm1/Cc, with gm1 from a PTAT bias on res_high_po.
+     - ``ugf_mhz`` 13.9, 14.4 and 14.4 MHz at the three corners. ss with resistors and capacitors high
+       is a study run outside CI, and its figures are in the notes of the step.
+   * - 12, gm1 and its bias
+     - Every tail and current source is a whole number of the bias mirror's or the core's own two-finger
+       units, so each mirrors by count on the same finger. A current source on another finger width
+       falls into another model bin and missed its current by 20% in a first netlist.
+     - ``tests/test_ota_compare.py``: GBW from ac against gm1/(2π·Cc) from the op point (15%).
+       ``ugf`` at three corners.
+   * - 14, supply current from below
+     - The project's row ``supply_floor`` holds ``op.idd_ua`` to at least half the sizing's 79.7 µA.
+     - op: 75.9, 90.6 and 68.0 µA. ``tests/test_ota_compare.py`` holds the op figure at tt to the
+       sizing's sum of branch currents within 10%.
+   * - 19, gmin
+     - ``signoff/fdsfi_ota.toml`` sets gmin to 1e-15 S in its ``[spice]`` options, and every deck of
+       the project's own tests does too.
+     - Every run of ``signoff run signoff/fdsfi_ota.toml``.
+   * - 20, loop ports
+     - ``fdsfi_ota`` has the ports cmo, cmi, a2p, a2n, fip and fin, and every bench joins them. The
+       loopgain deck probes each loop there.
+     - ``tests/block.rs`` holds the 13 ports in order. loopgain at three corners.
+   * - 24, filter charge
+     - The bias cell's start-up node turns on a release switch on every pseudo-resistor gate line
+       while the core is off. It does not yet hold them low after the core starts.
+     - The startup bench (step 5) measures the charge. Pending row ``design:sizing:filter_charge``.
+
+The sizing was taken again on the schematic's evidence. Three of its models were off. A2's native
+pair carries its body effect across the degeneration, which the sizing now counts by the slope
+factor of its table. The input pair works at about 0.27 V of drain-source voltage, so its gds comes
+from a sweep at 0.3 V. The replicas of R1, R2 and A2's sense sat on a level branch 16 mV above A2's
+output, which put R1 at 1.6 times its value, so the level branch is now a copy of one side of A2's
+fold. After these changes ξ1 at tt reads 362 Hz against the sizing's 300 Hz.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -37,10 +37,12 @@ def shortfalls(results, least_gain):
 def run(targets_path, tables, sizing_path, report_path):
     targets = design.read_targets(targets_path)
     kit = Kit(tables)
-    block = design.size(targets, kit)
+    block = design.size(targets, kit, hold_t0=False)
     results = {name: design.figures(block, kit, name) for name in CONDITIONS}
 
+    # a stack without headroom is the deeper fault, so it is named before a T0 off its target
     crossings = shortfalls(results, targets["loop"]["filter_gain"])
+    design.check_t0(results["tt"]["t0"], targets["loop"]["t0"])
     files = {sizing_path: report.sizing_toml(block, kit, results) + "\n",
              report_path: report.report(block, kit, results, crossings, targets["loop"]["filter_gain"])}
     for path, text in files.items():

@@ -18,7 +18,15 @@ VDS_SATURATED = 0.6
 GATE_LINE_LOW = 0.0          # the start-up path holds the pseudo-resistor gates at vss
 SETTLE = 0.01
 C2_LEAST = 0.25e-12
+REFERENCE_FINGERS = 4           # fingers of the core unit and of the bias mirror, two units each
 REPLICA_SINK = 0.1           # V that a replica's current sink needs on its drain, the replica's gate
+WELL_LIFT = 0.2              # V of the pseudo-resistor well over the A2 level, across a resistor of the level branch
+# The replicas' current divider: the branch current through three mirrors (NMOS, PMOS, NMOS) of these unit
+# ratios, four outputs of two units each at the last.
+DIVIDER = {"divider_n1": "8:1", "divider_p": "5:1", "divider_n2": "10:2:2:2:2"}
+DIVIDER_UNIT = {"divider_n1": ("nfet_01v8_lvt", 1.0), "divider_p": ("pfet_01v8_lvt", 1.0),
+                "divider_n2": ("nfet_01v8_lvt", 0.5)}
+DIVIDER_L = 4.0
 
 
 class SizingError(ValueError):
@@ -32,10 +40,10 @@ SCHEMA = {
     "loop": {"t0": "", "xi1": "Hz", "p2_over_xi1": "", "a2_gain": "", "a2_pole": "Hz", "gm2_over_gm1": "",
              "c2_wiring": "%", "r2_noise": "V", "filter_gain": ""},
     "currents": {"tail": "A", "cmfb": "A", "cmfb_fold": "A", "a2": "A", "a2_fold": "A",
-                 "bias_core": "A", "replica": "A"},
+                 "bias_core": "A", "replica": "A", "branch": "A", "source_unit": "A"},
     "passives": {"miller": "name", "nulling": "name", "bias": "name", "a2_degeneration": "name", "a2_input": "name",
                  "c1": "name", "c2": "name", "a2_input_cap": "name", "a2_cap": "F", "a2_linear": "V",
-                 "cmfb_bridge": "F"},
+                 "cmfb_bridge": "F", "cascode_margin": "V"},
     "pseudores": {"r1_unit": "ohm", "r1_units": "count", "r1_l": "um", "r2_units": "count", "r2_l": "um",
                   "cmfb_sense": "ohm", "cmfb_units": "count", "a2_sense": "ohm", "a2_units": "count",
                   "sense_l": "um", "well": "name"},
@@ -188,6 +196,51 @@ def size(targets, kit, hold_t0=True):
         devices[name] = layout(name, entry["kind"], entry["l"], current / density, current, count, role)
         return devices[name]
 
+    def reference(name, current, role, count=1):
+        """A device of REFERENCE_FINGERS fingers sized by its gm/ID, whose two-finger unit others repeat."""
+        entry = spec[name]
+        width = current / kit.density(entry["kind"], entry["l"], "tt", VDS_SATURATED, entry["gm_id"])
+        finger = round(max(snap_up(width / REFERENCE_FINGERS), limits.mos(entry["kind"]).w_min / 1000), 3)
+        devices[name] = Device(name, entry["kind"], entry["l"], finger, REFERENCE_FINGERS, current, count, role)
+        return devices[name]
+
+    def mirrored(name, current, count, role, source):
+        """Whole two-finger units of `source`'s finger for about `current`, at least one."""
+        unit = source.current * 2 / source.fingers
+        units = max(1, round(current / unit))
+        devices[name] = Device(name, source.kind, source.l, source.finger, 2 * units, units * unit, count, role)
+        return devices[name]
+
+    def cascode(name, current, role, what):
+        """A cascode of whole units, with the diode of its gate bias one unit of the same finger, fed by a core unit."""
+        entry = spec[name]
+        bias_current = devices["bias_core"].current * 2 / devices["bias_core"].fingers
+        units = max(1, round(current / bias_current))
+        width = current / kit.density(entry["kind"], entry["l"], "tt", VDS_SATURATED, entry["gm_id"])
+        finger = round(max(snap_up(width / (2 * units)), limits.mos(entry["kind"]).w_min / 1000), 3)
+        devices[name] = Device(name, entry["kind"], entry["l"], finger, 2 * units, current, 2, role)
+        devices[f"{name}_bias"] = Device(f"{name}_bias", entry["kind"], entry["l"], finger, 2, current / units, 1,
+                                         f"{what} cascode gate bias, diode")
+        mirrored(f"{name}_sink", current / units, 1, f"sink of the {what} cascode bias", devices["bias_core"])
+        source = devices[{"cmfb_cascode": "cmfb_source", "a2_cascode": "a2_source"}[name]]
+        vdsat = kit.point(source.kind, source.l, "tt", VDS_SATURATED, source.w, source.current)["vdsat"]
+        values[f"r_{name}"] = (vdsat + passives["cascode_margin"]) / (current / units)
+        return devices[name]
+
+    # bias: weak-inversion beta multiplier. Its unit device and its mirror are the references of every tail and
+    # current source, which share their finger, so that each mirrors by its count of two-finger units.
+    core = spec["bias_core"]
+    i_core = currents["bias_core"]
+    unit_core = reference("bias_core", i_core, "beta multiplier unit device")
+    ratio = round(core["ratio"])
+    devices["bias_core_k"] = Device("bias_core_k", unit_core.kind, unit_core.l, unit_core.finger,
+                                    unit_core.fingers * ratio, i_core, 1, f"beta multiplier, {ratio} units")
+    vgs_unit = kit.point(unit_core.kind, unit_core.l, "tt", VDS_SATURATED, unit_core.w, i_core)["vgs"]
+    vgs_wide = kit.point(unit_core.kind, unit_core.l, "tt", VDS_SATURATED, devices["bias_core_k"].w, i_core)["vgs"]
+    r_bias = (vgs_unit - vgs_wide) / i_core
+    mirror = reference("bias_mirror", i_core, "beta multiplier mirror", count=2)
+    values.update(r_bias=r_bias, bias_ratio=ratio)
+
     # first stage
     pair = spec["input_pair"]
     try:
@@ -198,15 +251,14 @@ def size(targets, kit, hold_t0=True):
     devices["input_pair"] = Device("input_pair", pair["kind"], pair["l"], pair["finger"], pair["fingers"], i1, 2,
                                    "first-stage input pair")
     gm1 = kit.point(pair["kind"], pair["l"], "tt", VDS_SATURATED, devices["input_pair"].w, i1)["gm"]
-    by_gm_id("tail", currents["tail"], 1, "first-stage tail")
+    mirrored("tail", currents["tail"], 1, "first-stage tail", mirror)
 
-    gm2 = loop_t["gm2_over_gm1"] * gm1
-    i2 = gm2 / spec["gm2"]["gm_id"]
+    i2 = mirrored("gm2_tail", 2 * loop_t["gm2_over_gm1"] * gm1 / spec["gm2"]["gm_id"], 1, "gm2 tail", mirror).current / 2
     by_gm_id("gm2", i2, 2, "offset transconductor gm2")
-    by_gm_id("gm2_tail", 2 * i2, 1, "gm2 tail")
     by_gm_id("load", i1 + i2, 2, "first-stage load, gate on cmi")
 
-    # second stage and compensation
+    # second stage and compensation. The sources have a diode of their own, fed by core units, and the driver's
+    # current is rounded up to whole units of it.
     cc = gm1 / (2 * math.pi * amp["gbw"])
     bridge = passives["cmfb_bridge"]
     load = amp["load"] + bridge
@@ -221,47 +273,71 @@ def size(targets, kit, hold_t0=True):
         c_inner = kit.point(driver["kind"], driver["l"], "tt", VDS_SATURATED, devices["driver"].w, i6)["cgg"]
         if gm6 > 1.0:
             raise SizingError("the second stage cannot place its pole: the driver's gate loads the first stage too much")
-    by_gm_id("source", i6, 2, "second-stage current source")
+    source_unit = currents["source_unit"]
+    units = math.ceil(i6 / source_unit - 1e-9)
+    i6 = units * source_unit
+    devices["driver"] = layout("driver", driver["kind"], driver["l"], i6 / density, i6, 2, "second-stage driver")
+    c_inner = kit.point(driver["kind"], driver["l"], "tt", VDS_SATURATED, devices["driver"].w, i6)["cgg"]
+    gm6 = kit.point(driver["kind"], driver["l"], "tt", VDS_SATURATED, devices["driver"].w, i6)["gm"]
+    source = spec["source"]
+    unit_width = source_unit / kit.density(source["kind"], source["l"], "tt", VDS_SATURATED, source["gm_id"])
+    finger = round(max(snap_up(unit_width / 2), limits.mos(source["kind"]).w_min / 1000), 3)
+    devices["source"] = Device("source", source["kind"], source["l"], finger, 2 * units, i6, 2,
+                               "second-stage current source")
+    devices["source_bias"] = Device("source_bias", source["kind"], source["l"], finger, 2, source_unit, 1,
+                                    "second-stage source gate bias, diode")
+    mirrored("source_sink", source_unit, 1, "sink of the second stage's diode", unit_core)
     rz = (1 + load / cc) / gm6
-    values.update(gm1=gm1, gm2=gm2, gm6=gm6, cc=cc, rz=rz, c_inner=c_inner, c_load=load)
+    values.update(gm1=gm1, gm2=loop_t["gm2_over_gm1"] * gm1, gm6=gm6, cc=cc, rz=rz, c_inner=c_inner, c_load=load)
 
-    # output CMFB amplifier: native pair folded into PMOS cascodes, NMOS mirror whose output is cmo
+    # output CMFB amplifier: native pair folded into PMOS cascodes, whose drains are diodes at the loads' density,
+    # one of them cmo
     i8, fold = currents["cmfb"], currents["cmfb_fold"]
     by_gm_id("cmfb_pair", i8, 2, "CMFB error amplifier pair")
-    by_gm_id("cmfb_tail", 2 * i8, 1, "CMFB tail")
-    by_gm_id("cmfb_source", i8 + fold, 2, "CMFB fold current source")
-    by_gm_id("cmfb_cascode", fold, 2, "CMFB folded cascode")
-    by_gm_id("cmfb_mirror", fold, 2, "CMFB output mirror, its output is cmo")
+    mirrored("cmfb_tail", 2 * i8, 1, "CMFB tail", unit_core)
+    mirrored("cmfb_source", i8 + fold, 2, "CMFB fold current source", mirror)
+    cascode("cmfb_cascode", fold, "CMFB folded cascode", "CMFB")
+    by_gm_id("cmfb_mirror", fold, 2, "CMFB diode load, one of them cmo")
 
     # A2: degenerated native pair folded into the outputs, an RC low-pass before it sets its pole
-    i_a2, a2_fold = currents["a2"], currents["a2_fold"]
+    i_a2 = mirrored("a2_tail", currents["a2"], 2, "A2 tail, one each side", unit_core).current
+    a2_fold = mirrored("a2_source", i_a2 + currents["a2_fold"], 2, "A2 fold current source", mirror).current - i_a2
     span = passives["a2_linear"] / i_a2
     pair_a2 = by_gm_id("a2_pair", i_a2, 2, "A2 input pair")
     gm9 = kit.point(pair_a2.kind, pair_a2.l, "tt", VDS_SATURATED, pair_a2.w, i_a2)["gm"]
-    degeneration = span - 2 / gm9
+    # The pair's source carries the signal across the degeneration, and its body is vss, so the resistor
+    # counts n times.
+    n9 = kit.slope_factor(pair_a2.kind, pair_a2.l, "tt", VDS_SATURATED)
+    degeneration = (span - 2 / gm9) / n9
     if degeneration <= 0:
         raise SizingError("A2: its pair alone gives more than the degeneration asked; lower a2_pair gm_id")
     r_out = loop_t["a2_gain"] * span
     r_in = 1 / (2 * math.pi * loop_t["a2_pole"] * passives["a2_cap"])
-    by_gm_id("a2_tail", i_a2, 2, "A2 tail, one each side")
-    by_gm_id("a2_source", i_a2 + a2_fold, 2, "A2 fold current source")
-    by_gm_id("a2_cascode", a2_fold, 2, "A2 folded cascode")
+    cascode("a2_cascode", a2_fold, "A2 folded cascode", "A2")
     by_gm_id("a2_sink", a2_fold, 2, "A2 output sink, gate on A2's CM sense")
-    values.update(a2_current=i_a2, a2_degeneration=degeneration, a2_output_resistor=r_out, a2_input_resistor=r_in,
-                  gm9=gm9)
+    values.update(a2_current=i_a2, a2_fold=a2_fold, a2_degeneration=degeneration, a2_output_resistor=r_out,
+                  a2_input_resistor=r_in, gm9=gm9)
 
-    # bias: weak-inversion beta multiplier
-    core = spec["bias_core"]
-    i_core = currents["bias_core"]
-    unit_core = by_gm_id("bias_core", i_core, 1, "beta multiplier unit device")
-    ratio = round(core["ratio"])
-    devices["bias_core_k"] = Device("bias_core_k", unit_core.kind, unit_core.l, unit_core.finger,
-                                    unit_core.fingers * ratio, i_core, 1, f"beta multiplier, {ratio} units")
-    vgs_unit = kit.point(unit_core.kind, unit_core.l, "tt", VDS_SATURATED, unit_core.w, i_core)["vgs"]
-    vgs_wide = kit.point(unit_core.kind, unit_core.l, "tt", VDS_SATURATED, devices["bias_core_k"].w, i_core)["vgs"]
-    r_bias = (vgs_unit - vgs_wide) / i_core
-    by_gm_id("bias_mirror", i_core, 2, "beta multiplier mirror")
-    values.update(r_bias=r_bias, bias_ratio=ratio)
+    # The A2 level with the lifted well is one side of A2's fold copied (source, tail and cascode) into a copy
+    # of its sink as a diode, so that the replicas sit at A2's own output level. A pseudo-resistor's value moves
+    # by about 3% a millivolt of its source.
+    for copy, name, role in (("level_source", "a2_source", "source"), ("level_tail", "a2_tail", "tail"),
+                             ("level_cascode", "a2_cascode", "cascode"), ("level", "a2_sink", "diode")):
+        device = devices[name]
+        devices[copy] = Device(copy, device.kind, device.l, device.finger, device.fingers, device.current, 1,
+                               f"A2 level branch {role}, a copy of A2's" + (", the replicas' source" if copy == "level" else ""))
+    level_current = devices["level_source"].current
+    values["r_well"] = WELL_LIFT / a2_fold
+    branch = mirrored("divider_source", currents["branch"], 1, "feed of the replicas' divider", mirror).current
+    steps = [int(stage.split(":")[0]) // int(stage.split(":")[1]) for stage in DIVIDER.values()]
+    if abs(branch / math.prod(steps) / currents["replica"] - 1) > 1e-6:
+        raise SizingError(f"the replicas' divider gives {branch / math.prod(steps):.3g} A from the branch current, "
+                          f"not the replica current {currents['replica']:.3g} A")
+    for name, (kind, finger) in DIVIDER_UNIT.items():
+        devices[name] = Device(name, kind, DIVIDER_L, finger, 2, 0.0, 1, f"replica divider, ratio {DIVIDER[name]}")
+    values["distribution"] = (sum(devices[name].current * devices[name].count
+                                  for name in ("source_sink", "cmfb_cascode_sink", "a2_cascode_sink"))
+                              + level_current + branch * (1 + 1 / steps[0] + 1 / (steps[0] * steps[1])))
 
     # pseudo-resistor groups, each with its own replica
     level_a2 = kit.point(devices["a2_sink"].kind, devices["a2_sink"].l, "tt", VDS_SATURATED,
@@ -447,13 +523,14 @@ def points(design, kit, condition):
     scale = scale_at(design, kit, condition)
     return {name: dict(kit.point(device.kind, device.l, condition, VDS_SATURATED, device.w, device.current * scale),
                        current=device.current * scale)
-            for name, device in design.devices.items()}
+            for name, device in design.devices.items() if device.current > 0}
 
 
 def figures(design, kit, condition, quick=False):
     """Every figure of the block at one condition."""
     targets, values, devices = design.targets, design.values, design.devices
     amp, loop_t, passives, pseudo = (targets[key] for key in ("amplifier", "loop", "passives", "pseudores"))
+    currents = targets["currents"]
     process, vdd, temp, _ = CONDITIONS[condition]
     ut = thermal_voltage(temp)
     op = points(design, kit, condition)
@@ -463,8 +540,23 @@ def figures(design, kit, condition, quick=False):
 
     # amplifier
     gm1, gm6 = op["input_pair"]["gm"], op["driver"]["gm"]
-    r_inner = 1 / (op["input_pair"]["gds"] + op["load"]["gds"] + op["gm2"]["gds"])
-    r_out = 1 / (op["driver"]["gds"] + op["source"]["gds"])
+    first_drain = op["driver"]["vgs"]
+    pair = devices["input_pair"]
+    pair_vds = VDS_SATURATED
+    for _ in range(4):
+        # at a low VDS the pair needs more gate voltage for its current, which raises its source
+        vgs = kit.point_above(pair.kind, pair.l, condition, pair_vds, pair.w, op["input_pair"]["current"])["vgs"]
+        pair_vds = amp["input_cm"] + vgs - first_drain
+    drain_source = {
+        "input_pair": pair_vds,
+        "load": first_drain,
+        "gm2": a2_level(design, kit, condition) + op["gm2"]["vgs"] - first_drain,
+        "driver": vdd / 2,
+        "source": vdd / 2,
+    }
+    gds = {name: output_conductance(design, kit, condition, name, op, vds) for name, vds in drain_source.items()}
+    r_inner = 1 / (gds["input_pair"] + gds["load"] + gds["gm2"])
+    r_out = 1 / (gds["driver"] + gds["source"])
     cc = values["cc"] * cap
     rz = values["rz"] * resistance_factor(design, kit, "nulling", condition)
     c_load = amp["load"] + passives["cmfb_bridge"] * cap
@@ -509,7 +601,11 @@ def figures(design, kit, condition, quick=False):
     out["groups"] = groups
 
     # A2 and the offset loop
-    a2_gain = values["a2_output_resistor"] / (values["a2_degeneration"] + 2 / op["a2_pair"]["gm"])
+    pair_a2 = devices["a2_pair"]
+    n9 = kit.slope_factor(pair_a2.kind, pair_a2.l, condition, VDS_SATURATED)
+    a2_span = n9 * values["a2_degeneration"] * resistance_factor(design, kit, "a2_degeneration", condition) \
+        + 2 / op["a2_pair"]["gm"]
+    a2_gain = values["a2_output_resistor"] * resistance_factor(design, kit, "a2_degeneration", condition) / a2_span
     a2_cap = capacitor_at(design, kit, "a2_input_cap", passives["a2_cap"], condition, vdd / 2,
                           CONDITIONS["tt"][1] / 2)
     a2_pole = 1 / (2 * math.pi * values["a2_input_resistor"] * resistance_factor(design, kit, "a2_input", condition)
@@ -580,7 +676,7 @@ def figures(design, kit, condition, quick=False):
 
     sigma1 = math.hypot(sigma_pair, op["load"]["gm"] / gm1 * sigma_vt("load"))
     sigma_gm2 = sigma_vt("gm2")
-    span = values["a2_degeneration"] + 2 / op["a2_pair"]["gm"]
+    span = a2_span
     sigma2 = math.sqrt(sigma_vt("a2_pair") ** 2 + (op["a2_source"]["gm"] * span * sigma_vt("a2_source")) ** 2
                        + (op["a2_sink"]["gm"] * span * sigma_vt("a2_sink")) ** 2)
     residual = math.sqrt((sigma1 / (1 + t0)) ** 2 + (gm2 / gm1 * sigma_gm2 / (1 + t0)) ** 2
@@ -604,7 +700,8 @@ def figures(design, kit, condition, quick=False):
 
     # supply current by branch
     current = {
-        "bias": (2 + 1) * op["bias_core"]["current"] + sum(r["current"] for r in values["replicas"].values()) * scale,
+        "bias": 2 * op["bias_core"]["current"] + sum(r["current"] for r in values["replicas"].values()) * scale,
+        "distribution": scale * values["distribution"],
         "first_stage": op["tail"]["current"],
         "second_stage": 2 * op["driver"]["current"],
         "cmfb": 2 * op["cmfb_source"]["current"],
@@ -614,6 +711,12 @@ def figures(design, kit, condition, quick=False):
     current["total"] = sum(current.values())
     out["current"] = current
     return out
+
+
+def output_conductance(design, kit, condition, name, op, vds):
+    """gds of a device at its own |VDS|, which the first stage holds well below the tables' 0.6 V."""
+    device = design.devices[name]
+    return kit.point_above(device.kind, device.l, condition, vds, device.w, op[name]["current"])["gds"]
 
 
 def gbw_of(gm1, cc):
@@ -650,8 +753,15 @@ def headroom(design, kit, condition, op, level, out):
     stacks["second stage"] = min(vdd - vcm - swing - op["source"]["vdsat"], vcm - swing - op["driver"]["vdsat"])
     native_source = vcm - op["cmfb_pair"]["vgs"]
     cmo = op["load"]["vgs"]
-    fold_top = vdd - op["cmfb_source"]["vdsat"]
+    scale = scale_at(design, kit, condition)
+    r_factor = resistance_factor(design, kit, "bias", condition)
+
+    def drop(name):
+        return design.values[f"r_{name}"] * r_factor * design.devices[f"{name}_bias"].current * scale
+
+    fold_top = vdd - drop("cmfb_cascode")
     stacks["CMFB amplifier"] = min(
+        vdd - fold_top - op["cmfb_source"]["vdsat"],
         native_source - op["cmfb_tail"]["vdsat"],
         fold_top - native_source - op["cmfb_pair"]["vdsat"],
         fold_top - op["cmfb_cascode"]["vdsat"] - cmo,
@@ -660,8 +770,9 @@ def headroom(design, kit, condition, op, level, out):
     a2_swing = out["a2_input"] / 2
     a2_source = vcm + a2_swing - op["a2_pair"]["vgs"]
     a2_out = out["a2_ac"] / 2 + out["a2_drive"] / 2
-    fold_top = vdd - op["a2_source"]["vdsat"]
+    fold_top = vdd - drop("a2_cascode")
     stacks["A2"] = min(
+        vdd - fold_top - op["a2_source"]["vdsat"],
         vcm - a2_swing - op["a2_pair"]["vgs"] - op["a2_tail"]["vdsat"],
         fold_top - a2_source - op["a2_pair"]["vdsat"],
         fold_top - op["a2_cascode"]["vdsat"] - level - a2_out,

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import table
-from .tables import CONDITIONS as TABLE_CONDITIONS
+from .tables import CONDITIONS as TABLE_CONDITIONS, MOS_VDS
 from .physics import thermal_voltage
 
 
@@ -44,6 +44,11 @@ class Kit:
             self.cache[key] = table.mos(self.folder, kind, l_um, device_condition(condition), vds)
         return self.cache[key]
 
+    def slope_factor(self, kind, l_um, condition, vds):
+        """Subthreshold slope factor n from the highest gm/ID of the sweep, 1 / (n U_T)."""
+        ut = thermal_voltage(CONDITIONS[condition][2])
+        return 1 / (ut * float(np.max(self.mos(kind, l_um, condition, vds).column("gm_id"))))
+
     def point(self, kind, l_um, condition, vds, w_um, current):
         """Operating point of a device of total width w_um carrying `current`, by current density."""
         data = self.mos(kind, l_um, condition, vds)
@@ -72,6 +77,12 @@ class Kit:
             "en_thermal": at("en_thermal") * math.sqrt(w_table / w_um),
             "en_flicker": at("en_flicker") * math.sqrt(w_table / w_um),
         }
+
+    def point_above(self, kind, l_um, condition, vds, w_um, current):
+        """`point` at the lowest swept |VDS| at or above `vds`. gds climbs steeply between the sweeps just
+        above saturation, and the sweep above the device's own voltage is the nearer one there."""
+        above = [swept for swept in MOS_VDS if swept >= vds - 1e-9]
+        return self.point(kind, l_um, condition, above[0] if above else MOS_VDS[-1], w_um, current)
 
     def density(self, kind, l_um, condition, vds, gm_id):
         """Current density (A/um) at which the device reaches `gm_id`, on the side of strong inversion."""

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from . import limits
-from .design import RESISTORS, SizingError, mim_density
+from .design import DIVIDER, RESISTORS, SizingError, mim_density
 from .kit import CONDITIONS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,9 @@ def sizing_toml(design, kit, results):
         "a2_degeneration": (passives["a2_degeneration"], values["a2_degeneration"], 1, "between A2's sources"),
         "a2_output": (passives["a2_degeneration"], values["a2_output_resistor"], 1, "between A2's outputs"),
         "a2_input": (passives["a2_input"], values["a2_input_resistor"], 2, "from each output to A2's input"),
+        "cmfb_cascode": (passives["bias"], values["r_cmfb_cascode"], 1, "CMFB cascode bias, above its diode"),
+        "a2_cascode": (passives["bias"], values["r_a2_cascode"], 1, "A2 cascode bias, above its diode"),
+        "well": (passives["bias"], values["r_well"], 1, "level branch, lifts the pseudo-resistor well over the A2 level"),
     }
     for name, (kind, ohms, count, role) in resistors.items():
         lines += [f"[resistors.{name}]", f'kind = "{kind}"', f"ohms = {number(ohms, 5)}",
@@ -72,7 +75,9 @@ def sizing_toml(design, kit, results):
                   f"series = {series}", f"unit_ohms = {number(ohms, 4)}   # at tt", f'well = "{pseudo["well"]}"',
                   f"replica_units = {replica['units']}", f"replica_current = {number(replica['current'], 4)}",
                   f'role = "{role}"', ""]
-    lines += ["[currents]   # A at tt"]
+    lines += ["[divider]   # unit ratios of the replicas' current divider, feed first"]
+    lines += [f'{name} = "{ratio}"' for name, ratio in DIVIDER.items()]
+    lines += ["", "[currents]   # A at tt"]
     lines += [f"{name} = {number(value, 5)}" for name, value in tt["current"].items()]
     lines += ["", "[levels]   # V at tt", f"a2_output = {number(values['level_a2'], 4)}",
               f"startup_offset = {number(tt['offset']['startup_offset'], 4)}   # V, 3 sigma of Vos1 at the input", ""]

@@ -46,7 +46,7 @@ MOS_LENGTHS = {
     "pfet_01v8": (0.5, 1, 2, 4),
     "nfet_03v3_nvt": (0.5, 0.8),
 }
-MOS_VDS = (0.2, 0.6)
+MOS_VDS = (0.2, 0.3, 0.6)
 MOS_W = 4
 GATE_STEP_MV = 10
 GATE_SWEEP_MV = {"nfet_03v3_nvt": (-600, 1200)}  # native device, threshold near -0.2 V

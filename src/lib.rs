@@ -1,3 +1,4 @@
+pub mod block;
 pub mod cell;
 pub mod check;
 pub mod geometry;

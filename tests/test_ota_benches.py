@@ -264,9 +264,12 @@ def test_unstable_loop_reads_negative_margin(folder, bench, name, changes):
     assert measured(bench, folder, [name], **changes)[name] < 0
 
 
-def test_offset_loop_without_gain_fails(folder):
-    text = run("loopgain", folder, standin_text(gm2="0"))
-    assert refused(text, "os_pm_deg"), text[-2000:]
+# A loop that never reaches unity gain reads the failing margin, and leaves the other loops' figures
+# standing, so that a fault which kills one loop still reaches the row that it aims at.
+def test_offset_loop_without_gain_reads_failing_margin(folder):
+    found = measured("loopgain", folder, LOOPS, **dict(gm2="0"))
+    assert found["os_pm_deg"] == -180
+    assert found["dm_pm_deg"] > 0 and found["cm_pm_deg"] > 0
 
 
 # SECOND POLE

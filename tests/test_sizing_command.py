@@ -55,7 +55,7 @@ def test_bad_targets_are_refused(tmp_path, old, new, words):
 
 
 def test_stack_without_headroom_at_a_signed_off_corner_stops(tmp_path):
-    targets = targets_with(tmp_path, 'input_cm = "0.3 V"', 'input_cm = "0.55 V"')
+    targets = targets_with(tmp_path, 'input_cm = "0.3 V"', 'input_cm = "0.65 V"')
     refused(*sizing(tmp_path, targets=targets), "no headroom in the first stage stack at")
 
 

@@ -51,7 +51,8 @@ make check-layout       # wiggen check on every primitive that make prims built
 make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
 make size-sweep         # every primitive at 378 sizes, DRC, LVS, LEF and extraction of each (19 minutes on two cores, not in CI)
 make sizing             # sizing/ota_1v2.toml and doc/sizing.md from sizing/targets.toml and the tables
-make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive tables (about 4 minutes, 4 ngspice runs at once)
+make ota                # the OTA's schematic netlists from the sizing file, in build/ota
+make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive tables (4 ngspice runs at once)
 ```
 
 The build needs Rust (cargo), Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and the sky130A
@@ -69,6 +70,29 @@ sizing/targets.toml and writes the sizing file sizing/ota_1v2.toml and its repor
 stack without headroom at a signed-off corner stops the run with one line that names the stack, and
 bad input is refused the same way. CI runs `make sizing-check`, which holds both outputs to the committed
 files, and `make table-check`, which sweeps one table again and compares it byte for byte.
+
+## The OTA's netlists
+
+`wiggen block fdsfi-ota --sizing sizing/ota_1v2.toml --out build/ota` (`make ota`) turns the sizing file into
+the schematic netlists of fdsfi_ota, of beta_bias alone and of the uncompensated twin fdsfi_ota_twin. Each
+merged netlist holds the primitive cells that it instantiates, built by the same generators as
+`wiggen prim`, so it is the netlist that the layout will match. The cells' own netlists go in
+build/ota/cells. A sizing file with a missing key, a garbled value or a size that a device cannot take is
+refused with one line, and no file is written. The merged netlists are committed under netlist/, and
+signoff's rebuilt check holds them to the built ones.
+
+| port | function |
+|---|---|
+| vdd, vss | supply, and the only substrate tie |
+| inp, inn | differential input, common mode 0.3 V |
+| outp, outn | differential output |
+| vcm | output common-mode reference, vdd/2 |
+| cmo, cmi | CMFB loop: the error amplifier's output and the first-stage load gates, joined outside the cell |
+| a2p, a2n, fip, fin | offset loop: A2's outputs and the filters' inputs, a2p joined to fip and a2n to fin outside the cell |
+
+The twin leaves A2 and the filters out and holds the gm2 gates on the A2 level branch, so its ports stop
+at cmi. The benches op, ac, loopgain and noise in benches/ run on these netlists in
+`signoff run signoff/fdsfi_ota.toml`.
 
 ## Layout of the repository
 

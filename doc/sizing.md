@@ -16,40 +16,54 @@ Conditions: tt 1.2 V 27 °C, ss 1.1 V 125 °C and ff 1.3 V −40 °C are signed 
 
 | device | kind | W per finger (µm) | fingers | L (µm) | count | current at tt (µA) | role |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| bias_core | nfet_01v8_lvt | 2.165 | 4 | 4 | 1 | 1 | beta multiplier unit device |
+| bias_core_k | nfet_01v8_lvt | 2.165 | 32 | 4 | 1 | 1 | beta multiplier, 8 units |
+| bias_mirror | pfet_01v8_lvt | 5.665 | 4 | 2 | 2 | 1 | beta multiplier mirror |
 | input_pair | pfet_01v8_lvt | 25 | 8 | 1 | 2 | 10 | first-stage input pair |
-| tail | pfet_01v8_lvt | 7.84 | 8 | 2 | 1 | 20 | first-stage tail |
-| gm2 | pfet_01v8_lvt | 9.525 | 40 | 4 | 2 | 0.6843 | offset transconductor gm2 |
-| gm2_tail | pfet_01v8_lvt | 7.755 | 4 | 2 | 1 | 1.369 | gm2 tail |
-| load | nfet_01v8_lvt | 3.08 | 2 | 4 | 2 | 10.68 | first-stage load, gate on cmi |
-| driver | nfet_01v8_lvt | 9.305 | 8 | 1 | 2 | 16.64 | second-stage driver |
-| source | pfet_01v8_lvt | 6.03 | 2 | 0.5 | 2 | 16.64 | second-stage current source |
+| tail | pfet_01v8_lvt | 5.665 | 80 | 2 | 1 | 20 | first-stage tail |
+| gm2_tail | pfet_01v8_lvt | 5.665 | 6 | 2 | 1 | 1.5 | gm2 tail |
+| gm2 | pfet_01v8_lvt | 9.94 | 42 | 4 | 2 | 0.75 | offset transconductor gm2 |
+| load | nfet_01v8_lvt | 3.1 | 2 | 4 | 2 | 10.75 | first-stage load, gate on cmi |
+| driver | nfet_01v8_lvt | 8.05 | 10 | 1 | 2 | 18 | second-stage driver |
+| source | pfet_01v8_lvt | 0.725 | 18 | 0.5 | 2 | 18 | second-stage current source |
+| source_bias | pfet_01v8_lvt | 0.725 | 2 | 0.5 | 1 | 2 | second-stage source gate bias, diode |
+| source_sink | nfet_01v8_lvt | 2.165 | 8 | 4 | 1 | 2 | sink of the second stage's diode |
 | cmfb_pair | nfet_03v3_nvt | 0.42 | 2 | 0.5 | 2 | 2 | CMFB error amplifier pair |
-| cmfb_tail | nfet_01v8_lvt | 1.39 | 2 | 2 | 1 | 4 | CMFB tail |
-| cmfb_source | pfet_01v8_lvt | 7.16 | 6 | 2 | 2 | 4 | CMFB fold current source |
-| cmfb_cascode | pfet_01v8_lvt | 5.52 | 4 | 1 | 2 | 2 | CMFB folded cascode |
-| cmfb_mirror | nfet_01v8_lvt | 0.94 | 2 | 4 | 2 | 2 | CMFB output mirror, its output is cmo |
+| cmfb_tail | nfet_01v8_lvt | 2.165 | 16 | 4 | 1 | 4 | CMFB tail |
+| cmfb_source | pfet_01v8_lvt | 5.665 | 24 | 2 | 2 | 6 | CMFB fold current source |
+| cmfb_cascode | pfet_01v8_lvt | 2.76 | 16 | 1 | 2 | 4 | CMFB folded cascode |
+| cmfb_cascode_bias | pfet_01v8_lvt | 2.76 | 2 | 1 | 1 | 0.5 | CMFB cascode gate bias, diode |
+| cmfb_cascode_sink | nfet_01v8_lvt | 2.165 | 2 | 4 | 1 | 0.5 | sink of the CMFB cascode bias |
+| cmfb_mirror | nfet_01v8_lvt | 1.155 | 2 | 4 | 2 | 4 | CMFB diode load, one of them cmo |
+| a2_tail | nfet_01v8_lvt | 2.165 | 2 | 4 | 2 | 0.5 | A2 tail, one each side |
+| a2_source | pfet_01v8_lvt | 5.665 | 6 | 2 | 2 | 1.5 | A2 fold current source |
 | a2_pair | nfet_03v3_nvt | 0.42 | 2 | 0.8 | 2 | 0.5 | A2 input pair |
-| a2_tail | nfet_01v8_lvt | 0.55 | 2 | 4 | 2 | 0.5 | A2 tail, one each side |
-| a2_source | pfet_01v8_lvt | 7.555 | 2 | 8 | 2 | 1.2 | A2 fold current source |
-| a2_cascode | pfet_01v8_lvt | 3.865 | 2 | 1 | 2 | 0.7 | A2 folded cascode |
-| a2_sink | nfet_01v8_lvt | 0.42 | 2 | 4 | 2 | 0.7 | A2 output sink, gate on A2's CM sense |
-| bias_core | nfet_01v8_lvt | 4.33 | 2 | 4 | 1 | 1 | beta multiplier unit device |
-| bias_core_k | nfet_01v8_lvt | 4.33 | 16 | 4 | 1 | 1 | beta multiplier, 8 units |
-| bias_mirror | pfet_01v8_lvt | 5.865 | 2 | 4 | 2 | 1 | beta multiplier mirror |
+| a2_cascode | pfet_01v8_lvt | 2.76 | 4 | 1 | 2 | 1 | A2 folded cascode |
+| a2_cascode_bias | pfet_01v8_lvt | 2.76 | 2 | 1 | 1 | 0.5 | A2 cascode gate bias, diode |
+| a2_cascode_sink | nfet_01v8_lvt | 2.165 | 2 | 4 | 1 | 0.5 | sink of the A2 cascode bias |
+| a2_sink | nfet_01v8_lvt | 0.42 | 2 | 4 | 2 | 1 | A2 output sink, gate on A2's CM sense |
+| level_source | pfet_01v8_lvt | 5.665 | 6 | 2 | 1 | 1.5 | A2 level branch source, a copy of A2's |
+| level_tail | nfet_01v8_lvt | 2.165 | 2 | 4 | 1 | 0.5 | A2 level branch tail, a copy of A2's |
+| level_cascode | pfet_01v8_lvt | 2.76 | 4 | 1 | 1 | 1 | A2 level branch cascode, a copy of A2's |
+| level | nfet_01v8_lvt | 0.42 | 2 | 4 | 1 | 1 | A2 level branch diode, a copy of A2's, the replicas' source |
+| divider_source | pfet_01v8_lvt | 5.665 | 4 | 2 | 1 | 1 | feed of the replicas' divider |
+| divider_n1 | nfet_01v8_lvt | 1 | 2 | 4 | 1 | 0 | replica divider, ratio 8:1 |
+| divider_p | pfet_01v8_lvt | 1 | 2 | 4 | 1 | 0 | replica divider, ratio 5:1 |
+| divider_n2 | nfet_01v8_lvt | 0.5 | 2 | 4 | 1 | 0 | replica divider, ratio 10:2:2:2:2 |
 
 ## Resistors and capacitors
 
 | element | kind | value | area each (µm²) | note |
 | --- | --- | --- | --- | --- |
 | Cc | MIM | 1.702 pF | 825.9 | gm1 / (2π GBW) |
-| Rz | res_high_po_0p35 | 4.657 kΩ |  | (1 + CL/Cc) / gm6 |
+| Rz | res_high_po_0p35 | 4.306 kΩ |  | (1 + CL/Cc) / gm6 |
 | Rbias | res_high_po_0p35 | 90.84 kΩ |  | beta multiplier |
-| Rs of A2 | res_xhigh_po_0p69 | 0.3921 MΩ |  | degeneration |
-| RL of A2 | res_xhigh_po_0p69 | 0.72 MΩ |  | output |
-| Rin of A2 | res_xhigh_po_0p69 | 7.958 MΩ |  | each input |
+| Rs of A2 | res_high_po_0p35 | 0.3456 MΩ |  | degeneration |
+| RL of A2 | res_high_po_0p35 | 0.72 MΩ |  | output |
+| Rin of A2 | res_high_po_0p35 | 7.958 MΩ |  | each input |
 | Cin of A2 | moscap | 10 pF | 2067 | each input |
-| C1 | moscap | 78.17 pF | 1.591e+04 | each filter |
-| C2 | mim | 0.25 pF | 121.3 | each filter, gm2 gate not included |
+| C1 | moscap | 59.74 pF | 1.354e+04 | each filter |
+| C2 | mim | 0.255 pF | 123.7 | each filter, gm2 gate not included |
 | CMFB bridge | MIM | 0.2 pF | 97.07 | each side |
 
 ## Headroom
@@ -58,28 +72,27 @@ Least margin of each stack in mV. A negative figure is a stack without headroom.
 
 | stack | tt | ss | ff | ss −40 | ff 125 | tt RC+ | tt RC− | ss RC+ | ss RC− | ff RC+ | ff RC− |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| first stage | 122 | 48.7 | 155 | 16.4 | -81.5 | 121 | 122 | 47.1 | 49.7 | 154 | 156 |
-| second stage | 206 | 101 | 306 | 204 | 106 | 240 | 166 | 139 | 56 | 336 | 272 |
-| CMFB amplifier | 197 | 28.6 | 323 | 181 | -91.5 | 196 | 196 | 28 | 28.6 | 323 | 322 |
-| A2 | 215 | 40.3 | 376 | 81.9 | 18.1 | 250 | 166 | 81.9 | -17.7 | 394 | 337 |
-| A2 to gm2 | 150 | 121 | 222 | -231 | 79.7 | 177 | 113 | 153 | 78.1 | 244 | 191 |
-| beta multiplier | 451 | 359 | 564 | 197 | 500 | 464 | 434 | 375 | 339 | 575 | 550 |
-| start-up | 201 | 227 | 242 | -164 | 435 | 213 | 186 | 241 | 209 | 252 | 229 |
-| replica r1 | 236 | 346 | 181 | 17.1 | 521 | 230 | 245 | 337 | 359 | 177 | 187 |
-| replica r2 | 65.5 | 145 | 20.4 | -132 | 319 | 60.6 | 72.6 | 137 | 156 | 17.3 | 24.8 |
+| first stage | 122 | 48.6 | 155 | 70.7 | -81.5 | 121 | 122 | 47.1 | 49.7 | 154 | 156 |
+| second stage | 247 | 219 | 339 | 205 | 217 | 270 | 221 | 233 | 202 | 360 | 316 |
+| CMFB amplifier | 30 | 6.03 | 27.3 | 31.5 | -106 | 30 | 30 | 3 | 9.25 | 27.2 | 27.2 |
+| A2 | 30 | 45.6 | 27.3 | 31.5 | 39.9 | 30 | 30 | 45.9 | 37 | 27.2 | 27.2 |
+| A2 to gm2 | 119 | 80.6 | 199 | -261 | 121 | 146 | 83.8 | 112 | 38.9 | 220 | 170 |
+| beta multiplier | 556 | 481 | 654 | 282 | 558 | 566 | 542 | 493 | 465 | 663 | 643 |
+| start-up | 306 | 348 | 332 | -79.2 | 562 | 315 | 294 | 359 | 335 | 340 | 323 |
+| replica r1 | 271 | 393 | 208 | 44.9 | 565 | 262 | 283 | 381 | 410 | 202 | 216 |
+| replica r2 | 93 | 183 | 40.8 | -110 | 355 | 86 | 103 | 172 | 199 | 36.3 | 47.1 |
 | replica cmfb_sense | 281 | 342 | 279 | -32.8 | 569 | 287 | 274 | 349 | 332 | 284 | 273 |
-| replica a2_sense | 276 | 397 | 217 | 51.7 | 571 | 269 | 286 | 387 | 410 | 212 | 223 |
+| replica a2_sense | 311 | 443 | 243 | 79.5 | 616 | 302 | 323 | 431 | 461 | 237 | 252 |
 
 Stacks without headroom and filters below their least DC gain at a crossing, each listed in signoff/pending:
 
-- A2 to gm2 at ss_cold: -231 mV
-- start-up at ss_cold: -164 mV
-- replica r2 at ss_cold: -132 mV
+- A2 to gm2 at ss_cold: -261 mV
+- start-up at ss_cold: -79.2 mV
+- replica r2 at ss_cold: -110 mV
 - replica cmfb_sense at ss_cold: -32.8 mV
 - first stage at ff_hot: -81.5 mV
-- CMFB amplifier at ff_hot: -91.5 mV
+- CMFB amplifier at ff_hot: -106 mV
 - filter gain at ss_rc_high: 0.898, below 0.9
-- A2 at ss_rc_low: -17.7 mV
 
 ## Pseudo-resistor groups
 
@@ -90,14 +103,14 @@ Each group's unit resistance is set by its replica, whose unit count and current
 | r1 | 4 | 55 | 5 |
 | cmfb_sense | 4 | 146 | 5 |
 | a2_sense | 4 | 146 | 5 |
-| r2 | 16 | 8 | 5 |
+| r2 | 16 | 7 | 5 |
 
 Resistance of one unit (Ω):
 
 | group | tt | ss | ff | ss −40 | ff 125 | tt RC+ | tt RC− | ss RC+ | ss RC− | ff RC+ | ff RC− |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | r1 | 3.82e+08 | 4.04e+08 | 3.65e+08 | 4.05e+08 | 3.81e+08 | 4.4e+08 | 3.2e+08 | 4.66e+08 | 3.38e+08 | 4.21e+08 | 3.07e+08 |
-| r2 | 5.59e+07 | 5.9e+07 | 5.37e+07 | 5.19e+07 | 6.16e+07 | 6.31e+07 | 4.83e+07 | 6.64e+07 | 5.1e+07 | 6.04e+07 | 4.64e+07 |
+| r2 | 5.02e+07 | 5.29e+07 | 4.81e+07 | 4.65e+07 | 5.54e+07 | 5.65e+07 | 4.34e+07 | 5.95e+07 | 4.59e+07 | 5.41e+07 | 4.17e+07 |
 | cmfb_sense | 1e+09 | 1.08e+09 | 9.58e+08 | 1.06e+09 | 1.02e+09 | 1.16e+09 | 8.4e+08 | 1.26e+09 | 9.02e+08 | 1.1e+09 | 8.05e+08 |
 | a2_sense | 1e+09 | 1.08e+09 | 9.58e+08 | 1.06e+09 | 1.02e+09 | 1.16e+09 | 8.4e+08 | 1.26e+09 | 9.02e+08 | 1.1e+09 | 8.05e+08 |
 
@@ -105,10 +118,10 @@ Replica gate against vss (V):
 
 | group | tt | ss | ff | ss −40 | ff 125 | tt RC+ | tt RC− | ss RC+ | ss RC− | ff RC+ | ff RC− |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| r1 | 0.336 | 0.446 | 0.281 | 0.117 | 0.621 | 0.33 | 0.345 | 0.437 | 0.459 | 0.277 | 0.287 |
-| r2 | 0.166 | 0.245 | 0.12 | -0.0315 | 0.419 | 0.161 | 0.173 | 0.237 | 0.256 | 0.117 | 0.125 |
+| r1 | 0.371 | 0.493 | 0.308 | 0.145 | 0.665 | 0.362 | 0.383 | 0.481 | 0.51 | 0.302 | 0.316 |
+| r2 | 0.193 | 0.283 | 0.141 | -0.00994 | 0.455 | 0.186 | 0.203 | 0.272 | 0.299 | 0.136 | 0.147 |
 | cmfb_sense | 0.381 | 0.442 | 0.379 | 0.0672 | 0.669 | 0.387 | 0.374 | 0.449 | 0.432 | 0.384 | 0.373 |
-| a2_sense | 0.376 | 0.497 | 0.317 | 0.152 | 0.671 | 0.369 | 0.386 | 0.487 | 0.51 | 0.312 | 0.323 |
+| a2_sense | 0.411 | 0.543 | 0.343 | 0.179 | 0.716 | 0.402 | 0.423 | 0.531 | 0.561 | 0.337 | 0.352 |
 
 Leakage past the first unit (pA):
 
@@ -124,7 +137,7 @@ That leakage over the first unit's U_T/R:
 | group | tt | ss | ff | ss −40 | ff 125 | tt RC+ | tt RC− | ss RC+ | ss RC− | ff RC+ | ff RC− |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | r1 | 5.11e-06 | 0.0527 | 1.83e-08 | 2.03e-08 | 0.0498 | 5.89e-06 | 4.28e-06 | 0.0609 | 0.0441 | 2.11e-08 | 1.54e-08 |
-| r2 | 2.08e-07 | 0.00214 | 5.4e-10 | 5.23e-10 | 0.00224 | 2.34e-07 | 1.8e-07 | 0.00241 | 0.00185 | 6.08e-10 | 4.68e-10 |
+| r2 | 1.86e-07 | 0.00192 | 4.84e-10 | 4.68e-10 | 0.00201 | 2.1e-07 | 1.61e-07 | 0.00216 | 0.00167 | 5.44e-10 | 4.2e-10 |
 | cmfb_sense | 5.97e-06 | 0.0628 | 2.88e-08 | 3.2e-08 | 0.059 | 6.89e-06 | 5e-06 | 0.0729 | 0.0523 | 3.31e-08 | 2.42e-08 |
 | a2_sense | 5.97e-06 | 0.0628 | 2.88e-08 | 3.2e-08 | 0.059 | 6.89e-06 | 5e-06 | 0.0729 | 0.0523 | 3.31e-08 | 2.42e-08 |
 
@@ -134,17 +147,17 @@ Levels and DC gain with every junction's leakage. The rise under the sine test i
 
 | condition | A2 level (V) | node 1 (V) | gm2 gate (V) | DC gain | rise under sine (mV) | ceiling (V) | charge time (µs) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.5947 | 0.5947 | 0.5947 | 1 | 9.62 | 0.755 | 1.56e+03 |
-| ss | 0.6051 | 0.6082 | 0.6083 | 0.9101 | 7.16 | 0.737 | 1.25e+03 |
-| ff | 0.5876 | 0.5876 | 0.5876 | 1 | 8.99 | 0.819 | 1.93e+03 |
-| ss −40 | 0.6345 | 0.6345 | 0.6345 | 1 | 46.7 | 0.45 | 7.54e+03 |
-| ff 125 | 0.5524 | 0.5554 | 0.5554 | 0.9145 | 3.87 | 0.908 | 881 |
-| tt RC+ | 0.582 | 0.582 | 0.582 | 1 | 5.21 | 0.764 | 1.61e+03 |
-| tt RC− | 0.6114 | 0.6114 | 0.6114 | 1 | 18.1 | 0.742 | 1.5e+03 |
-| ss RC+ | 0.5884 | 0.592 | 0.5921 | 0.8976 | 3.82 | 0.749 | 1.29e+03 |
-| ss RC− | 0.6275 | 0.6301 | 0.6302 | 0.9236 | 13.6 | 0.722 | 914 |
-| ff RC+ | 0.578 | 0.578 | 0.578 | 1 | 4.93 | 0.827 | 1.97e+03 |
-| ff RC− | 0.6002 | 0.6002 | 0.6002 | 1 | 16.7 | 0.808 | 1.89e+03 |
+| tt | 0.6293 | 0.6293 | 0.6293 | 1 | 6.1 | 0.755 | 876 |
+| ss | 0.6517 | 0.6549 | 0.655 | 0.9103 | 1.28 | 0.737 | 769 |
+| ff | 0.6142 | 0.6142 | 0.6142 | 1 | 6.01 | 0.819 | 1.6e+03 |
+| ss −40 | 0.6622 | 0.6622 | 0.6622 | 1 | 48.7 | 0.45 | 6.81e+03 |
+| ff 125 | 0.5965 | 0.5995 | 0.5996 | 0.9146 | 0.629 | 0.908 | 631 |
+| tt RC+ | 0.6146 | 0.6146 | 0.6146 | 1 | 3.98 | 0.764 | 1.31e+03 |
+| tt RC− | 0.649 | 0.649 | 0.649 | 1 | 9.53 | 0.742 | 828 |
+| ss RC+ | 0.6319 | 0.6355 | 0.6356 | 0.8978 | 0.96 | 0.748 | 802 |
+| ss RC− | 0.6785 | 0.6812 | 0.6812 | 0.9238 | 1.73 | 0.722 | 580 |
+| ff RC+ | 0.6031 | 0.6031 | 0.6031 | 1 | 3.9 | 0.827 | 1.64e+03 |
+| ff RC− | 0.6287 | 0.6287 | 0.6287 | 1 | 9.55 | 0.808 | 1e+03 |
 
 ## Offset loop
 
@@ -152,33 +165,33 @@ T0 = A2 (gm2/gm1) A1 times the filter's DC gain. ξ1 and ξ2 come from the close
 
 | condition | T0 | ξ1 (Hz) | ξ2 (kHz) | ξ1 eq. 3 (Hz) | ξ2 eq. 3 (kHz) | p1 (Hz) | p2 (Hz) | A2 pole (kHz) | margin (°) | with wiring (°) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 121 | 300 | 2.58 | 318 | 12.3 | 2.56 | 871.1 | 2 | 62.3 | 62.3 |
-| ss | 117 | 313 | 1.96 | 307 | 11.9 | 2.58 | 772.8 | 1.88 | 59.9 | 59.9 |
-| ff | 106 | 231 | 5.79 | 230 | 13.4 | 2.14 | 938.8 | 1.84 | 69.7 | 69.7 |
-| ss −40 | 109 | 543 | 2.38 | 651 | 14 | 5.73 | 1047 | 4.8 | 54.1 | 54 |
-| ff 125 | 111 | 232 | 3.14 | 218 | 11.5 | 1.93 | 721.1 | 1.48 | 65.1 | 65 |
-| tt RC+ | 112 | 237 | 2.96 | 245 | 9.88 | 2.14 | 767.9 | 1.74 | 65.2 | 65.2 |
-| tt RC− | 134 | 400 | 2.19 | 439 | 15.8 | 3.2 | 1012 | 2.35 | 58.2 | 58.2 |
-| ss RC+ | 106 | 248 | 2.27 | 233 | 9.53 | 2.15 | 684.1 | 1.63 | 63.3 | 63.3 |
-| ss RC− | 130 | 415 | 1.8 | 430 | 15.5 | 3.24 | 893.9 | 2.21 | 55.4 | 55.3 |
-| ff RC+ | 96.9 | 183 | 5.26 | 180 | 10.8 | 1.83 | 827.6 | 1.6 | 71.7 | 71.7 |
-| ff RC− | 117 | 306 | 5.82 | 311 | 17.2 | 2.61 | 1090 | 2.17 | 66.8 | 66.7 |
+| tt | 93.7 | 300 | 3.92 | 312 | 17.7 | 3.29 | 906.9 | 2 | 63.7 | 63.6 |
+| ss | 43.1 | 166 | 20.8 | 144 | 36.4 | 3.33 | 806.4 | 1.83 | 76.4 | 76.3 |
+| ff | 86.2 | 233 | 8.03 | 230 | 18.2 | 2.64 | 972.5 | 1.83 | 70.3 | 70.3 |
+| ss −40 | 117 | 639 | 2.19 | 806 | 13.9 | 6.55 | 1102 | 5.09 | 49.9 | 49.9 |
+| ff 125 | 41.2 | 112 | 22.6 | 96.2 | 35.5 | 2.34 | 744.3 | 1.35 | 79.6 | 79.5 |
+| tt RC+ | 91.3 | 246 | 4.16 | 252 | 14 | 2.72 | 800.3 | 1.76 | 65.6 | 65.5 |
+| tt RC− | 96.6 | 385 | 3.05 | 409 | 23 | 4.17 | 1053 | 2.34 | 61 | 60.9 |
+| ss RC+ | 42.6 | 138 | 16.7 | 117 | 28 | 2.75 | 714.4 | 1.61 | 77.4 | 77.4 |
+| ss RC− | 43.3 | 208 | 26.7 | 184 | 49.6 | 4.25 | 932.7 | 2.15 | 75 | 75 |
+| ff RC+ | 83.3 | 192 | 6.92 | 188 | 14.5 | 2.24 | 858.6 | 1.61 | 71.6 | 71.6 |
+| ff RC− | 90 | 296 | 9.04 | 296 | 23.5 | 3.26 | 1127 | 2.14 | 68.4 | 68.4 |
 
 ## Amplifier
 
 | condition | A1 (dB) | GBW (MHz) | UGF (MHz) | second pole (MHz) | zero (MHz) | third pole (MHz) | phase margin (°) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 62 | 16 | 15 | 32 | 48.6 | 93.8 | 81.8 |
-| ss | 62.7 | 16.6 | 15.5 | 31.1 | 48.3 | 93.7 | 81 |
-| ff | 61 | 15.4 | 14.4 | 31.6 | 47.8 | 90.4 | 82.1 |
-| ss −40 | 61.2 | 16.8 | 15.7 | 33.7 | 51.2 | 96.5 | 81.8 |
-| ff 125 | 62.3 | 15.2 | 14.2 | 29.2 | 45.3 | 87.8 | 81.2 |
-| tt RC+ | 61.7 | 12.4 | 11.7 | 28.2 | 37.7 | 83.2 | 84.7 |
-| tt RC− | 62.4 | 21.5 | 19.8 | 37.2 | 64.9 | 109 | 78.4 |
-| ss RC+ | 62.4 | 12.8 | 12.1 | 27.4 | 37.5 | 83.1 | 83.9 |
-| ss RC− | 63 | 22.4 | 20.5 | 36.3 | 64.5 | 108 | 77.5 |
-| ff RC+ | 60.7 | 11.9 | 11.2 | 27.9 | 37 | 80.1 | 85 |
-| ff RC− | 61.5 | 20.8 | 19.1 | 36.7 | 64.2 | 105 | 78.6 |
+| tt | 59 | 16 | 14.9 | 33.7 | 52.5 | 93.8 | 81.9 |
+| ss | 53.2 | 16.6 | 15 | 32.8 | 52.3 | 93.7 | 81.6 |
+| ff | 58.5 | 15.4 | 14.3 | 33.3 | 51.7 | 90.4 | 82.2 |
+| ss −40 | 61.2 | 16.8 | 15.7 | 35.4 | 55.4 | 96.5 | 81.8 |
+| ff 125 | 52.6 | 15.2 | 13.7 | 30.7 | 49 | 87.8 | 81.8 |
+| tt RC+ | 58.8 | 12.4 | 11.6 | 29.7 | 40.7 | 83.2 | 84.6 |
+| tt RC− | 59.3 | 21.5 | 19.7 | 39.1 | 70.2 | 109 | 78.6 |
+| ss RC+ | 53.2 | 12.8 | 11.8 | 28.9 | 40.5 | 83.1 | 84.3 |
+| ss RC− | 53 | 22.4 | 19.8 | 38.2 | 69.8 | 108 | 78.4 |
+| ff RC+ | 58.2 | 11.9 | 11.2 | 29.4 | 40 | 80.2 | 84.9 |
+| ff RC− | 58.8 | 20.8 | 19 | 38.5 | 69.4 | 105 | 78.8 |
 
 ## A2 swing
 
@@ -186,17 +199,17 @@ The sine test drives the input with 0.4 mV at 10 kHz. A2's output carries that s
 
 | condition | OTA output (mV peak, diff.) | A2 input (mV peak) | A2 output AC (mV peak) | 3σ drive (mV) | A2 input / cut-off |
 | --- | --- | --- | --- | --- | --- |
-| tt | 388 | 76.1 | 91.3 | 39.7 | 0.254 |
-| ss | 411 | 75.7 | 89.8 | 41.8 | 0.252 |
-| ff | 356 | 64.5 | 78.1 | 43.6 | 0.215 |
-| ss −40 | 372 | 161 | 198 | 41.8 | 0.537 |
-| ff 125 | 385 | 56.3 | 65.6 | 43.1 | 0.188 |
-| tt RC+ | 337 | 57.8 | 66.5 | 42.4 | 0.193 |
-| tt RC− | 443 | 102 | 128 | 36.7 | 0.338 |
-| ss RC+ | 357 | 57.4 | 65.3 | 45.4 | 0.191 |
-| ss RC− | 468 | 101 | 125 | 38.1 | 0.336 |
-| ff RC+ | 311 | 49.2 | 57.2 | 46.8 | 0.164 |
-| ff RC− | 406 | 86 | 109 | 40.2 | 0.287 |
+| tt | 306 | 60.1 | 72.1 | 36.3 | 0.2 |
+| ss | 174 | 31.5 | 37.6 | 37.9 | 0.105 |
+| ff | 290 | 52.2 | 63.3 | 39.8 | 0.174 |
+| ss −40 | 371 | 168 | 203 | 39 | 0.562 |
+| ff 125 | 164 | 21.9 | 26.3 | 38.2 | 0.073 |
+| tt RC+ | 278 | 48.1 | 58 | 37 | 0.16 |
+| tt RC− | 334 | 76.1 | 90.9 | 35.4 | 0.254 |
+| ss RC+ | 170 | 27.1 | 32.5 | 39.2 | 0.0904 |
+| ss RC− | 175 | 36.8 | 43.7 | 36.4 | 0.123 |
+| ff RC+ | 262 | 41.6 | 50.7 | 40.7 | 0.139 |
+| ff RC− | 319 | 66.8 | 80.7 | 38.6 | 0.223 |
 
 ## Noise at 10 kHz
 
@@ -206,11 +219,11 @@ Input-referred, in nV/√Hz, both halves. The R2 term is √(2·4kT/R2)/(2π·f�
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | pair thermal | 10.5 | 12.6 | 8.99 | 8.44 | 13.3 | 11.1 | 9.86 | 13.3 | 11.8 | 9.47 | 8.44 |
 | pair flicker | 12.6 | 13.1 | 12.2 | 12.6 | 12.9 | 12.7 | 12.5 | 13.3 | 13 | 12.4 | 12 |
-| loads | 26 | 28.2 | 24.1 | 23.6 | 28.9 | 26.5 | 25.7 | 28.7 | 27.8 | 24.7 | 23.6 |
-| gm2 | 2.69 | 3.22 | 2.22 | 2.1 | 3.38 | 2.86 | 2.51 | 3.41 | 3 | 2.35 | 2.07 |
-| second stage | 0.733 | 0.757 | 0.751 | 0.811 | 0.758 | 0.773 | 0.686 | 0.798 | 0.711 | 0.795 | 0.7 |
-| r2 | 9.09 | 9.42 | 8.25 | 8.46 | 9.15 | 8.49 | 9.86 | 8.82 | 10.2 | 7.7 | 8.96 |
-| total | 32.2 | 35 | 29.8 | 29.4 | 35.7 | 32.6 | 31.9 | 35.6 | 34.6 | 30.3 | 29.3 |
+| loads | 26.1 | 28.3 | 24.2 | 23.7 | 28.9 | 26.5 | 25.8 | 28.8 | 27.9 | 24.8 | 23.7 |
+| gm2 | 2.82 | 3.37 | 2.32 | 2.2 | 3.54 | 2.99 | 2.63 | 3.57 | 3.14 | 2.46 | 2.17 |
+| second stage | 1 | 2.17 | 0.972 | 0.782 | 2.21 | 1.04 | 0.951 | 2.21 | 2.14 | 1.02 | 0.914 |
+| r2 | 9.65 | 10 | 8.77 | 9 | 9.7 | 9.03 | 10.4 | 9.37 | 10.8 | 8.19 | 9.5 |
+| total | 32.4 | 35.3 | 30 | 29.6 | 36 | 32.9 | 32.1 | 35.9 | 34.9 | 30.5 | 29.5 |
 
 ## Offset
 
@@ -218,17 +231,17 @@ Input-referred, in nV/√Hz, both halves. The R2 term is √(2·4kT/R2)/(2π·f�
 
 | condition | σ(Vos1) (µV) | σ of gm2 pair (µV) | σ(Vos2) (mV) | residual σ (µV) | eq. (14) (µV) | eq. (15) (%) | 3σ offset (mV) | output with it (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1270 | 394.5 | 26.3 | 23.1 | 23.2 | 98.37 | 3.81 | 39.4 |
-| ss | 1197 | 394.5 | 25.1 | 20.9 | 20.7 | 98.46 | 3.59 | 41.5 |
-| ff | 1360 | 394.5 | 27.8 | 27.5 | 27.8 | 98.19 | 4.08 | 43.2 |
-| ss −40 | 1323 | 394.5 | 28.6 | 27.5 | 27.7 | 98.12 | 3.97 | 41.4 |
-| ff 125 | 1224 | 394.5 | 24.6 | 21.7 | 21.4 | 98.46 | 3.67 | 42.7 |
-| tt RC+ | 1297 | 394.5 | 25.4 | 23.6 | 23.9 | 98.39 | 3.89 | 42.1 |
-| tt RC− | 1239 | 394.5 | 27.4 | 22.5 | 22.7 | 98.33 | 3.72 | 36.5 |
-| ss RC+ | 1220 | 394.5 | 24.4 | 21.6 | 21.2 | 98.48 | 3.66 | 45 |
-| ss RC− | 1171 | 394.5 | 26 | 20.4 | 20.3 | 98.42 | 3.51 | 37.8 |
-| ff RC+ | 1395 | 394.5 | 26.8 | 28.4 | 28.6 | 98.23 | 4.19 | 46.3 |
-| ff RC− | 1321 | 394.5 | 29.1 | 26.8 | 27 | 98.14 | 3.96 | 39.9 |
+| tt | 1272 | 376.9 | 38.8 | 45.1 | 45.6 | 96.57 | 3.81 | 35.9 |
+| ss | 1198 | 376.9 | 38.8 | 87.6 | 88.8 | 92.89 | 3.59 | 37.1 |
+| ff | 1362 | 376.9 | 40.7 | 50.4 | 51 | 96.44 | 4.09 | 39.3 |
+| ss −40 | 1325 | 376.9 | 41 | 37.2 | 37.5 | 97.3 | 3.98 | 38.6 |
+| ff 125 | 1225 | 376.9 | 38.4 | 92.4 | 93.8 | 92.67 | 3.68 | 37.3 |
+| tt RC+ | 1299 | 376.9 | 39.5 | 47.2 | 47.7 | 96.5 | 3.9 | 36.6 |
+| tt RC− | 1241 | 376.9 | 38 | 42.9 | 43.4 | 96.66 | 3.72 | 35 |
+| ss RC+ | 1221 | 376.9 | 39.5 | 89 | 90.2 | 92.92 | 3.66 | 38.3 |
+| ss RC− | 1172 | 376.9 | 37.9 | 86.7 | 88.1 | 92.79 | 3.52 | 35.6 |
+| ff RC+ | 1397 | 376.9 | 41.4 | 53.2 | 53.8 | 96.34 | 4.19 | 40.3 |
+| ff RC− | 1322 | 376.9 | 39.8 | 47.2 | 47.8 | 96.56 | 3.97 | 38.2 |
 
 ## Supply current
 
@@ -236,13 +249,14 @@ In µA, by branch. The bias branch counts the beta multiplier's two branches, it
 
 | branch | tt | ss | ff | ss −40 | ff 125 | tt RC+ | tt RC− | ss RC+ | ss RC− | ff RC+ | ff RC− |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| bias | 3.02 | 3.64 | 2.58 | 2.79 | 3.37 | 2.61 | 3.61 | 3.16 | 4.36 | 2.24 | 3.08 |
+| bias | 2.02 | 2.44 | 1.73 | 1.86 | 2.25 | 1.75 | 2.42 | 2.11 | 2.92 | 1.5 | 2.06 |
+| distribution | 5.65 | 6.82 | 4.83 | 5.21 | 6.31 | 4.89 | 6.76 | 5.9 | 8.16 | 4.19 | 5.76 |
 | first stage | 20 | 24.1 | 17.1 | 18.4 | 22.3 | 17.3 | 23.9 | 20.9 | 28.9 | 14.8 | 20.4 |
-| second stage | 33.3 | 40.2 | 28.5 | 30.7 | 37.2 | 28.8 | 39.8 | 34.8 | 48 | 24.7 | 33.9 |
-| cmfb | 8 | 9.66 | 6.84 | 7.38 | 8.93 | 6.92 | 9.57 | 8.36 | 11.5 | 5.93 | 8.15 |
-| a2 | 2.4 | 2.9 | 2.05 | 2.21 | 2.68 | 2.08 | 2.87 | 2.51 | 3.46 | 1.78 | 2.45 |
-| gm2 | 1.37 | 1.65 | 1.17 | 1.26 | 1.53 | 1.18 | 1.64 | 1.43 | 1.98 | 1.01 | 1.39 |
-| total | 68.1 | 82.2 | 58.2 | 62.8 | 76 | 58.9 | 81.5 | 71.1 | 98.3 | 50.4 | 69.4 |
+| second stage | 36 | 43.4 | 30.8 | 33.2 | 40.2 | 31.1 | 43.1 | 37.6 | 52 | 26.7 | 36.7 |
+| cmfb | 12 | 14.5 | 10.3 | 11.1 | 13.4 | 10.4 | 14.4 | 12.5 | 17.3 | 8.89 | 12.2 |
+| a2 | 3 | 3.62 | 2.56 | 2.77 | 3.35 | 2.59 | 3.59 | 3.13 | 4.33 | 2.22 | 3.06 |
+| gm2 | 1.5 | 1.81 | 1.28 | 1.38 | 1.67 | 1.3 | 1.79 | 1.57 | 2.17 | 1.11 | 1.53 |
+| total | 80.2 | 96.8 | 68.5 | 73.9 | 89.5 | 69.3 | 95.9 | 83.8 | 116 | 59.4 | 81.7 |
 
 ## Area
 
@@ -250,22 +264,22 @@ Each cell's area is scaled from a signed-off primitive's drawn area: transistors
 
 | cells | area (µm²) | note |
 | --- | --- | --- |
-| transistors | 9015 | 4763 µm² of gate at the input pair's 1.89× |
+| transistors | 1.251e+04 | 6612 µm² of gate at the input pair's 1.89× |
 | Miller capacitors | 2634 | MIM |
-| C1 | 6.024e+04 | moscap |
-| C2 | 386.9 | mim |
+| C1 | 5.126e+04 | moscap |
+| C2 | 394.6 | mim |
 | A2 input capacitors | 7825 | moscap |
 | CMFB bridges | 309.5 | MIM |
-| Rz | 8.892 | 11.75 squares each |
+| Rz | 8.222 | 10.86 squares each |
 | Rbias | 86.73 | 229.2 squares each |
-| A2 resistors | 751.6 | 511 squares each |
-| A2 input resistors | 1.076e+04 | 3656 squares each |
-| pseudo-resistor units | 1937 | 369 units with the replicas |
-| total of the cells | 9.395e+04 | against the area row of 40,000 µm², routing not counted |
+| A2 resistors | 1017 | 2688 squares each |
+| A2 input resistors | 1.52e+04 | 2.008e+04 squares each |
+| pseudo-resistor units | 1919 | 368 units with the replicas |
+| total of the cells | 9.316e+04 | against the area row of 40,000 µm², routing not counted |
 
 ## What binds
 
-The leakage at ss 125 °C holds R1 to 8.07e+08 Ω, where the filter passes 0.91 of A2's output. R2's replica gate and the R2 noise hold the ladder's second pole to 871 Hz at tt, so ξ1 stays at 300 Hz. The startup row with a 3σ offset asks for (gm2/gm1)·A2 near 0.1, and with A1 at 62 dB T0 comes to 121. C1 = T0/(2π·ξ1·R1) is then 78.2 pF a filter, and the area row gives way.
+The leakage at ss 125 °C holds R1 to 8.07e+08 Ω, where the filter passes 0.91 of A2's output. R2's replica gate and the R2 noise hold the ladder's second pole to 907 Hz at tt, so ξ1 stays at 300 Hz. The startup row with a 3σ offset asks for (gm2/gm1)·A2 near 0.1, and with A1 at 59 dB T0 comes to 93.7. C1 = T0/(2π·ξ1·R1) is then 59.7 pF a filter, and the area row gives way.
 
 ## Beside the paper
 
@@ -273,10 +287,10 @@ The paper's FDSFI OTA is built in a 0.5 µm process at 2.2 V. Its figures are co
 
 | figure | this sizing at tt | paper |
 | --- | --- | --- |
-| midband gain (dB) | 62.05 | 61.45 |
+| midband gain (dB) | 58.99 | 61.45 |
 | GBW (MHz) | 16 | 97.8 |
-| phase margin (°) | 81.8 | 51.3 |
+| phase margin (°) | 81.9 | 51.3 |
 | ξ1 (Hz) | 300 | 50 |
-| compensated offset σ (µV) | 23.1 | < 3.79 |
+| compensated offset σ (µV) | 45.1 | < 3.79 |
 | uncompensated offset σ (mV) | 1.27 | < 1.46 |
-| power (mW) | 0.0817 | 1.1 |
+| power (mW) | 0.0962 | 1.1 |
