@@ -7,6 +7,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
 	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
+	mirror_plvt_single mirror_nlvt_unit \
 	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35 \
 	filter_r1 filter_r2 pseudores_lmin pseudores_lmax pseudores_series4 pseudores_ring \
 	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single mim_odd_unit \
@@ -44,6 +45,10 @@ PRIM_pair_nvt_l0p5 := diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --p
 PRIM_mirror_1to4 := mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell
 PRIM_mirror_plvt_tail := mirror --dev pfet_01v8_lvt --w 4 --l 2 --ratio 1:4:2 --dummies 2 --guard nwell
 PRIM_mirror_nvt_split := mirror --dev nfet_03v3_nvt --w 1 --l 0.5 --ratio 1:1 --dummies 1
+# Single devices as the OTA's tails, cascodes and diodes take them: four units of PMOS in an n-well
+# ring, and one unit of the narrowest and shortest nfet_01v8_lvt.
+PRIM_mirror_plvt_single := mirror --dev pfet_01v8_lvt --w 5 --l 4 --ratio 4 --dummies 2 --guard nwell
+PRIM_mirror_nlvt_unit := mirror --dev nfet_01v8_lvt --w 0.42 --l 0.15 --ratio 1 --dummies 1
 
 # The OTA's nulling resistor Rz near 8 kOhm, until the sizing sets it, and the beta-multiplier's
 # resistor near 100 kOhm in four segments of 11.5 squares.

@@ -122,7 +122,8 @@ struct MirrorArgs {
     /// Gate length in um.
     #[arg(long, default_value_t = 1.0)]
     l: f64,
-    /// Units of each device, the reference first, for example 1:4. A unit is two fingers.
+    /// Units of each device, the reference first, for example 1:4, or one count for a single device. A
+    /// unit is two fingers.
     #[arg(long, default_value = "1:1")]
     ratio: String,
     /// Dummy fingers at each end.

@@ -173,6 +173,10 @@ fn mirror_as_typed() {
         prim("mirror", &["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1:4", "--guard", "pwell"]);
     assert!(ok, "{stderr}");
     assert_eq!(files, ["mirror.gds", "mirror.lef", "mirror.spice"]);
+    let single = ["mirror", "--dev", "pfet_01v8_lvt", "--w", "5", "--l", "4", "--ratio", "4", "--dummies", "2"];
+    let (ok, stderr, files) = prim("single", &[&single[..], &["--guard", "nwell"]].concat());
+    assert!(ok, "{stderr}");
+    assert_eq!(files, ["mirror.gds", "mirror.lef", "mirror.spice"]);
 }
 
 #[test]
@@ -185,8 +189,10 @@ fn guardring_as_typed() {
 
 #[test]
 fn refused_mirrors_and_rings() {
-    let cases: [(&[&str], &str); 7] = [
+    let cases: [(&[&str], &str); 9] = [
         (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1:x"], "ratio '1:x' must be unit counts"),
+        (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "0"], "ratio '0' needs one or more devices"),
+        (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", ""], "ratio '' must be unit counts"),
         (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1-4"], "ratio '1-4' must be unit counts"),
         (&["mirror", "--dev", "nfet_01v8_lvt", "--ratio", "1:3:5"], "3 devices with an odd unit count"),
         (&["mirror", "--dev", "pfet_01v8_lvt", "--ratio", "1:4", "--guard", "pwell"], "ring of ntap, not of ptap"),

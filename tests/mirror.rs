@@ -1,6 +1,7 @@
 use wiggen::prim::mirror::Mirror;
 use wiggen::prim::mos::tap_reach;
 use wiggen::prim::{RingTap, TIE_REACH};
+use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::tech::{NWELL, TAP};
 use wiggen::{Nfet01v8Lvt, Nfet03v3Nvt, Pfet01v8Lvt};
 
@@ -122,16 +123,55 @@ fn refused_mirrors() {
     let err = mirror().ratio(&[1, 3, 5]).build().unwrap_err();
     assert!(err.contains("ratio 1:3:5 has 3 devices with an odd unit count"), "{err}");
     assert!(mirror().ratio(&[1, 3, 4]).build().is_ok());
-    let err = mirror().ratio(&[4]).build().unwrap_err();
-    assert!(err.contains("at least two devices"), "{err}");
     let err = mirror().ratio(&[0, 4]).build().unwrap_err();
-    assert!(err.contains("at least two devices"), "{err}");
+    assert!(err.contains("ratio '0:4' needs one or more devices of one unit or more"), "{err}");
+    let err = mirror().ratio(&[0]).build().unwrap_err();
+    assert!(err.contains("needs one or more devices"), "{err}");
+    let err = mirror().ratio(&[]).build().unwrap_err();
+    assert!(err.contains("needs one or more devices"), "{err}");
     let err = mirror().guard(RingTap::Ntap, "vdd").build().unwrap_err();
     assert!(err.contains("ties its body with a ring of ptap, not of ntap"), "{err}");
     let err = mirror().guard(RingTap::Ptap, "d2").build().unwrap_err();
     assert!(err.contains("already a port"), "{err}");
     let err = Mirror::new(Nfet01v8Lvt, 2_000, 145).build().unwrap_err();
     assert!(err.contains("drawn minimum of 0.15 um"), "{err}");
+}
+
+// SINGLE DEVICE
+#[test]
+fn one_device_takes_two_fingers_a_unit() {
+    for units in [1, 2, 3, 4, 7] {
+        let cell = Mirror::new(Nfet01v8Lvt, 2_000, 1_000).ratio(&[units]).dummies(2).build().unwrap();
+        let fingers = cell.devices.iter().filter(|device| device.name.starts_with("M1_")).count();
+        assert_eq!(fingers, 2 * units, "ratio {units}");
+        assert_eq!(cell.devices.len(), 2 * units + 4, "ratio {units}");
+    }
+}
+
+#[test]
+fn one_device_as_the_block_takes_it() {
+    let cell = Mirror::new(AnyMos(by_name("pfet_01v8_lvt").unwrap()), 5_000, 4_000)
+        .ratio(&[4])
+        .dummies(2)
+        .guard(RingTap::Ntap, "vdd")
+        .name("tail")
+        .build()
+        .unwrap();
+    assert_eq!(cell.ports, ["d1", "g", "s", "vdd"]);
+    assert!(cell.comment.contains("ratio=4 dummies=2, in a guard ring of ntap on vdd"), "{}", cell.comment);
+    for device in &cell.devices {
+        if device.name.starts_with('D') {
+            assert_eq!(device.nets, ["s", "vdd", "s", "vdd"], "{device:?}");
+        } else {
+            assert_eq!(device.nets, ["d1", "g", "s", "vdd"], "{device:?}");
+        }
+    }
+    let order = Mirror::new(Nfet01v8Lvt, 2_000, 1_000).ratio(&[3]).finger_order().unwrap();
+    assert_eq!(order_text(&order), "aaaaaa");
+
+    let bare = Mirror::new(Nfet01v8Lvt, 420, 150).ratio(&[1]).dummies(1).build().unwrap();
+    assert_eq!(bare.ports, ["d1", "g", "s", "bulk"]);
+    assert_eq!(bare.devices.len(), 2 + 2);
 }
 
 #[test]

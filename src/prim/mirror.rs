@@ -12,7 +12,8 @@ use crate::tech::*;
 /// device i has its own drain `d<i>`, the reference being d1. A unit is two fingers of W, so a
 /// ratio of 1:4 gives the reference two fingers and the output eight. The fingers are placed about
 /// the middle of the row, so every device has its centroid there. Dummies continue the diffusion at
-/// both ends with their gates on the bulk.
+/// both ends with their gates on the bulk. A ratio of one count draws a single device of that many
+/// units, the OTA's tails, cascodes and diodes.
 #[derive(Clone, Debug)]
 pub struct Mirror<K: MosKind> {
     kind: K,
@@ -122,8 +123,8 @@ impl<K: MosKind> Mirror<K> {
         if let Some(error) = &self.error {
             return Err(error.clone());
         }
-        if self.ratio.len() < 2 || self.ratio.contains(&0) {
-            return Err(format!("ratio '{}' needs at least two devices of one unit or more", self.ratio_text()));
+        if self.ratio.is_empty() || self.ratio.contains(&0) {
+            return Err(format!("ratio '{}' needs one or more devices of one unit or more", self.ratio_text()));
         }
         check_name(&self.name, "cell")?;
         let mut ports = self.drains();

@@ -168,3 +168,23 @@ drain = "d1"
 name = "output"
 gate = "g"
 drain = "d2"
+
+[[group]]
+cell = "mirror_plvt_single"
+dummies = 2
+centroid = true
+ring = "ntap"
+rail = "vdd"
+[[group.device]]
+name = "device"
+gate = "g"
+drain = "d1"
+
+[[group]]
+cell = "mirror_nlvt_unit"
+dummies = 1
+centroid = true
+[[group.device]]
+name = "device"
+gate = "g"
+drain = "d1"

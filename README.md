@@ -21,7 +21,8 @@ The patterns are abba, abab and abbabaab. The last is common-centroid and gives 
 distances to the ends of the diffusion, which the kit's stress terms need for a zero systematic offset.
 
 `--w` is the width of one finger and `--l` the gate length, in um on the 5 nm grid. `--fingers` counts the
-fingers of each device. A mirror's `--ratio` counts units of two fingers, the reference first. `--guard`
+fingers of each device. A mirror's `--ratio` counts units of two fingers, the reference first, and a single count
+draws one device (ports d1, g, s and the bulk). `--guard`
 puts a pair or a mirror in a closed ring of tap tied to `--rail`. A pseudo-resistor's `--well` is
 `source` (each device in a well of its own, tied to its source) or the name of one well's port, which the
 filter resistors take and the OTA ties to vdd. A size that the kit cannot model or draw

@@ -112,6 +112,12 @@ three or more odd counts is refused and stands in the pending list. Two equal de
 four units take the pair's ABBA BAAB units instead, which are common-centroid too and give both
 devices the same distances to the diffusion ends.
 
+A ratio of one count draws a single device of that many units, with the ports `d1 g s` and the bulk.
+The OTA takes it for its tails, cascodes and diodes, so these need no generator of their own. Its
+diffusions alternate between s and d1 along the row, with s at both ends of the device's fingers. A
+ratio with an empty or zero count is refused. No bench of the sign-off holds a single device's current,
+because mirror_ratio compares two drains and the other benches take other cells.
+
 | ratio | fingers, left to right |
 |---|---|
 | 1:4 | 2 2 2 2 1 1 2 2 2 2 |
