@@ -11,7 +11,8 @@ PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bar
 	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35 \
 	filter_r1 filter_r2 pseudores_lmin pseudores_lmax pseudores_series4 pseudores_ring \
 	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single mim_odd_unit \
-	rc_section rc_wide_plane rc_odd_body
+	rc_section rc_wide_plane rc_odd_body \
+	moscap_c1 moscap_a2 moscap_plvt_min moscap_nlvt_min moscap_plvt_wide
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -97,6 +98,18 @@ PRIM_rc_section := rcsection --res res_high_po_0p35 --squares 20 --unit 8 --arra
 PRIM_rc_wide_plane := rcsection --res res_high_po_1p41 --squares 88.09 --unit 6.545 --array 3x1 --length 40.03 \
 	--plane met1
 PRIM_rc_odd_body := rcsection --res res_high_po_0p69 --squares 3.925 --unit 15.825 --array 4x2 --length 17.765
+
+# MOS gate capacitors of the OTA, repeated to build C1 of each filter (16 fingers) and A2's input
+# capacitor (4 fingers). C1 is not matched and takes one dummy at each end. A2's two input
+# capacitors are a pair and take two.
+PRIM_moscap_c1 := moscap --dev pfet_01v8_lvt --w 10 --l 10 --fingers 16 --dummies 1
+PRIM_moscap_a2 := moscap --dev pfet_01v8_lvt --w 10 --l 10 --fingers 4 --dummies 2
+# Edge sizes: the narrowest finger and shortest gate that the models of pfet_01v8_lvt and
+# nfet_01v8_lvt take, the latter one finger without dummies, and wide fingers of the longest gate in a
+# tap ring.
+PRIM_moscap_plvt_min := moscap --dev pfet_01v8_lvt --w 0.42 --l 0.35 --fingers 2 --dummies 1
+PRIM_moscap_nlvt_min := moscap --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 1 --dummies 0
+PRIM_moscap_plvt_wide := moscap --dev pfet_01v8_lvt --w 28 --l 20.195 --fingers 4 --dummies 1
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))

@@ -9,7 +9,7 @@ use wiggen::geometry::{nm_to_um, um_to_nm};
 use wiggen::prim::mirror::Mirror;
 use wiggen::prim::route::{parse_path, path_length};
 use wiggen::prim::{
-    Centroid, GuardRing, MimArray, PolyRes, PseudoRes, RcSection, RingTap, ShieldedRoute, Stack, WellTie,
+    Centroid, GuardRing, MimArray, MosCap, PolyRes, PseudoRes, RcSection, RingTap, ShieldedRoute, Stack, WellTie,
 };
 use wiggen::tech::device::{by_name, AnyMos};
 use wiggen::DiffPair;
@@ -56,6 +56,8 @@ enum Prim {
     Pseudores(PseudoresArgs),
     /// MIM capacitor array: square units split between one or two capacitors about a common centroid.
     Mimcap(MimcapArgs),
+    /// MOS gate capacitor: fingers of one kind, every gate on g, diffusions and body on b.
+    Moscap(MoscapArgs),
     /// RC section: a poly resistor into a MIM capacitor, the node between them routed shielded.
     Rcsection(RcsectionArgs),
 }
@@ -267,6 +269,31 @@ struct MimcapArgs {
 }
 
 #[derive(Args)]
+struct MoscapArgs {
+    /// Device kind, for example pfet_01v8_lvt.
+    #[arg(long)]
+    dev: String,
+    /// Width of one finger in um.
+    #[arg(long)]
+    w: f64,
+    /// Gate length in um.
+    #[arg(long)]
+    l: f64,
+    /// Fingers of the capacitor.
+    #[arg(long, default_value_t = 4)]
+    fingers: usize,
+    /// Dummy fingers at each end.
+    #[arg(long, default_value_t = 2)]
+    dummies: usize,
+    /// Cell name.
+    #[arg(long, default_value = "moscap")]
+    name: String,
+    /// Folder for the cell's files.
+    #[arg(long)]
+    out: PathBuf,
+}
+
+#[derive(Args)]
 struct RcsectionArgs {
     /// Kit resistor, for example res_high_po_0p35.
     #[arg(long)]
@@ -431,6 +458,15 @@ fn mimcap(args: &MimcapArgs) -> Result<Vec<PathBuf>, String> {
     write(&cell, &args.out)
 }
 
+fn moscap(args: &MoscapArgs) -> Result<Vec<PathBuf>, String> {
+    let kind = by_name(&args.dev)?;
+    let w = um_to_nm(args.w, "W")?;
+    let l = um_to_nm(args.l, "L")?;
+    let capacitor = MosCap::new(AnyMos(kind), w, l).fingers(args.fingers).dummies(args.dummies);
+    let cell = capacitor.name(&args.name).build()?;
+    write(&cell, &args.out)
+}
+
 fn rcsection(args: &RcsectionArgs) -> Result<Vec<PathBuf>, String> {
     let resistor = PolyRes::by_name(&args.res, args.squares)?;
     let (columns, rows) = parse_array(&args.array)?;
@@ -463,6 +499,7 @@ fn main() -> ExitCode {
         Action::Prim(Prim::Polyres(args)) => polyres(args),
         Action::Prim(Prim::Pseudores(args)) => pseudores(args),
         Action::Prim(Prim::Mimcap(args)) => mimcap(args),
+        Action::Prim(Prim::Moscap(args)) => moscap(args),
         Action::Prim(Prim::Rcsection(args)) => rcsection(args),
         Action::Check(args) => wiggen::check::run(&args.gds, &args.sizing).map(|()| Vec::new()),
     };

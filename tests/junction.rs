@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use wiggen::cell::{Cell, Device, Junction};
 use wiggen::prim::mirror::Mirror;
-use wiggen::prim::{PseudoRes, WellTie};
+use wiggen::prim::{MosCap, PseudoRes, WellTie};
 use wiggen::tech::{DIFF, POLY};
 use wiggen::{Centroid, DiffPair, Nfet01v8Lvt, Pfet01v8, Pfet01v8Lvt};
 
@@ -67,6 +67,8 @@ fn areas_add_up_to_the_drawn_diffusion() {
         Mirror::new(Nfet01v8Lvt, 3_000, 2_000).ratio(&[4, 4]).dummies(2).build().unwrap(),
         PseudoRes::new(Pfet01v8, 420, 10_000).series(4).well(WellTie::Port("vbody".into())).build().unwrap(),
         PseudoRes::new(Pfet01v8, 420, 10_000).series(3).build().unwrap(),
+        MosCap::new(Pfet01v8Lvt, 10_000, 10_000).fingers(16).dummies(1).build().unwrap(),
+        MosCap::new(Nfet01v8Lvt, 420, 150).fingers(1).dummies(0).build().unwrap(),
     ];
     for cell in &cells {
         let (drawn, written) = drawn_and_written(cell);

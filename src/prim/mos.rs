@@ -395,7 +395,7 @@ pub fn plan_straps(w: i64, drains: &[&str], source: &str) -> Result<(Vec<Strap>,
     let count = drains.len() as i64 + 1;
     let inside = snap_down(((hi - lo - (count - 1) * M2_3AB) / count).min(STRAP_MAX));
     if inside >= STRAP_MIN {
-        let gap = snap_down((hi - lo - count * inside) / (count - 1));
+        let gap = if count > 1 { snap_down((hi - lo - count * inside) / (count - 1)) } else { 0 };
         let middle = drains.len().div_ceil(2);
         let mut nets: Vec<&str> = drains[..middle].to_vec();
         nets.push(source);

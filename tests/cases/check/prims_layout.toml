@@ -188,3 +188,34 @@ centroid = true
 name = "device"
 gate = "g"
 drain = "d1"
+
+[[group]]
+cell = "moscap_c1"
+dummies = 1
+centroid = false
+ring = "ntap"
+rail = "b"
+[[group.device]]
+name = "capacitor"
+gate = "g"
+drain = "b"
+
+[[group]]
+cell = "moscap_a2"
+dummies = 2
+centroid = false
+ring = "ntap"
+rail = "b"
+[[group.device]]
+name = "capacitor"
+gate = "g"
+drain = "b"
+
+[[group]]
+cell = "moscap_plvt_min"
+dummies = 1
+centroid = false
+[[group.device]]
+name = "capacitor"
+gate = "g"
+drain = "b"

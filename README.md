@@ -11,6 +11,7 @@ wiggen prim mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell --out build/
 wiggen prim guardring --tap ptap --width 10 --height 8 --rail vss --out build/
 wiggen prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well vbody --out build/
 wiggen prim mimcap --unit 10 --array 4x4 --split 1:1 --name miller_cap --out build/
+wiggen prim moscap --dev pfet_01v8_lvt --w 10 --l 10 --fingers 16 --dummies 1 --name moscap_c1 --out build/
 wiggen prim polyres --dev res_high_po_0p35 --squares 20 --out build/
 wiggen prim route --layer met2 --shield vss --length 40 --plane met1 --out build/
 wiggen prim rcsection --res res_high_po_0p35 --squares 20 --unit 8 --array 2x2 --length 30 --plane met1 --out build/
@@ -32,6 +33,10 @@ finger's ad, as, pd and ps from its drawn diffusions into its schematic.
 A MIM array's `--unit` is the side of one square unit (2 to 30 um), `--array` is columns x rows, and
 `--split` shares the units between one or two capacitors about the middle of the array. Units that the
 split cannot place there become dummies on the first and last rows, tied to `--rail`.
+
+A MOS capacitor puts every gate of a row of `--fingers` on `g` and every source, drain, dummy and the
+body on `b`. The body of a PMOS is its n-well, tied by its own taps, and that of an NMOS is the
+substrate.
 
 A poly resistor's `--dev` is one of the kit's fixed-width res_high_po and res_xhigh_po devices, and
 `--squares` sets its length, folded into `--segments` strips in series. A length that falls between grid

@@ -872,6 +872,95 @@ Four rows of `signoff/prims.toml` hold miller_cap on its extracted netlist:
   `signoff run signoff/prims.toml --only drc,lvs,pex,lef,rebuilt,spec` gave 0.0233% on the extracted
   netlist.
 
+## MOS capacitor
+
+`MosCap::new(Pfet01v8Lvt, w, l).fingers(16).dummies(1)` draws a row of fingers of one kind whose gates
+are all the node `g` and whose sources, drains and body are all the net `b`. The command is
+
+```
+wiggen prim moscap --dev pfet_01v8_lvt --w 10 --l 10 --fingers 16 [--dummies 1] --name moscap_c1 --out build/prims
+```
+
+The row is drawn by the routines of the pair and the mirror, with the gates contacted below the
+diffusion and joined by the `g` bus. Every diffusion column is on one met2 strap, and the dummies,
+their gates on `b`, are contacted above. Ties beside the row ends, or a ring of tap where they do not
+reach its middle, join the dummy gates on the met2 body strap. Nothing else joins that strap to the
+diffusion strap, so met2 fills the space between the two over the whole row. We first drew two links
+at the row ends, which left a met2 hole that KLayout refused (m2.7) on a row of one finger.
+
+| port | function |
+|---|---|
+| g | every gate of the capacitor |
+| b | every source, drain, dummy and the body: the n-well of a PMOS with its own taps, the substrate of an NMOS |
+
+An NMOS kind is drawn too. Its body is then the common substrate, so `b` must be the block's
+substrate net. Each finger carries its ad, as, pd and ps as in the other MOS rows, and the sizes are
+those of the kit's limits table. The generator refuses a size outside the kit's limits, zero fingers
+and two cases of its own, which stand in the pending list:
+
+- fingers wider than 28.095 um (pfet_01v8_lvt, L = 10 um, 16 fingers), which leave diffusion beyond
+  the LU.3 reach of the ring, because no taps are drawn inside a row;
+- a row whose GDS passes 50 KB, beyond 229 fingers of W = L = 10 um with two dummies.
+
+### Cells
+
+| cell | command | size |
+|---|---|---|
+| moscap_c1 | `--dev pfet_01v8_lvt --w 10 --l 10 --fingers 16 --dummies 1` | 2330 um^2 |
+| moscap_a2 | `--dev pfet_01v8_lvt --w 10 --l 10 --fingers 4 --dummies 2` | 1049 um^2 |
+| moscap_plvt_min | `--dev pfet_01v8_lvt --w 0.42 --l 0.35 --fingers 2 --dummies 1` | 8.85 um^2 |
+| moscap_nlvt_min | `--dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 1 --dummies 0` | 4.45 um^2 |
+| moscap_plvt_wide | `--dev pfet_01v8_lvt --w 28 --l 20.195 --fingers 4 --dummies 1` | 3802 um^2 |
+
+The OTA builds C1 of each filter (78 pF) from repeated moscap_c1 and A2's input capacitor (10 pF) from
+repeated moscap_a2. C1 is not matched and takes one dummy at each end. A2's two input capacitors are a
+pair and take two. The other three are the edge sizes of the generator. All five passed drc, lvs, pex
+and lef in `signoff run signoff/prims.toml`, and moscap_c1, moscap_a2 and moscap_plvt_min pass
+`make check-layout` with their dummies, and the first two with their ring on `b`.
+
+### Capacitance
+
+The bench `benches/prims/moscap_value.sp` holds b on vdd and the gate at vdd - 0.6 V, the level of the
+filter node, drives the gate with 1 V at 1 MHz and reads C = |I(b)| / (2 pi f). The current into b
+must lead the drive by 90 degrees within 0.01 rad, or an error line replaces the figure
+(`tests/test_moscap_bench.py` holds an ideal 1 pF to 1.000 pF and refuses 1.7 kOhm in series).
+
+The hand figure is Cox times the drawn gate area. The model of pfet_01v8_lvt gives toxe = 4.23 nm
+at every corner, so Cox = 3.9 e0 / toxe = 8.163 fF/um^2, which is 13.061 pF for the 1600 um^2 of
+moscap_c1 and 3.265 pF for moscap_a2. At 0.6 V below b the gate is only 0.15 V past the threshold of
+the bin (vth0 = -0.45 V), so the channel is in moderate inversion and the gate sees Cox in series with
+the inversion and depletion capacitances.
+
+| cell | corner | schematic | extracted | extracted over Cox A |
+|---|---|---|---|---|
+| moscap_c1 | tt | 7.023 pF | 7.211 pF | 0.552 |
+| moscap_c1 | ss | 8.613 pF | 8.773 pF | 0.672 |
+| moscap_c1 | ff | 5.927 pF | 6.133 pF | 0.470 |
+| moscap_a2 | tt | 1.757 pF | 1.803 pF | 0.552 |
+| moscap_a2 | ss | 2.154 pF | 2.193 pF | 0.672 |
+| moscap_a2 | ff | 1.484 pF | 1.533 pF | 0.470 |
+
+The moscap_c1 figures are `signoff sim signoff/prims.toml moscap_value` and the same with
+`--schematic`. The moscap_a2 figures are the same deck run by ngspice at each corner on the cell's
+netlist and on its extraction, with the cell renamed. The extraction of moscap_c1 reads 188 fF more than its
+schematic at tt. Of this, 106 fF is wiring from g to b, and 82 fF comes from the missing sa and sb,
+which Magic does not write: the schematic without them reads 7.105 pF, because the kit's stress terms
+move the threshold and the gate is near it. The 7 fF from g to the substrate is left out by the
+bench.
+
+The row `moscap_c1_gate_cap` bounds the extracted figure to 0.40 to 0.85 of Cox A (5.224 to 11.10 pF)
+at every corner. The MOS capacitor tables of the sizing give 0.59, 0.69 and 0.53 of Cox at the same
+bias at tt, ss and ff. The cell's own bin reads lower, 0.47 to 0.67 extracted, and the bounds stand
+17% below the lowest figure and 26% above the highest. Half of the fingers reads at
+most 4.39 pF and twice the fingers at least 12.27 pF, so either fails at every corner.
+
+### Findings for the sizing
+
+The sizing's tables are of one W = L = 4 um device, which reads 4.84 fF/um^2 at tt at this bias. The
+fingers of moscap_c1 and moscap_a2 fall in another bin of the model and read 4.39 fF/um^2 on the
+schematic, 9% less. At 7.21 pF extracted at tt, C1's 78.17 pF takes 11 instances of moscap_c1
+(17600 um^2 of gate, against the 15913 um^2 of the sizing file), and A2's 10 pF takes 6 of moscap_a2.
+
 ## Size sweep
 
 `make size-sweep` draws every primitive at a fixed list of 378 sizes and runs DRC, LVS, LEF and extraction
