@@ -166,7 +166,7 @@ MIRROR_FIGURES := ratio_error_pct gm_over_id vth_mv vgs_mv finger_pct_per_mv out
 mirror-sensitivity: prims
 	$(call sensitivity,$(MIRROR_CHAR),$(MIRROR_NETLIST),load_mirror,mirror_vth_sensitivity.sp,$(MIRROR_FIGURES),^ *error|no such)
 
-# Every primitive at 378 sizes, judged for DRC, LVS, LEF and extraction alone. Not part of CI.
+# Every primitive at 423 sizes, judged for DRC, LVS, LEF and extraction alone. Not part of CI.
 size-sweep: $(WIGGEN)
 	rm -rf build/sweep
 	$(PYTHON) benches/prims/size_sweep.py --out build/sweep

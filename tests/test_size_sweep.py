@@ -33,16 +33,17 @@ def sweep(tmp_path, wiggen):
 def test_every_size_listed(tmp_path):
     done, config = sweep(tmp_path, fake_wiggen(tmp_path))
     assert done.returncode == 0, done.stderr
-    assert "378 built, 0 refused" in done.stdout
+    assert "423 built, 0 refused" in done.stdout
     cells = tomllib.loads(config.read_text())["library"]["cells"]
-    assert len(cells) == len(set(cells)) == 378
+    assert len(cells) == len(set(cells)) == 423
     assert cells[0] == "s0_pfet_01v8_lvt" and cells[225] == "s225_nfet_03v3_nvt"
+    assert cells[226] == "s226_pfet_01v8_lvt" and cells[270] == "s270_nfet_03v3_nvt"
 
 
 def test_counts_printed(tmp_path):
     done, config = sweep(tmp_path, fake_wiggen(tmp_path))
-    counts = {"diffpair": 196, "mirror": 30, "mimcap": 62, "polyres": 50, "pseudores": 24, "rcsection": 16,
-              "pfet_01v8": 54, "pfet_01v8_hvt": 8, "cap_mim_m3_1": 62, "res_xhigh_po_5p73": 7}
+    counts = {"diffpair": 196, "mirror": 40, "moscap": 35, "mimcap": 62, "polyres": 50, "pseudores": 24,
+              "rcsection": 16, "pfet_01v8": 63, "pfet_01v8_hvt": 8, "cap_mim_m3_1": 62, "res_xhigh_po_5p73": 7}
     lines = done.stdout.splitlines()
     for label, count in counts.items():
         assert f"{label}: {count} sizes" in lines
@@ -63,7 +64,7 @@ def test_refused_size_fails(tmp_path):
 def test_crash_fails(tmp_path):
     done, config = sweep(tmp_path, fake_wiggen(tmp_path, crash=True))
     assert done.returncode != 0
-    assert "377 built, 1 refused" in done.stdout
+    assert "422 built, 1 refused" in done.stdout
     assert "refused: pseudores --dev pfet_01v8_hvt --series 8 --w 2 --l 20.195 --well vbody: exit status -9" \
         in done.stdout
 

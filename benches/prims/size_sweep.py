@@ -26,6 +26,19 @@ MIRRORS = [
     (5, "middle", "4:4", 2, True),
     (28, "longest", "1:8", 2, True),
 ]
+# SINGLE DEVICES AND MOS CAPACITORS: W, length, units or fingers, dummies. The single devices take one
+# odd unit bare and four units in a ring. The capacitors go from one finger without dummies to a long
+# row and the widest fingers that the ring reaches, across the change from banded to inner straps.
+SINGLES = [(0.42, "shortest", 1, 1, False), (5, "middle", 4, 2, True)]
+MOSCAPS = [
+    (0.42, "shortest", 1, 0),
+    (0.42, "longest", 2, 1),
+    (0.75, "shortest", 4, 1),
+    (1, "middle", 4, 2),
+    (10, "middle", 16, 2),
+    (5, "shortest", 64, 2),
+    (28, "longest", 4, 1),
+]
 
 # MIM ARRAYS
 # Units from the kit's least to its largest side, odd and even multiples of 5 nm between them.
@@ -79,8 +92,8 @@ SECTIONS = [
 
 def mos_sizes():
     """(prim, device, w, l, arrangement), each once, in a fixed order. The arrangement is the rest of
-    the command line: fingers, pattern and dummies of a pair, or ratio and dummies of a mirror, and
-    the guard ring where one is asked."""
+    the command line: fingers, pattern and dummies of a pair, ratio and dummies of a mirror, or
+    fingers and dummies of a MOS capacitor, and the guard ring where one is asked."""
     cases = []
     for device, (shortest, longest, lengths) in KINDS.items():
         pair = lambda w, l, fingers, pattern, dummies: (
@@ -104,6 +117,16 @@ def mos_sizes():
             l = {"shortest": shortest, "middle": middle, "longest": longest}[l]
             cases.append(("mirror", device, w, l, ("--ratio", ratio, "--dummies", str(dummies))
                           + (guard if guarded else ())))
+
+    # These come after the pairs and mirrors above, so that the earlier cells keep their numbers.
+    for device, (shortest, longest, lengths) in KINDS.items():
+        guard = ("--guard", "nwell" if device.startswith("pfet") else "pwell")
+        lengths = {"shortest": shortest, "middle": 0.5 if device == "nfet_03v3_nvt" else 1, "longest": longest}
+        for w, l, units, dummies, guarded in SINGLES:
+            cases.append(("mirror", device, w, lengths[l], ("--ratio", str(units), "--dummies", str(dummies))
+                          + (guard if guarded else ())))
+        for w, l, fingers, dummies in MOSCAPS:
+            cases.append(("moscap", device, w, lengths[l], ("--fingers", str(fingers), "--dummies", str(dummies))))
     return list(dict.fromkeys(cases))
 
 
@@ -196,7 +219,7 @@ def main():
     cases = sizes()
     cells, refused = [], []
     for index, (prim, device, options) in enumerate(cases):
-        name = f"s{index}_{device}" if prim in ("diffpair", "mirror") else f"s{index}_{prim}"
+        name = f"s{index}_{device}" if prim in ("diffpair", "mirror", "moscap") else f"s{index}_{prim}"
         command = [args.wiggen, "prim", prim, *options, "--name", name, "--out", str(out)]
         done = subprocess.run(command, capture_output=True, text=True, timeout=120)
         if done.returncode == 0:

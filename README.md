@@ -55,7 +55,7 @@ make          # build every layout and netlist from source, then run sign-off
 make test     # run every test (cargo test and pytest)
 make check-layout       # wiggen check on every primitive that make prims built
 make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
-make size-sweep         # every primitive at 378 sizes, DRC, LVS, LEF and extraction of each (19 minutes on two cores, not in CI)
+make size-sweep         # every primitive at 423 sizes, DRC, LVS, LEF and extraction of each (24 minutes on two cores, not in CI)
 make sizing             # sizing/ota_1v2.toml and doc/sizing.md from sizing/targets.toml and the tables
 make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive tables (about 4 minutes, 4 ngspice runs at once)
 ```

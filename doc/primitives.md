@@ -963,21 +963,23 @@ schematic, 9% less. At 7.21 pF extracted at tt, C1's 78.17 pF takes 11 instances
 
 ## Size sweep
 
-`make size-sweep` draws every primitive at a fixed list of 378 sizes and runs DRC, LVS, LEF and extraction
+`make size-sweep` draws every primitive at a fixed list of 423 sizes and runs DRC, LVS, LEF and extraction
 on each (`signoff run build/sweep.toml --only drc,lvs,lef,pex`, one typical corner). It is not part of CI.
 A size that the generator refuses fails the sweep with its message.
 
 | primitive | sizes | what is swept |
 |---|---|---|
 | diffpair | 196 | for every kind that the block uses, 17 widths from 0.42 um to 28 um at the shortest gate, the lengths from the shortest to the longest gate at the narrowest finger (9 lengths, 5 for nfet_03v3_nvt), finger counts from 2 to 64 per side at two sizes, two long rows at the longest gate, a ringed pair at the narrowest finger and one of the input pair's size |
-| mirror | 30 | for every kind, 1:2:3 and 1:1 at the narrowest finger, 1:4 at W = 1.81 um, 1:4:2 and 4:4 at W of 2 and 5 um, and 1:8 at W = 28 um and the longest gate |
+| mirror | 40 | for every kind, 1:2:3 and 1:1 at the narrowest finger, 1:4 at W = 1.81 um, 1:4:2 and 4:4 at W of 2 and 5 um, 1:8 at W = 28 um and the longest gate, and single devices of one unit at the narrowest finger and of four units in a ring |
+| moscap | 35 | for every kind, one finger without dummies and two at the narrowest finger, 4 fingers at W of 0.75 and 1 um, 16 at W = 10 um, 64 at W = 5 um, and 4 at W = 28 um and the longest gate |
 | mimcap | 62 | units of 2, 2.005, 3.205, 4.51, 6.755, 7.505, 10, 14.365, 20.165, 25.37, 29.995 and 30 um, each alone, in a row, a column, a square and a 10x10 array, the four splits 1, 1:1, 1:2 and 1:3 shared over the shapes, and two odd-unit arrays of the random draw |
 | polyres | 50 | every one of the ten kit devices in one segment at 0.51, 3.005 and 80 um and folded at 0.51 and 40.005 um a segment, in 100, 78, 63, 47 and 30 segments at the five widths |
 | pseudores | 24 | pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt, series 1, 2, 4 and 8, W of 0.42 and 2 um at the shortest and longest gate, both well ties |
 | rcsection | 16 | every kit device, units from 2 to 30 um at odd and even multiples of 5 nm, one to 16 units, routes from 2.005 to 200.01 um, the plane on in 9 and off in 7, and three draws that failed before |
 
-All 378 were drawn and passed DRC (KLayout and Magic's full rules), LVS, LEF and extraction, in
-18 min 39 s on two cores (`make size-sweep` at commit 05bdb7b). The lists
+All 423 were drawn and passed DRC (KLayout and Magic's full rules), LVS, LEF and extraction, in
+23 min 52 s on two cores shared with other work (`make size-sweep` with the MOS capacitors added,
+after commit 4f74fef). The 378 sizes before them took 18 min 39 s at commit 05bdb7b. The lists
 of the random draw's failing commands are kept in `tests/cases/draws`, and `tests/draws.rs` builds
 each of them and reads every vertex of its GDS back for the grid and, for the RC sections, the
 connectivity of its ports. Equal mirrors of 4:4 are drawn as ABBA BAAB units, as in `load_mirror`.
