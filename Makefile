@@ -7,10 +7,12 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bare pair_phvt_l2 \
 	pair_nlvt_min pair_nfet_long pair_nvt_l0p5 mirror_1to4 mirror_plvt_tail mirror_nvt_split \
+	mirror_plvt_single mirror_nlvt_unit \
 	nulling_res bias_res res_high_lmin res_high_5p73 res_xhigh_0p35 \
 	filter_r1 filter_r2 pseudores_lmin pseudores_lmax pseudores_series4 pseudores_ring \
 	miller_cap filter_c1 filter_c2 mim_unit_min mim_unit_max mim_dummies mim_single mim_odd_unit \
-	rc_section rc_wide_plane rc_odd_body
+	rc_section rc_wide_plane rc_odd_body \
+	moscap_c1 moscap_a2 moscap_plvt_min moscap_nlvt_min moscap_plvt_wide
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
 .PHONY: all prims ota views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
@@ -44,6 +46,10 @@ PRIM_pair_nvt_l0p5 := diffpair --dev nfet_03v3_nvt --w 4 --l 0.5 --fingers 4 --p
 PRIM_mirror_1to4 := mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell
 PRIM_mirror_plvt_tail := mirror --dev pfet_01v8_lvt --w 4 --l 2 --ratio 1:4:2 --dummies 2 --guard nwell
 PRIM_mirror_nvt_split := mirror --dev nfet_03v3_nvt --w 1 --l 0.5 --ratio 1:1 --dummies 1
+# Single devices as the OTA's tails, cascodes and diodes take them: four units of PMOS in an n-well
+# ring, and one unit of the narrowest and shortest nfet_01v8_lvt.
+PRIM_mirror_plvt_single := mirror --dev pfet_01v8_lvt --w 5 --l 4 --ratio 4 --dummies 2 --guard nwell
+PRIM_mirror_nlvt_unit := mirror --dev nfet_01v8_lvt --w 0.42 --l 0.15 --ratio 1 --dummies 1
 
 # The OTA's nulling resistor Rz near 8 kOhm, until the sizing sets it, and the beta-multiplier's
 # resistor near 100 kOhm in four segments of 11.5 squares.
@@ -92,6 +98,18 @@ PRIM_rc_section := rcsection --res res_high_po_0p35 --squares 20 --unit 8 --arra
 PRIM_rc_wide_plane := rcsection --res res_high_po_1p41 --squares 88.09 --unit 6.545 --array 3x1 --length 40.03 \
 	--plane met1
 PRIM_rc_odd_body := rcsection --res res_high_po_0p69 --squares 3.925 --unit 15.825 --array 4x2 --length 17.765
+
+# MOS gate capacitors of the OTA, repeated to build C1 of each filter (16 fingers) and A2's input
+# capacitor (4 fingers). C1 is not matched and takes one dummy at each end. A2's two input
+# capacitors are a pair and take two.
+PRIM_moscap_c1 := moscap --dev pfet_01v8_lvt --w 10 --l 10 --fingers 16 --dummies 1
+PRIM_moscap_a2 := moscap --dev pfet_01v8_lvt --w 10 --l 10 --fingers 4 --dummies 2
+# Edge sizes: the narrowest finger and shortest gate that the models of pfet_01v8_lvt and
+# nfet_01v8_lvt take, the latter one finger without dummies, and wide fingers of the longest gate in a
+# tap ring.
+PRIM_moscap_plvt_min := moscap --dev pfet_01v8_lvt --w 0.42 --l 0.35 --fingers 2 --dummies 1
+PRIM_moscap_nlvt_min := moscap --dev nfet_01v8_lvt --w 0.42 --l 0.15 --fingers 1 --dummies 0
+PRIM_moscap_plvt_wide := moscap --dev pfet_01v8_lvt --w 28 --l 20.195 --fingers 4 --dummies 1
 
 $(PRIMS)/%.gds: $(WIGGEN) Makefile
 	$(if $(PRIM_$*),,$(error no PRIM_$* entry for cell $*))
@@ -162,7 +180,7 @@ MIRROR_FIGURES := ratio_error_pct gm_over_id vth_mv vgs_mv finger_pct_per_mv out
 mirror-sensitivity: prims
 	$(call sensitivity,$(MIRROR_CHAR),$(MIRROR_NETLIST),load_mirror,mirror_vth_sensitivity.sp,$(MIRROR_FIGURES),^ *error|no such)
 
-# Every primitive at 378 sizes, judged for DRC, LVS, LEF and extraction alone. Not part of CI.
+# Every primitive at 423 sizes, judged for DRC, LVS, LEF and extraction alone. Not part of CI.
 size-sweep: $(WIGGEN)
 	rm -rf build/sweep
 	$(PYTHON) benches/prims/size_sweep.py --out build/sweep

@@ -168,3 +168,54 @@ drain = "d1"
 name = "output"
 gate = "g"
 drain = "d2"
+
+[[group]]
+cell = "mirror_plvt_single"
+dummies = 2
+centroid = true
+ring = "ntap"
+rail = "vdd"
+[[group.device]]
+name = "device"
+gate = "g"
+drain = "d1"
+
+[[group]]
+cell = "mirror_nlvt_unit"
+dummies = 1
+centroid = true
+[[group.device]]
+name = "device"
+gate = "g"
+drain = "d1"
+
+[[group]]
+cell = "moscap_c1"
+dummies = 1
+centroid = false
+ring = "ntap"
+rail = "b"
+[[group.device]]
+name = "capacitor"
+gate = "g"
+drain = "b"
+
+[[group]]
+cell = "moscap_a2"
+dummies = 2
+centroid = false
+ring = "ntap"
+rail = "b"
+[[group.device]]
+name = "capacitor"
+gate = "g"
+drain = "b"
+
+[[group]]
+cell = "moscap_plvt_min"
+dummies = 1
+centroid = false
+[[group.device]]
+name = "capacitor"
+gate = "g"
+drain = "b"

@@ -11,6 +11,7 @@ wiggen prim mirror --dev nfet_01v8_lvt --ratio 1:4 --guard pwell --out build/
 wiggen prim guardring --tap ptap --width 10 --height 8 --rail vss --out build/
 wiggen prim pseudores --dev pfet_01v8 --series 2 --w 0.42 --l 10 --well vbody --out build/
 wiggen prim mimcap --unit 10 --array 4x4 --split 1:1 --name miller_cap --out build/
+wiggen prim moscap --dev pfet_01v8_lvt --w 10 --l 10 --fingers 16 --dummies 1 --name moscap_c1 --out build/
 wiggen prim polyres --dev res_high_po_0p35 --squares 20 --out build/
 wiggen prim route --layer met2 --shield vss --length 40 --plane met1 --out build/
 wiggen prim rcsection --res res_high_po_0p35 --squares 20 --unit 8 --array 2x2 --length 30 --plane met1 --out build/
@@ -21,7 +22,8 @@ The patterns are abba, abab and abbabaab. The last is common-centroid and gives 
 distances to the ends of the diffusion, which the kit's stress terms need for a zero systematic offset.
 
 `--w` is the width of one finger and `--l` the gate length, in um on the 5 nm grid. `--fingers` counts the
-fingers of each device. A mirror's `--ratio` counts units of two fingers, the reference first. `--guard`
+fingers of each device. A mirror's `--ratio` counts units of two fingers, the reference first, and a single count
+draws one device (ports d1, g, s and the bulk). `--guard`
 puts a pair or a mirror in a closed ring of tap tied to `--rail`. A pseudo-resistor's `--well` is
 `source` (each device in a well of its own, tied to its source) or the name of one well's port, which the
 filter resistors take and the OTA ties to vdd. A size that the kit cannot model or draw
@@ -31,6 +33,10 @@ finger's ad, as, pd and ps from its drawn diffusions into its schematic.
 A MIM array's `--unit` is the side of one square unit (2 to 30 um), `--array` is columns x rows, and
 `--split` shares the units between one or two capacitors about the middle of the array. Units that the
 split cannot place there become dummies on the first and last rows, tied to `--rail`.
+
+A MOS capacitor puts every gate of a row of `--fingers` on `g` and every source, drain, dummy and the
+body on `b`. The body of a PMOS is its n-well, tied by its own taps, and that of an NMOS is the
+substrate.
 
 A poly resistor's `--dev` is one of the kit's fixed-width res_high_po and res_xhigh_po devices, and
 `--squares` sets its length, folded into `--segments` strips in series. A length that falls between grid
@@ -49,7 +55,7 @@ make          # build every layout and netlist from source, then run sign-off
 make test     # run every test (cargo test and pytest)
 make check-layout       # wiggen check on every primitive that make prims built
 make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
-make size-sweep         # every primitive at 378 sizes, DRC, LVS, LEF and extraction of each (19 minutes on two cores, not in CI)
+make size-sweep         # every primitive at 423 sizes, DRC, LVS, LEF and extraction of each (24 minutes on two cores, not in CI)
 make sizing             # sizing/ota_1v2.toml and doc/sizing.md from sizing/targets.toml and the tables
 make ota                # the OTA's schematic netlists from the sizing file, in build/ota
 make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive tables (4 ngspice runs at once)
