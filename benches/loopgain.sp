@@ -17,6 +17,7 @@ Cloadn outn vss 1p
 Vprobe_dmp inp feedn dc 0 ac 0.5
 Vprobe_dmn inn feedp dc 0 ac 0.5 180
 Vprobe_cm cmi cmo dc 0 ac 0
+Iprobe_cm 0 cmi dc 0 ac 0
 Vprobe_osp fip a2p dc 0 ac 0
 Vprobe_osn fin a2n dc 0 ac 0 180
 
@@ -65,7 +66,20 @@ alter @eshiftp[gain] = 0
 alter @eshiftn[gain] = 0
 alter @vprobe_cm[acmag] = 1
 ac dec 100 10m 1g
-let loop = -v(cmo) / v(cmi)
+let voltage_ratio = -v(cmo) / v(cmi)
+set voltage_plot = $curplot
+
+* cmi drives the load gates, whose capacitance falls below cmo's diode impedance within a decade of
+* the crossover, so the voltage ratio alone reads high there. A second sweep injects a current at
+* cmi, and Middlebrook's combination of the two ratios gives the loop gain.
+alter @vprobe_cm[acmag] = 0
+alter @iprobe_cm[acmag] = 1
+ac dec 100 10m 1g
+* With Ti = -iy / ix, iy into the driver and ix = 1 - iy into the gates, T = (Tv Ti - 1) / (Tv + Ti + 2)
+* is written over ix, so that a driver of zero impedance (ix = 0) gives T = Tv without a division by 0.
+let into_driver = i(vprobe_cm)
+let voltage_ratio = {$voltage_plot}.voltage_ratio
+let loop = (into_driver - 1 - voltage_ratio * into_driver) / ((voltage_ratio + 2) * (1 - into_driver) - into_driver)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
 let loop_last = loop_mag[length(loop_mag) - 1]
@@ -81,7 +95,7 @@ else
 end
 
 * OFFSET LOOP
-alter @vprobe_cm[acmag] = 0
+alter @iprobe_cm[acmag] = 0
 alter @vprobe_osp[acmag] = 0.5
 alter @vprobe_osn[acmag] = 0.5
 ac dec 100 10m 1g

@@ -431,13 +431,13 @@ row is met after extraction.
      - A2's folded outputs sit at its sinks' gate-source voltage (0.635 V at tt), below the gm2 gate
        ceiling of the sizing, and the CMFB amplifier folds into diode loads at the first-stage loads'
        density, so cmo sits at their gate voltage.
-     - op at three corners (``supply_current``, ``output_cm``). ``os_pm_deg`` 61.6, 70.0 and 65.5°
-       and ``cm_pm_deg`` 84.8, 84.1 and 85.7° at tt, ss and ff.
+     - op at three corners (``supply_current``, ``output_cm``). ``os_pm_deg`` 62.5, 70.4 and 66.2°
+       and ``cm_pm_deg`` 92.2, 91.5 and 93.1° at tt, ss and ff.
    * - 5, sweep from 10 mHz
      - The ac and loopgain decks sweep from 10 mHz. A measure without its crossing prints an error
        line, which voids the run.
      - ``tests/test_ota_benches.py``: a stand-in without an offset loop has no lower corner, and its
-       ac run prints no ``xi1_hz``. ``xi1_hz`` on the schematic reads 362, 257 and 324 Hz.
+       ac run prints no ``xi1_hz``. ``xi1_hz`` on the schematic reads 367, 262 and 329 Hz.
    * - 6, sign of each loop
      - The loopgain deck takes each loop gain's sign at 10 mHz, prints −180 for a loop that is not
        negative there, and unwraps the phase from there.
@@ -446,7 +446,7 @@ row is met after extraction.
        fail ``offset_loop_phase_margin`` and ``cm_phase_margin``.
    * - 9, GBW at the passive corners
      - GBW is set by gm1/Cc, with gm1 from a PTAT bias on res_high_po.
-     - ``ugf_mhz`` 13.9, 14.4 and 14.4 MHz at the three corners. ss with resistors and capacitors high
+     - ``ugf_mhz`` 14.1, 14.6 and 14.6 MHz at the three corners. ss with resistors and capacitors high
        is a study run outside CI, and its figures are in the notes of the step.
    * - 12, gm1 and its bias
      - Every tail and current source is a whole number of the bias mirror's or the core's own two-finger
@@ -455,8 +455,8 @@ row is met after extraction.
      - ``tests/test_ota_compare.py``: GBW from ac against gm1/(2π·Cc) from the op point (15%).
        ``ugf`` at three corners.
    * - 14, supply current from below
-     - The project's row ``supply_floor`` holds ``op.idd_ua`` to at least half the sizing's 79.7 µA.
-     - op: 75.9, 90.6 and 68.0 µA. ``tests/test_ota_compare.py`` holds the op figure at tt to the
+     - The project's row ``supply_floor`` holds ``op.idd_ua`` to at least half the sizing's 80.2 µA.
+     - op: 77.2, 92.2 and 69.1 µA. ``tests/test_ota_compare.py`` holds the op figure at tt to the
        sizing's sum of branch currents within 10%.
    * - 19, gmin
      - ``signoff/fdsfi_ota.toml`` sets gmin to 1e-15 S in its ``[spice]`` options, and every deck of
@@ -476,7 +476,7 @@ pair carries its body effect across the degeneration, which the sizing now count
 factor of its table. The input pair works at about 0.27 V of drain-source voltage, so its gds comes
 from a sweep at 0.3 V. The replicas of R1, R2 and A2's sense sat on a level branch 16 mV above A2's
 output, which put R1 at 1.6 times its value, so the level branch is now a copy of one side of A2's
-fold. After these changes ξ1 at tt reads 362 Hz against the sizing's 300 Hz.
+fold. After these changes ξ1 at tt reads 367 Hz against the sizing's 300 Hz.
 
 Cases from a second review of the plan
 --------------------------------------

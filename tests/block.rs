@@ -273,3 +273,9 @@ fn width_off_grid() {
     let w = place(&mut table, "devices.tail.w").0["w"].as_float().unwrap();
     refused("off-grid-tail", &with("devices.tail.w", Value::Float(w - 0.002)), "off the 5 nm grid");
 }
+
+#[test]
+fn kind_against_topology() {
+    refused("nmos-tail", &with("devices.tail.kind", Value::String("nfet_01v8_lvt".into())), "devices.tail.kind");
+    refused("lvt-a2-pair", &with("devices.a2_pair.kind", Value::String("nfet_01v8_lvt".into())), "not a native kind");
+}

@@ -437,8 +437,6 @@ def test_gbw_against_gm1_over_cc(gain_run, sizing):
     assert gbw_agrees(gain_run["unity_hz"], gain_run["gm1"], cc), (gain_run, cc)
 
 
-@pytest.mark.xfail(strict=True, reason="the AC run puts the lower corner at 132 Hz against the ladder's 300 Hz at tt, "
-                                      "a factor of 2.28")
 def test_xi1_against_ladder(gain_run):
     ladder = report_value(REPORT.read_text(), "Offset loop", "tt", "ξ1 (Hz)")
     print(f"lower corner {gain_run['corner_hz']:.4g} Hz, ladder estimate {ladder:.4g} Hz")

@@ -2,8 +2,8 @@ use super::sizing::{CapacitorSize, DeviceSize, PseudoSize, ResistorSize, Sizing}
 use super::{Instance, Library, Schematic};
 use crate::geometry::{um_to_nm, GRID};
 use crate::prim::mirror::Mirror;
-use crate::prim::{Centroid, DiffPair, MimArray, PolyRes, PseudoRes, RingTap, WellTie};
-use crate::tech::device::{by_name, AnyMos};
+use crate::prim::{Centroid, DiffPair, MimArray, MosCap, PolyRes, PseudoRes, RingTap, WellTie};
+use crate::tech::device::{by_name, AnyMos, Polarity, Threshold};
 
 pub const OTA_PORTS: &[&str] =
     &["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "cmo", "cmi", "a2p", "a2n", "fip", "fin"];
@@ -12,9 +12,11 @@ pub const BIAS_PORTS: &[&str] = &["vdd", "vss", "pb", "nb", "su", "ir1", "ir2", 
 
 /// Longest segment of a poly resistor, so that long bodies fold.
 const SEGMENT_UM: f64 = 100.0;
-/// MOS capacitor cell: pfet_01v8_lvt fingers of 10 um by 10 um, in rows of these many fingers.
+/// MOS capacitor cells: pfet_01v8_lvt fingers of 10 um by 10 um, 16 to a C1 cell with one dummy at each
+/// end, and 4 to a cell of A2's input pair with two.
 const MOSCAP_FINGER_UM: f64 = 10.0;
-const MOSCAP_FINGERS: &[usize] = &[16, 4];
+const C1_CELL: (usize, usize) = (16, 1);
+const A2_CELL: (usize, usize) = (4, 2);
 /// Start-up devices of the bias cell, which the sizing does not size: the pull-up of the start-up node, the
 /// injector that starts the core, and each gate line's release switch.
 const PULLUP: (&str, f64, f64) = ("pfet_01v8", 0.42, 8.0);
@@ -35,8 +37,53 @@ struct Builder<'a> {
     library: Library,
 }
 
+/// Devices of the topology that are PMOS; every other one is NMOS.
+const PMOS: &[&str] = &[
+    "input_pair",
+    "tail",
+    "gm2",
+    "gm2_tail",
+    "source",
+    "cmfb_source",
+    "cmfb_cascode",
+    "a2_source",
+    "a2_cascode",
+    "bias_mirror",
+    "cmfb_cascode_bias",
+    "a2_cascode_bias",
+    "source_bias",
+    "level_source",
+    "level_cascode",
+    "divider_source",
+    "divider_p",
+];
+/// Devices whose gates sit at vdd/2 or above their sources' headroom, which only the native kind takes.
+const NATIVE: &[&str] = &["cmfb_pair", "a2_pair"];
+
+/// Each device's kind must have the polarity that its place in the topology needs.
+fn check_kinds(sizing: &Sizing) -> Result<(), String> {
+    for (name, device) in &sizing.devices {
+        let kind = by_name(&device.kind).map_err(|err| format!("sizing: devices.{name}.kind: {err}"))?;
+        let polarity = if PMOS.contains(&name.as_str()) { Polarity::P } else { Polarity::N };
+        if kind.polarity != polarity {
+            return Err(format!(
+                "sizing: devices.{name}.kind: {} is {:?}-channel, and the block needs {:?} there",
+                kind.name, kind.polarity, polarity
+            ));
+        }
+        if NATIVE.contains(&name.as_str()) && kind.threshold != Threshold::Native {
+            return Err(format!(
+                "sizing: devices.{name}.kind: {} is not a native kind, which the block needs there",
+                kind.name
+            ));
+        }
+    }
+    Ok(())
+}
+
 /// Builds beta_bias, fdsfi_ota and fdsfi_ota_twin from a sizing file.
 pub fn build(sizing: &Sizing) -> Result<Library, String> {
+    check_kinds(sizing)?;
     let mut builder = Builder { sizing, library: Library::default() };
     let bias = builder.beta_bias()?;
     builder.library.blocks.insert(bias.name.clone(), bias);
@@ -137,7 +184,10 @@ impl<'a> Builder<'a> {
     /// A MIM array of two equal capacitors of `units` square units each.
     fn mim(&mut self, cell: &str, capacitor: &CapacitorSize, units: usize) -> Result<String, String> {
         if capacitor.kind != "mim" {
-            return Err(format!("{cell}: the block draws this capacitor as MIM, the sizing asks for {}", capacitor.kind));
+            return Err(format!(
+                "{cell}: the block draws this capacitor as MIM, the sizing asks for {}",
+                capacitor.kind
+            ));
         }
         let side = (capacitor.area_um2 / units as f64).sqrt();
         let (columns, rows) = match units {
@@ -154,33 +204,37 @@ impl<'a> Builder<'a> {
         self.library.add_cell(built)
     }
 
-    /// A MOS gate capacitor of about `area` um2 of gate, as repeated cells. Returns each cell and its count.
-    fn moscap(&mut self, cell: &str, capacitor: &CapacitorSize) -> Result<Vec<(String, usize)>, String> {
+    /// A MOS gate capacitor of about the sizing's gate area, as repeated cells of `fingers` fingers each.
+    /// Returns the cell and its count.
+    fn moscap(
+        &mut self,
+        cell: &str,
+        capacitor: &CapacitorSize,
+        fingers: usize,
+        dummies: usize,
+    ) -> Result<(String, usize), String> {
         if capacitor.kind != "moscap" {
-            return Err(format!("{cell}: the block draws this capacitor as a MOS gate, the sizing asks for {}", capacitor.kind));
+            return Err(format!(
+                "{cell}: the block draws this capacitor as a MOS gate, the sizing asks for {}",
+                capacitor.kind
+            ));
         }
-        let finger = MOSCAP_FINGER_UM * MOSCAP_FINGER_UM;
-        let mut left = (capacitor.area_um2 / finger).round() as usize;
-        let mut cells = Vec::new();
-        for &fingers in MOSCAP_FINGERS {
-            let count = left / fingers;
-            if count == 0 {
-                continue;
-            }
-            left -= count * fingers;
-            let name = format!("{cell}_{fingers}");
-            let built = Mirror::new(AnyMos(by_name("pfet_01v8_lvt")?), nm(MOSCAP_FINGER_UM, "W")?, nm(MOSCAP_FINGER_UM, "L")?)
-                .ratio(&[fingers / 2])
-                .dummies(0)
-                .name(&name)
-                .build()
-                .map_err(|err| format!("{name}: {err}"))?;
-            cells.push((self.library.add_cell(built)?, count));
+        let per_cell = MOSCAP_FINGER_UM * MOSCAP_FINGER_UM * fingers as f64;
+        let count = (capacitor.area_um2 / per_cell).round() as usize;
+        if count == 0 {
+            return Err(format!(
+                "{cell}: {} um2 is below half of one MOS capacitor cell ({per_cell} um2)",
+                capacitor.area_um2
+            ));
         }
-        if cells.is_empty() {
-            return Err(format!("{cell}: {} um2 is below the least MOS capacitor cell", capacitor.area_um2));
-        }
-        Ok(cells)
+        let side = nm(MOSCAP_FINGER_UM, "W")?;
+        let built = MosCap::new(AnyMos(by_name("pfet_01v8_lvt")?), side, side)
+            .fingers(fingers)
+            .dummies(dummies)
+            .name(cell)
+            .build()
+            .map_err(|err| format!("{cell}: {err}"))?;
+        Ok((self.library.add_cell(built)?, count))
     }
 
     fn pseudo(&mut self, cell: &str, group: &PseudoSize, series: usize) -> Result<String, String> {
@@ -218,7 +272,11 @@ impl<'a> Builder<'a> {
         x.push(lib.instance("core", &core, &[("d1", "nb"), ("g", "nb"), ("s", "vss"), ("bulk", "vss")])?);
         x.push(lib.instance("wide", &wide, &[("d1", "pb"), ("g", "nb"), ("s", "rb"), ("bulk", "vss")])?);
         x.push(lib.instance("rbias", &resistor, &[("r0", "rb"), ("r1", "vss"), ("vss", "vss")])?);
-        x.push(lib.instance("mirror", &mirror, &[("d1", "pb"), ("d2", "nb"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "mirror",
+            &mirror,
+            &[("d1", "pb"), ("d2", "nb"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")],
+        )?);
 
         // START-UP
         // While the core is off, nb sits at vss and the pull-up holds su high, which lets the injector pull pb
@@ -245,12 +303,29 @@ impl<'a> Builder<'a> {
         }
         let lib = &self.library;
         x.push(lib.instance("feed", &feed, &[("d1", "dv1"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")])?);
-        x.push(lib.instance("div1", &stages[0], &[("d1", "dv1"), ("d2", "dv2"), ("g", "dv1"), ("s", "vss"), ("bulk", "vss")])?);
-        x.push(lib.instance("div2", &stages[1], &[("d1", "dv2"), ("d2", "dv3"), ("g", "dv2"), ("s", "vdd"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "div1",
+            &stages[0],
+            &[("d1", "dv1"), ("d2", "dv2"), ("g", "dv1"), ("s", "vss"), ("bulk", "vss")],
+        )?);
+        x.push(lib.instance(
+            "div2",
+            &stages[1],
+            &[("d1", "dv2"), ("d2", "dv3"), ("g", "dv2"), ("s", "vdd"), ("bulk", "vdd")],
+        )?);
         x.push(lib.instance(
             "div3",
             &stages[2],
-            &[("d1", "dv3"), ("d2", "ir1"), ("d3", "ir2"), ("d4", "icms"), ("d5", "ia2s"), ("g", "dv3"), ("s", "vss"), ("bulk", "vss")],
+            &[
+                ("d1", "dv3"),
+                ("d2", "ir1"),
+                ("d3", "ir2"),
+                ("d4", "icms"),
+                ("d5", "ia2s"),
+                ("g", "dv3"),
+                ("s", "vss"),
+                ("bulk", "vss"),
+            ],
         )?);
 
         Ok(Schematic {
@@ -299,20 +374,42 @@ impl<'a> Builder<'a> {
         let level = self.single("ota_level", "level", 1)?;
         let r_well = self.polyres("ota_well_res", &sizing.resistors["well"])?;
         let lib = &self.library;
-        for (name, cell, drain) in
-            [("srcsink", &source_sink, "vsrc"), ("ccsink", &cmfb_cascode_sink, "vcc"), ("casink", &a2_cascode_sink, "vca")]
-        {
+        for (name, cell, drain) in [
+            ("srcsink", &source_sink, "vsrc"),
+            ("ccsink", &cmfb_cascode_sink, "vcc"),
+            ("casink", &a2_cascode_sink, "vca"),
+        ] {
             x.push(lib.instance(name, cell, &[("d1", drain), ("g", "nb"), ("s", "vss"), ("bulk", "vss")])?);
         }
-        x.push(lib.instance("srcbias", &source_bias, &[("d1", "vsrc"), ("g", "vsrc"), ("s", "vdd"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "srcbias",
+            &source_bias,
+            &[("d1", "vsrc"), ("g", "vsrc"), ("s", "vdd"), ("bulk", "vdd")],
+        )?);
         x.push(lib.instance("rcc", &r_cmfb, &[("r0", "vdd"), ("r1", "xcc"), ("vss", "vss")])?);
-        x.push(lib.instance("cccbias", &cmfb_cascode_bias, &[("d1", "vcc"), ("g", "vcc"), ("s", "xcc"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "cccbias",
+            &cmfb_cascode_bias,
+            &[("d1", "vcc"), ("g", "vcc"), ("s", "xcc"), ("bulk", "vdd")],
+        )?);
         x.push(lib.instance("rca", &r_a2, &[("r0", "vdd"), ("r1", "xca"), ("vss", "vss")])?);
-        x.push(lib.instance("cacbias", &a2_cascode_bias, &[("d1", "vca"), ("g", "vca"), ("s", "xca"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "cacbias",
+            &a2_cascode_bias,
+            &[("d1", "vca"), ("g", "vca"), ("s", "xca"), ("bulk", "vdd")],
+        )?);
         // The level branch copies one side of A2's fold, so the diode sits at A2's output level.
-        x.push(lib.instance("lvlsrc", &level_source, &[("d1", "lfold"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "lvlsrc",
+            &level_source,
+            &[("d1", "lfold"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")],
+        )?);
         x.push(lib.instance("lvltail", &level_tail, &[("d1", "lfold"), ("g", "nb"), ("s", "vss"), ("bulk", "vss")])?);
-        x.push(lib.instance("lvlcas", &level_cascode, &[("d1", well), ("g", "vca"), ("s", "lfold"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "lvlcas",
+            &level_cascode,
+            &[("d1", well), ("g", "vca"), ("s", "lfold"), ("bulk", "vdd")],
+        )?);
         x.push(lib.instance("rwell", &r_well, &[("r0", well), ("r1", "lvl"), ("vss", "vss")])?);
         x.push(lib.instance("lvl", &level, &[("d1", "lvl"), ("g", "lvl"), ("s", "vss"), ("bulk", "vss")])?);
 
@@ -327,7 +424,11 @@ impl<'a> Builder<'a> {
             &pair,
             &[("da", "xa"), ("db", "xb"), ("ga", "inp"), ("gb", "inn"), ("s", "ps"), ("bulk", "ps")],
         )?);
-        x.push(lib.instance("load", &loads, &[("d1", "xa"), ("d2", "xb"), ("g", "cmi"), ("s", "vss"), ("bulk", "vss")])?);
+        x.push(lib.instance(
+            "load",
+            &loads,
+            &[("d1", "xa"), ("d2", "xb"), ("g", "cmi"), ("s", "vss"), ("bulk", "vss")],
+        )?);
 
         // SECOND STAGE AND COMPENSATION
         let drivers = self.pair("ota_driver", "driver", None)?;
@@ -340,7 +441,11 @@ impl<'a> Builder<'a> {
             &drivers,
             &[("da", "outp"), ("db", "outn"), ("ga", "xa"), ("gb", "xb"), ("s", "vss"), ("bulk", "vss")],
         )?);
-        x.push(lib.instance("source", &sources, &[("d1", "outp"), ("d2", "outn"), ("g", "vsrc"), ("s", "vdd"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "source",
+            &sources,
+            &[("d1", "outp"), ("d2", "outn"), ("g", "vsrc"), ("s", "vdd"), ("bulk", "vdd")],
+        )?);
         // The bottom plates, which carry the larger parasitic, sit on the outputs.
         x.push(lib.instance("cc", &miller, &[("top1", "nzp"), ("bot1", "outp"), ("top2", "nzn"), ("bot2", "outn")])?);
         x.push(lib.instance("rzp", &nulling, &[("r0", "nzp"), ("r1", "xa"), ("vss", "vss")])?);
@@ -362,14 +467,22 @@ impl<'a> Builder<'a> {
         for (name, output) in [("senp", "outp"), ("senn", "outn")] {
             x.push(lib.instance(name, &sense, &[("a", output), ("b", "cms"), ("g", "gcms"), ("well", sense_well)])?);
         }
-        x.push(lib.instance("bridge", &bridges, &[("top1", "cms"), ("bot1", "outp"), ("top2", "cms"), ("bot2", "outn")])?);
+        x.push(lib.instance(
+            "bridge",
+            &bridges,
+            &[("top1", "cms"), ("bot1", "outp"), ("top2", "cms"), ("bot2", "outn")],
+        )?);
         x.push(lib.instance(
             "cmpair",
             &cm_pair,
             &[("da", "cfa"), ("db", "cfb"), ("ga", "cms"), ("gb", "vcm"), ("s", "cts"), ("bulk", "vss")],
         )?);
         x.push(lib.instance("cmtail", &cm_tail, &[("d1", "cts"), ("g", "nb"), ("s", "vss"), ("bulk", "vss")])?);
-        x.push(lib.instance("cmsrc", &cm_sources, &[("d1", "cfa"), ("d2", "cfb"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "cmsrc",
+            &cm_sources,
+            &[("d1", "cfa"), ("d2", "cfb"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")],
+        )?);
         x.push(lib.instance("cmcasa", &cm_cascode, &[("d1", "cmo"), ("g", "vcc"), ("s", "cfa"), ("bulk", "vdd")])?);
         x.push(lib.instance("cmcasb", &cm_cascode, &[("d1", "cdb"), ("g", "vcc"), ("s", "cfb"), ("bulk", "vdd")])?);
         x.push(lib.instance(
@@ -410,9 +523,11 @@ impl<'a> Builder<'a> {
         let a2_unit = self.pseudo("ota_a2_sense_unit", a2_group, 1)?;
         let release = self.row("ota_release", RELEASE.0, RELEASE.1, RELEASE.2, &[1])?;
         let lib = &self.library;
-        for (prefix, unit, gate, group) in
-            [("repr1", &r1_unit, "gr1", r1_group), ("repr2", &r2_unit, "gr2", r2_group), ("repa2", &a2_unit, "ga2s", a2_group)]
-        {
+        for (prefix, unit, gate, group) in [
+            ("repr1", &r1_unit, "gr1", r1_group),
+            ("repr2", &r2_unit, "gr2", r2_group),
+            ("repa2", &a2_unit, "ga2s", a2_group),
+        ] {
             for index in 0..group.replica_units {
                 x.push(lib.instance(
                     &format!("{prefix}_{}", index + 1),
@@ -448,7 +563,8 @@ impl<'a> Builder<'a> {
         // A2
         // The pair's drain on the outp side folds into a2n: A2 is non-inverting from outp - outn to a2p - a2n.
         let r_in = self.polyres("ota_a2_input_res", &sizing.resistors["a2_input"])?;
-        let c_in = self.moscap("ota_a2_input_cap", &sizing.capacitors["a2_input"])?;
+        let (c_in, c_in_count) =
+            self.moscap("ota_a2_input_cap", &sizing.capacitors["a2_input"], A2_CELL.0, A2_CELL.1)?;
         let a2_pair = self.single("ota_a2_pair", "a2_pair", 2)?;
         let a2_tails = self.devices("ota_a2_tail", "a2_tail")?;
         let a2_sources = self.devices("ota_a2_source", "a2_source")?;
@@ -461,28 +577,38 @@ impl<'a> Builder<'a> {
         let lib = &self.library;
         for (side, output, input) in [("p", "outp", "a2ip"), ("n", "outn", "a2in")] {
             x.push(lib.instance(&format!("rin{side}"), &r_in, &[("r0", output), ("r1", input), ("vss", "vss")])?);
-            for (cell, count) in &c_in {
-                for index in 0..*count {
-                    x.push(lib.instance(
-                        &format!("cin{side}_{cell}_{}", index + 1),
-                        cell,
-                        &[("d1", "vdd"), ("g", input), ("s", "vdd"), ("bulk", "vdd")],
-                    )?);
-                }
+            for index in 0..c_in_count {
+                x.push(lib.instance(&format!("cin{side}_{}", index + 1), &c_in, &[("g", input), ("b", "vdd")])?);
             }
         }
         x.push(lib.instance("a2pa", &a2_pair, &[("d1", "afa"), ("g", "a2ip"), ("s", "asa"), ("bulk", "vss")])?);
         x.push(lib.instance("a2pb", &a2_pair, &[("d1", "afb"), ("g", "a2in"), ("s", "asb"), ("bulk", "vss")])?);
         x.push(lib.instance("rdeg", &r_degeneration, &[("r0", "asa"), ("r1", "asb"), ("vss", "vss")])?);
-        x.push(lib.instance("a2tail", &a2_tails, &[("d1", "asa"), ("d2", "asb"), ("g", "nb"), ("s", "vss"), ("bulk", "vss")])?);
-        x.push(lib.instance("a2src", &a2_sources, &[("d1", "afa"), ("d2", "afb"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")])?);
+        x.push(lib.instance(
+            "a2tail",
+            &a2_tails,
+            &[("d1", "asa"), ("d2", "asb"), ("g", "nb"), ("s", "vss"), ("bulk", "vss")],
+        )?);
+        x.push(lib.instance(
+            "a2src",
+            &a2_sources,
+            &[("d1", "afa"), ("d2", "afb"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")],
+        )?);
         x.push(lib.instance("a2casa", &a2_cascode, &[("d1", "a2n"), ("g", "vca"), ("s", "afa"), ("bulk", "vdd")])?);
         x.push(lib.instance("a2casb", &a2_cascode, &[("d1", "a2p"), ("g", "vca"), ("s", "afb"), ("bulk", "vdd")])?);
-        x.push(lib.instance("a2sink", &a2_sinks, &[("d1", "a2p"), ("d2", "a2n"), ("g", "a2cm"), ("s", "vss"), ("bulk", "vss")])?);
+        x.push(lib.instance(
+            "a2sink",
+            &a2_sinks,
+            &[("d1", "a2p"), ("d2", "a2n"), ("g", "a2cm"), ("s", "vss"), ("bulk", "vss")],
+        )?);
         x.push(lib.instance("rout", &r_output, &[("r0", "a2p"), ("r1", "a2n"), ("vss", "vss")])?);
         let sense_well = self.well_net(a2_group)?;
         for (name, output) in [("a2senp", "a2p"), ("a2senn", "a2n")] {
-            x.push(lib.instance(name, &a2_sense, &[("a", output), ("b", "a2cm"), ("g", "ga2s"), ("well", sense_well)])?);
+            x.push(lib.instance(
+                name,
+                &a2_sense,
+                &[("a", output), ("b", "a2cm"), ("g", "ga2s"), ("well", sense_well)],
+            )?);
         }
 
         // FILTERS F1 AND F2
@@ -490,21 +616,23 @@ impl<'a> Builder<'a> {
         let r2_group = self.group("r2");
         let r1 = self.pseudo("ota_r1", r1_group, r1_group.series)?;
         let r2 = self.pseudo("ota_r2", r2_group, r2_group.series)?;
-        let c1 = self.moscap("ota_c1", &sizing.capacitors["c1"])?;
+        let (c1, c1_count) = self.moscap("ota_c1", &sizing.capacitors["c1"], C1_CELL.0, C1_CELL.1)?;
         let c2 = self.mim("ota_c2", &sizing.capacitors["c2"], 2)?;
         let lib = &self.library;
         for (side, input, node, gate) in [("p", "fip", "f1p", "gp"), ("n", "fin", "f1n", "gn")] {
-            x.push(lib.instance(&format!("r1{side}"), &r1, &[("a", input), ("b", node), ("g", "gr1"), ("well", well)])?);
-            for (cell, count) in &c1 {
-                for index in 0..*count {
-                    x.push(lib.instance(
-                        &format!("c1{side}_{cell}_{}", index + 1),
-                        cell,
-                        &[("d1", "vdd"), ("g", node), ("s", "vdd"), ("bulk", "vdd")],
-                    )?);
-                }
+            x.push(lib.instance(
+                &format!("r1{side}"),
+                &r1,
+                &[("a", input), ("b", node), ("g", "gr1"), ("well", well)],
+            )?);
+            for index in 0..c1_count {
+                x.push(lib.instance(&format!("c1{side}_{}", index + 1), &c1, &[("g", node), ("b", "vdd")])?);
             }
-            x.push(lib.instance(&format!("r2{side}"), &r2, &[("a", node), ("b", gate), ("g", "gr2"), ("well", well)])?);
+            x.push(lib.instance(
+                &format!("r2{side}"),
+                &r2,
+                &[("a", node), ("b", gate), ("g", "gr2"), ("well", well)],
+            )?);
         }
         x.push(lib.instance("c2", &c2, &[("top1", "gp"), ("bot1", "vdd"), ("top2", "gn"), ("bot2", "vdd")])?);
         Ok(x)

@@ -72,7 +72,10 @@ impl Library {
         let nets = ports
             .iter()
             .map(|port| {
-                given.get(port.as_str()).map(|net| net.to_string()).ok_or_else(|| format!("{name}: port {port} of {cell} is left open"))
+                given
+                    .get(port.as_str())
+                    .map(|net| net.to_string())
+                    .ok_or_else(|| format!("{name}: port {port} of {cell} is left open"))
             })
             .collect::<Result<Vec<_>, _>>()?;
         Ok(Instance { name: name.to_string(), cell: cell.to_string(), nets })

@@ -51,10 +51,40 @@ pub struct Sizing {
 }
 
 pub const DEVICES: &[&str] = &[
-    "input_pair", "tail", "gm2", "gm2_tail", "load", "driver", "source", "cmfb_pair", "cmfb_tail", "cmfb_source",
-    "cmfb_cascode", "cmfb_mirror", "a2_pair", "a2_tail", "a2_source", "a2_cascode", "a2_sink", "bias_core",
-    "bias_core_k", "bias_mirror", "cmfb_cascode_bias", "cmfb_cascode_sink", "a2_cascode_bias", "a2_cascode_sink",
-    "source_bias", "source_sink", "level_source", "level_tail", "level_cascode", "level", "divider_source", "divider_n1", "divider_p", "divider_n2",
+    "input_pair",
+    "tail",
+    "gm2",
+    "gm2_tail",
+    "load",
+    "driver",
+    "source",
+    "cmfb_pair",
+    "cmfb_tail",
+    "cmfb_source",
+    "cmfb_cascode",
+    "cmfb_mirror",
+    "a2_pair",
+    "a2_tail",
+    "a2_source",
+    "a2_cascode",
+    "a2_sink",
+    "bias_core",
+    "bias_core_k",
+    "bias_mirror",
+    "cmfb_cascode_bias",
+    "cmfb_cascode_sink",
+    "a2_cascode_bias",
+    "a2_cascode_sink",
+    "source_bias",
+    "source_sink",
+    "level_source",
+    "level_tail",
+    "level_cascode",
+    "level",
+    "divider_source",
+    "divider_n1",
+    "divider_p",
+    "divider_n2",
 ];
 pub const RESISTORS: &[&str] =
     &["nulling", "bias", "a2_degeneration", "a2_output", "a2_input", "cmfb_cascode", "a2_cascode", "well"];
@@ -91,7 +121,11 @@ impl Sizing {
             let entry = Entry::of(&table, "resistors", name)?;
             sizing.resistors.insert(
                 name.into(),
-                ResistorSize { kind: entry.text("kind")?, squares: entry.positive("squares")?, count: entry.count("count")? },
+                ResistorSize {
+                    kind: entry.text("kind")?,
+                    squares: entry.positive("squares")?,
+                    count: entry.count("count")?,
+                },
             );
         }
         for &name in CAPACITORS {
