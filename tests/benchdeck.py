@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -48,3 +49,23 @@ def make_figures(target, **variables):
     args = ["make", "-s", target, *(f"{name}={value}" for name, value in variables.items())]
     done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=600)
     return done.returncode, {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+def figures(text, *names):
+    """The value printed for each name by a run that printed no error; anything else raises ValueError."""
+    errors = re.findall(r"(?m)^Error.*$", text)
+    if errors:
+        raise ValueError(f"the run failed: {errors[0]}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", text)
+        if len(found) != 1:
+            raise ValueError(f"{name} printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise ValueError(f"{name} = {found[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {found[0]} is not finite")
+        values[name] = value
+    return values

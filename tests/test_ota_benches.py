@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benchdeck import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "benches" / "fdsfi_ota.spice"
@@ -133,23 +135,6 @@ def run(bench, folder, cells):
     (folder / "bench.sp").write_text("\n".join([title, f".param vdd={VDD}", ".options gmin=1e-15", cells, *rest]))
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     return done.stdout + done.stderr
-
-
-def figures(text, *names):
-    """The value printed for each name, from a run that printed no error; anything else raises ValueError."""
-    errors = re.findall(r"(?m)^Error.*$", text)
-    if errors:
-        raise ValueError(f"the run failed: {errors[0]}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{name} = (.*)$", text)
-        if len(found) != 1:
-            raise ValueError(f"{name} printed {len(found)} times")
-        value = float(found[0])
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {found[0]} is not finite")
-        values[name] = value
-    return values
 
 
 def refused(text, name):

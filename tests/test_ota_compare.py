@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from benchdeck import build_netlist
+from benchdeck import build_netlist, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "ota_1v2.toml"
@@ -70,26 +70,6 @@ def report_value(text, section, row, column):
                 return positive(number, f"{section}: row {row}, column {column}")
         raise ValueError(f"{section}: the table of column {column} has no row {row}")
     raise ValueError(f"{section}: no table has a column {column}")
-
-
-def figures(text, *names):
-    """The value printed for each name by a run that printed no error; anything else raises ValueError."""
-    errors = re.findall(r"(?m)^Error.*$", text)
-    if errors:
-        raise ValueError(f"the run failed: {errors[0]}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", text)
-        if len(found) != 1:
-            raise ValueError(f"{name} printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} = {found[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {found[0]} is not finite")
-        values[name] = value
-    return values
 
 
 # COMPARISONS
