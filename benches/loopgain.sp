@@ -75,11 +75,12 @@ set voltage_plot = $curplot
 alter @vprobe_cm[acmag] = 0
 alter @iprobe_cm[acmag] = 1
 ac dec 100 10m 1g
-* With Ti = -iy / ix, iy into the driver and ix = 1 - iy into the gates, T = (Tv Ti - 1) / (Tv + Ti + 2)
-* is written over ix, so that a driver of zero impedance (ix = 0) gives T = Tv without a division by 0.
+* The probe's current d flows from cmi into the driver, so the driver gives -d to the node and the
+* gates take 1 - d, and Ti = d / (1 - d). T = (Tv Ti - 1) / (Tv + Ti + 2) is written over 1 - d, so
+* that a driver of zero impedance (d = 1) gives T = Tv without a division by 0.
 let into_driver = i(vprobe_cm)
 let voltage_ratio = {$voltage_plot}.voltage_ratio
-let loop = (into_driver - 1 - voltage_ratio * into_driver) / ((voltage_ratio + 2) * (1 - into_driver) - into_driver)
+let loop = (voltage_ratio * into_driver - 1 + into_driver) / ((voltage_ratio + 2) * (1 - into_driver) + into_driver)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
 let loop_last = loop_mag[length(loop_mag) - 1]

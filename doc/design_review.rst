@@ -432,7 +432,7 @@ row is met after extraction.
        ceiling of the sizing, and the CMFB amplifier folds into diode loads at the first-stage loads'
        density, so cmo sits at their gate voltage.
      - op at three corners (``supply_current``, ``output_cm``). ``os_pm_deg`` 62.5, 70.4 and 66.2°
-       and ``cm_pm_deg`` 92.2, 91.5 and 93.1° at tt, ss and ff.
+       and ``cm_pm_deg`` 72.4, 71.8 and 73.2° at tt, ss and ff.
    * - 5, sweep from 10 mHz
      - The ac and loopgain decks sweep from 10 mHz. A measure without its crossing prints an error
        line, which voids the run.

@@ -63,7 +63,7 @@ def responses(p):
     a2 = p["ga2"] * p["ra2"] / (1 + s * p["ra2"] * p["ca2"])
     filtered = 1 / (1 + s * p["rf"] * p["cf"])
     offset_loop = p["os_sign"] * a2 * filtered * p["gm2"] / p["gm1"] * forward
-    error = p["gme"] * p["re"] / (1 + s * p["re"] * p["ce"])
+    error = p["gme"] * p["re"] / (1 + s * p["re"] * (p["ce"] + p["ccmi"]))
     cmfb_loop = p["cm_sign"] * error * p["gml"] * first * p["gm6"] * second
     return forward / (1 + offset_loop), cmfb_loop, offset_loop
 
@@ -247,6 +247,14 @@ def test_positive_loop_prints_failing_margin(folder, sign, failing, passing):
 ])
 def test_unstable_loop_reads_negative_margin(folder, bench, name, changes):
     assert measured(bench, folder, [name], **changes)[name] < 0
+
+
+# A capacitance on cmi as large as the error amplifier's own loads its output once the loop is joined.
+# A voltage probe alone would miss it, since cmi then draws its current from the probe.
+def test_cmfb_loop_with_loaded_cmi(folder):
+    plain = measured("loopgain", folder, ["cm_pm_deg"])["cm_pm_deg"]
+    loaded = measured("loopgain", folder, ["cm_pm_deg"], ccmi="4p")["cm_pm_deg"]
+    assert loaded < plain - 5, (loaded, plain)
 
 
 # A loop that never reaches unity gain reads the failing margin, and leaves the other loops' figures

@@ -57,7 +57,7 @@ const PMOS: &[&str] = &[
     "divider_source",
     "divider_p",
 ];
-/// Devices whose gates sit at vdd/2 or above their sources' headroom, which only the native kind takes.
+/// Devices whose gates sit near vdd/2, where only the native kind leaves their stacks room.
 const NATIVE: &[&str] = &["cmfb_pair", "a2_pair"];
 
 /// Each device's kind must have the polarity that its place in the topology needs.

@@ -1,6 +1,6 @@
 .subckt fdsfi_ota vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin
 + params: idd=84u rn=10k cin=0 gm1=100u r1=1meg c1=16p gm6=2m r6=5k cx=0 natural=0.7
-+ gme=10u re=100k ce=0.8p gml=10u cm_sign=1
++ gme=10u re=100k ce=0.8p ccmi=0 gml=10u cm_sign=1
 + ga2=10u ra2=100k ca2=1.6n a2_level=0.5 rf=1g cf=50p gm2=10u os_sign=1
 + gcm=0 vin_ref=0.3 gps=0 vdd_ref=1.2
 
@@ -36,6 +36,7 @@ Bsense sense vss v = (v(outp) + v(outn)) / 2
 Gerror vss cmo vcm sense {cm_sign * gme}
 Rerror cmo vss {re} noisy=0
 Cerror cmo vss {ce}
+Ccmi cmi vss {ccmi}
 Gloadp d1p vss cmi vss {gml}
 Gloadn d1n vss cmi vss {gml}
 
