@@ -164,10 +164,15 @@ def snap_up(value):
     return math.ceil(round(value / GRID_UM, 6)) * GRID_UM
 
 
+def finger_of(kind, width, fingers):
+    """Width of one of `fingers` fingers for a total width (um), on the grid and at least the kind's least."""
+    return round(max(snap_up(width / fingers), limits.mos(kind).w_min / 1000), 3)
+
+
 def layout(name, kind, l_um, width, current, count, role):
     """Fingers of at most MAX_FINGER_UM, in pairs, for a total width (um); refused outside the kit's limits."""
     fingers = max(2, 2 * math.ceil(width / MAX_FINGER_UM / 2))
-    finger = round(max(snap_up(width / fingers), limits.mos(kind).w_min / 1000), 3)
+    finger = finger_of(kind, width, fingers)
     try:
         limits.mos(kind).check(finger, l_um)
     except limits.LimitError as error:
@@ -200,7 +205,7 @@ def size(targets, kit, hold_t0=True):
         """A device of REFERENCE_FINGERS fingers sized by its gm/ID, whose two-finger unit others repeat."""
         entry = spec[name]
         width = current / kit.density(entry["kind"], entry["l"], "tt", VDS_SATURATED, entry["gm_id"])
-        finger = round(max(snap_up(width / REFERENCE_FINGERS), limits.mos(entry["kind"]).w_min / 1000), 3)
+        finger = finger_of(entry["kind"], width, REFERENCE_FINGERS)
         devices[name] = Device(name, entry["kind"], entry["l"], finger, REFERENCE_FINGERS, current, count, role)
         return devices[name]
 
@@ -217,7 +222,7 @@ def size(targets, kit, hold_t0=True):
         bias_current = devices["bias_core"].current * 2 / devices["bias_core"].fingers
         units = max(1, round(current / bias_current))
         width = current / kit.density(entry["kind"], entry["l"], "tt", VDS_SATURATED, entry["gm_id"])
-        finger = round(max(snap_up(width / (2 * units)), limits.mos(entry["kind"]).w_min / 1000), 3)
+        finger = finger_of(entry["kind"], width, 2 * units)
         devices[name] = Device(name, entry["kind"], entry["l"], finger, 2 * units, current, 2, role)
         devices[f"{name}_bias"] = Device(f"{name}_bias", entry["kind"], entry["l"], finger, 2, current / units, 1,
                                          f"{what} cascode gate bias, diode")
@@ -281,7 +286,7 @@ def size(targets, kit, hold_t0=True):
     gm6 = kit.point(driver["kind"], driver["l"], "tt", VDS_SATURATED, devices["driver"].w, i6)["gm"]
     source = spec["source"]
     unit_width = source_unit / kit.density(source["kind"], source["l"], "tt", VDS_SATURATED, source["gm_id"])
-    finger = round(max(snap_up(unit_width / 2), limits.mos(source["kind"]).w_min / 1000), 3)
+    finger = finger_of(source["kind"], unit_width, 2)
     devices["source"] = Device("source", source["kind"], source["l"], finger, 2 * units, i6, 2,
                                "second-stage current source")
     devices["source_bias"] = Device("source_bias", source["kind"], source["l"], finger, 2, source_unit, 1,
@@ -530,13 +535,14 @@ def figures(design, kit, condition, quick=False):
     """Every figure of the block at one condition."""
     targets, values, devices = design.targets, design.values, design.devices
     amp, loop_t, passives, pseudo = (targets[key] for key in ("amplifier", "loop", "passives", "pseudores"))
-    currents = targets["currents"]
     process, vdd, temp, _ = CONDITIONS[condition]
     ut = thermal_voltage(temp)
     op = points(design, kit, condition)
     scale = scale_at(design, kit, condition)
     cap = capacitance_factor(kit, condition)
     out = {"condition": condition, "vdd": vdd, "temp": temp, "scale": scale}
+
+    level = a2_level(design, kit, condition)
 
     # amplifier
     gm1, gm6 = op["input_pair"]["gm"], op["driver"]["gm"]
@@ -550,7 +556,7 @@ def figures(design, kit, condition, quick=False):
     drain_source = {
         "input_pair": pair_vds,
         "load": first_drain,
-        "gm2": a2_level(design, kit, condition) + op["gm2"]["vgs"] - first_drain,
+        "gm2": level + op["gm2"]["vgs"] - first_drain,
         "driver": vdd / 2,
         "source": vdd / 2,
     }
@@ -569,7 +575,6 @@ def figures(design, kit, condition, quick=False):
     out["gm1"], out["gm6"] = gm1, gm6
 
     # filter with its leakage
-    level = a2_level(design, kit, condition)
     group_levels = {"r1": level, "r2": level, "cmfb_sense": vdd / 2, "a2_sense": level}
     units = {name: replica_unit(design, kit, name, condition, group_level)
              for name, group_level in group_levels.items()}

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchdeck import figures
+from benchdeck import figures, refused
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -137,11 +137,6 @@ def run(bench, folder, cells):
     return done.stdout + done.stderr
 
 
-def refused(text, name):
-    """True when the run printed an error and no value for `name`."""
-    return bool(re.search(r"(?m)^Error", text)) and not re.search(rf"(?m)^{name} = ", text)
-
-
 TOLERANCE = {
     "idd_ua": dict(rel=1e-3),
     "vocm_err_mv": dict(rel=0.01),
@@ -211,7 +206,7 @@ def test_ac_reads_mismatch_rejection(folder):
 
 def test_ac_without_lower_corner_fails(folder):
     text = run("ac", folder, standin_text(gm2="0"))
-    assert refused(text, "xi1_hz"), text[-2000:]
+    assert refused("xi1_hz", text), text[-2000:]
     with pytest.raises(ValueError):
         figures(text, "gain_db")
 

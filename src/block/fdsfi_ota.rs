@@ -94,10 +94,6 @@ pub fn build(sizing: &Sizing) -> Result<Library, String> {
     Ok(builder.library)
 }
 
-fn nm(value: f64, what: &str) -> Result<i64, String> {
-    um_to_nm(value, what)
-}
-
 /// A length that the block works out, such as a MIM unit's side, to the nearest grid point.
 fn snap(value: f64, what: &str) -> Result<i64, String> {
     um_to_nm((value * 1000.0 / GRID as f64).round() * GRID as f64 / 1000.0, what)
@@ -128,7 +124,7 @@ impl<'a> Builder<'a> {
     /// A row of devices on one gate and one source, `ratio` in units of two fingers.
     fn row(&mut self, cell: &str, kind: &str, w: f64, l: f64, ratio: &[usize]) -> Result<String, String> {
         let kind = by_name(kind)?;
-        let built = Mirror::new(AnyMos(kind), nm(w, "W")?, nm(l, "L")?)
+        let built = Mirror::new(AnyMos(kind), um_to_nm(w, "W")?, um_to_nm(l, "L")?)
             .ratio(ratio)
             .dummies(2)
             .name(cell)
@@ -161,7 +157,7 @@ impl<'a> Builder<'a> {
             fingers if fingers % 4 == 0 => Centroid::Abba,
             _ => Centroid::Abab,
         };
-        let mut pair = DiffPair::new(AnyMos(kind), nm(device.w, "W")?, nm(device.l, "L")?)
+        let mut pair = DiffPair::new(AnyMos(kind), um_to_nm(device.w, "W")?, um_to_nm(device.l, "L")?)
             .fingers(device.fingers)
             .centroid(centroid)
             .dummies(2)
@@ -227,7 +223,7 @@ impl<'a> Builder<'a> {
                 capacitor.area_um2
             ));
         }
-        let side = nm(MOSCAP_FINGER_UM, "W")?;
+        let side = um_to_nm(MOSCAP_FINGER_UM, "W")?;
         let built = MosCap::new(AnyMos(by_name("pfet_01v8_lvt")?), side, side)
             .fingers(fingers)
             .dummies(dummies)
@@ -239,7 +235,7 @@ impl<'a> Builder<'a> {
 
     fn pseudo(&mut self, cell: &str, group: &PseudoSize, series: usize) -> Result<String, String> {
         let kind = by_name(&group.kind)?;
-        let built = PseudoRes::new(AnyMos(kind), nm(group.w, "W")?, nm(group.l, "L")?)
+        let built = PseudoRes::new(AnyMos(kind), um_to_nm(group.w, "W")?, um_to_nm(group.l, "L")?)
             .series(series)
             .well(WellTie::parse("well"))
             .name(cell)
