@@ -221,6 +221,17 @@ sizing-check:
 	cmp build/sizing-check/ota_1v2.toml sizing/ota_1v2.toml
 	cmp build/sizing-check/sizing.md doc/sizing.md
 
+# SCHEMATIC FIGURES
+# The schematic's figures at the three corners, which the sizing report sets beside its own. The report refuses
+# figures taken on another netlist than the committed one, so this runs after every change of the netlists.
+SCHEMATIC_BENCHES := op ac loopgain noise
+
+.PHONY: schematic-figures
+
+schematic-figures: ota
+	for bench in $(SCHEMATIC_BENCHES); do signoff sim signoff/fdsfi_ota.toml $$bench --schematic --samples 0 || exit 1; done
+	$(PYTHON) -m sizing.schematic --out sizing/schematic.toml
+
 # SIGN-OFF
 signoff-prims: prims
 	signoff run signoff/prims.toml

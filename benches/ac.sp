@@ -1,4 +1,4 @@
-* fdsfi_ota open-loop differential gain from 10 mHz to 1 GHz, common-mode and supply rejection at 1 kHz
+* fdsfi_ota differential gain with the offset loop opened at AC, its lower corner with the loop closed, rejection at 1 kHz
 .param vin_cm=0.3
 
 * SUPPLIES
@@ -13,63 +13,86 @@ Vdiff diff 0 dc 0 ac 1
 Einp inp common diff 0 0.5
 Einn inn common diff 0 -0.5
 
-Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n a2p a2n fdsfi_ota
+Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n fip fin a2cm a2cm fdsfi_ota
 Cloadp outp vss 1p
 Cloadn outn vss 1p
+
+* OFFSET LOOP BREAK
+* The values below close the offset loop, as the comparison tests that reuse this part of the deck
+* expect, and give the response of fip joined to a2p to within 1e-7 at tt. The first sweep alters
+* them to 1e15 H and 1 F, which still join A2's outputs to fip and fin at DC, so the loop keeps its
+* operating point, and hold fip and fin at AC ground.
+Lbreakp a2p fip 1e-12
+Lbreakn a2n fin 1e-12
+Cbreakp fip vss 1e-18
+Cbreakn fin vss 1e-18
 
 .control
 set num_threads=1
 
-* DIFFERENTIAL SWEEP
-ac dec 100 10m 1g
+* OPENED SWEEP
+alter @lbreakp[inductance] = 1e15
+alter @lbreakn[inductance] = 1e15
+alter @cbreakp[capacitance] = 1
+alter @cbreakn[capacitance] = 1
+ac dec 50 10m 1g
 let gain = db(v(outp) - v(outn))
 let phase = cph(v(outp) - v(outn)) * 180 / pi
+set open_plot = $curplot
 
-* PEAK
-let count = length(gain)
-let index = 1
-let top = 0
-while index < count
-  if gain[index] > gain[top]
-    let top = index
-  end
-  let index = index + 1
-end
-let peak_db = gain[top]
-let peak_hz = real(frequency[top])
-let from_peak = gain - peak_db
-set peak_hz = "$&peak_hz"
-
-* CROSSINGS
-* A crossing that is not found leaves its vector at -1 and makes ngspice print an error, so the run
-* fails and no figure is printed for it.
-let corner_hz = -1
-let unity_hz = -1
-meas ac corner_hz when from_peak=-3.0103 rise=last to=$peak_hz
-meas ac unity_hz when gain=0 fall=1 from=$peak_hz
-let gain_db = peak_db
+* MIDBAND GAIN
+let gain_db = vecmax(gain)
 print gain_db
-if unity_hz > 0
+
+* UNITY CROSSING
+* A gain that does not fall through 0 dB after its peak prints ugf_mhz = 0 and pm_deg = -180, the
+* failing ends of their rows, since a failed measure would void every figure of the run.
+if gain_db > 0 and gain[length(gain) - 1] < 0
+  let peak_hz = vecmin(real(frequency) + 1e30 * (gain lt gain_db))
+  set peak_hz = "$&peak_hz"
+  meas ac unity_hz when gain=0 fall=1 from=$peak_hz
   set unity_hz = "$&unity_hz"
   meas ac unity_phase find phase at=$unity_hz
   let ugf_mhz = unity_hz / 1e6
   let pm_deg = 180 + unity_phase
-  print ugf_mhz pm_deg
 else
-  echo Error: ugf_mhz and pm_deg are void because the differential gain does not fall through 0 dB
+  let ugf_mhz = 0
+  let pm_deg = -180
 end
-if corner_hz > 0
-  let xi1_hz = corner_hz
-  print xi1_hz
+print ugf_mhz pm_deg
+
+* CLOSED SWEEP
+alter @lbreakp[inductance] = 1e-12
+alter @lbreakn[inductance] = 1e-12
+alter @cbreakp[capacitance] = 1e-18
+alter @cbreakn[capacitance] = 1e-18
+ac dec 50 10m 100k
+let from_midband = db(v(outp) - v(outn)) - {$open_plot}.gain_db
+
+* LOWER CORNER
+* A response already within 3 dB of the midband gain at 10 mHz, as from an offset loop without gain,
+* prints the sweep's start, and one that never comes within 3 dB prints the sweep's end. Both ends
+* fail the xi1 row.
+if from_midband[0] >= -3.0103
+  let xi1_hz = 0.01
 else
-  echo Error: xi1_hz is void because the differential gain has no lower -3 dB corner in the sweep
+  if vecmax(from_midband) > -3.0103
+    meas ac corner_hz when from_midband=-3.0103 rise=1
+    let xi1_hz = corner_hz
+  else
+    let xi1_hz = 1e5
+  end
 end
+print xi1_hz
 
 * REJECTION AT 1 KHZ
-* Without mismatch the common-mode and supply paths give no differential output at all. Each ratio
-* is capped at 200 dB, because signoff takes a figure that is not finite as no value.
-ac lin 1 1k 1k
-let dm_gain = mag(v(outp) - v(outn))
+* Each ratio is capped at 200 dB. A stand-in or a netlist whose two paths are exactly balanced gives
+* no differential output, and signoff takes a figure that is not finite as no value. The real
+* netlist is not balanced even without mismatch, because the finger positions in the mirror rows
+* give the two devices of a pair different stress terms (sa, sb) in the kit's models. The
+* differential gain is read at the closed sweep's own 1 kHz point, which saves an operating point.
+let closed_magnitude = mag(v(outp) - v(outn))
+meas ac dm_gain find closed_magnitude at=1k
 set dm_gain = "$&dm_gain"
 alter @vdiff[acmag] = 0
 alter @vcommon[acmag] = 1

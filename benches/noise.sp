@@ -13,7 +13,7 @@ Vdiff diff 0 dc 0 ac 1
 Einp inp common diff 0 0.5
 Einn inn common diff 0 -0.5
 
-Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n a2p a2n fdsfi_ota
+Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n a2p a2n a2cm a2cm fdsfi_ota
 Cloadp outp vss 1p
 Cloadn outn vss 1p
 

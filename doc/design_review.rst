@@ -428,16 +428,17 @@ row is met after extraction.
      - What the schematic does
      - Run or test
    * - 1, A2 and the CMFB amplifier's levels
-     - A2's folded outputs sit at its sinks' gate-source voltage (0.635 V at tt), below the gm2 gate
+     - A2's folded outputs sit at its sinks' gate-source voltage (0.636 V at tt), below the gm2 gate
        ceiling of the sizing, and the CMFB amplifier folds into diode loads at the first-stage loads'
        density, so cmo sits at their gate voltage.
-     - op at three corners (``supply_current``, ``output_cm``). ``os_pm_deg`` 62.5, 70.4 and 66.2°
+     - op at three corners (``supply_current``, ``output_cm``). ``os_pm_deg`` 64.8, 72.1 and 68.7°
        and ``cm_pm_deg`` 72.4, 71.8 and 73.2° at tt, ss and ff.
    * - 5, sweep from 10 mHz
-     - The ac and loopgain decks sweep from 10 mHz. A measure without its crossing prints an error
-       line, which voids the run.
-     - ``tests/test_ota_benches.py``: a stand-in without an offset loop has no lower corner, and its
-       ac run prints no ``xi1_hz``. ``xi1_hz`` on the schematic reads 367, 262 and 329 Hz.
+     - The ac and loopgain decks sweep from 10 mHz. A lower corner below the sweep prints 0.01 Hz
+       and one above it 1e5 Hz, both outside the ξ1 row, so that a fault reads a failing figure
+       (case 37).
+     - ``tests/test_ota_benches.py``: a stand-in without an offset loop prints ``xi1_hz`` = 0.01 and
+       its other figures. ``xi1_hz`` on the schematic reads 229, 172 and 203 Hz.
    * - 6, sign of each loop
      - The loopgain deck takes each loop gain's sign at 10 mHz, prints −180 for a loop that is not
        negative there, and unwraps the phase from there.
@@ -455,17 +456,17 @@ row is met after extraction.
      - ``tests/test_ota_compare.py``: GBW from ac against gm1/(2π·Cc) from the op point (15%).
        ``ugf`` at three corners.
    * - 14, supply current from below
-     - The project's row ``supply_floor`` holds ``op.idd_ua`` to at least half the sizing's 80.2 µA.
-     - op: 77.2, 92.2 and 69.1 µA. ``tests/test_ota_compare.py`` holds the op figure at tt to the
+     - The project's row ``supply_floor`` holds ``op.idd_ua`` to at least half the sizing's 81.2 µA.
+     - op: 78.2, 93.3 and 70.0 µA. ``tests/test_ota_compare.py`` holds the op figure at tt to the
        sizing's sum of branch currents within 10%.
    * - 19, gmin
      - ``signoff/fdsfi_ota.toml`` sets gmin to 1e-15 S in its ``[spice]`` options, and every deck of
        the project's own tests does too.
      - Every run of ``signoff run signoff/fdsfi_ota.toml``.
    * - 20, loop ports
-     - ``fdsfi_ota`` has the ports cmo, cmi, a2p, a2n, fip and fin, and every bench joins them. The
-       loopgain deck probes each loop there.
-     - ``tests/block.rs`` holds the 13 ports in order. loopgain at three corners.
+     - ``fdsfi_ota`` has the ports cmo, cmi, a2p, a2n, fip, fin, a2co and a2ci, and every bench joins
+       them. The loopgain deck probes each loop there.
+     - ``tests/block.rs`` holds the 15 ports in order. loopgain at three corners.
    * - 24, filter charge
      - The bias cell's start-up node turns on a release switch on every pseudo-resistor gate line
        while the core is off. It does not yet hold them low after the core starts.
@@ -477,6 +478,98 @@ factor of its table. The input pair works at about 0.27 V of drain-source voltag
 from a sweep at 0.3 V. The replicas of R1, R2 and A2's sense sat on a level branch 16 mV above A2's
 output, which put R1 at 1.6 times its value, so the level branch is now a copy of one side of A2's
 fold. After these changes ξ1 at tt reads 367 Hz against the sizing's 300 Hz.
+
+What the schematic repairs show
+-------------------------------
+
+A review of the schematic and of the crossings found that two figures were not measured as the
+specification means them, and that A2 carries a loop of its own that no bench measured. The repairs
+below are built on the schematic and run by ``signoff run signoff/fdsfi_ota.toml`` at tt, ss 125 °C
+and ff −40 °C. The figures come from ``signoff sim signoff/fdsfi_ota.toml BENCH --schematic --samples
+0`` on the netlists of the commit that adds them, and the figures before the repairs from the same
+command at commit f348f30. The cases of the crossings are taken by the crossing issue and stand as
+"not run yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Case
+     - What the schematic does
+     - Run or test
+   * - 31, midband gain
+     - The offset loop peaks the joined response near 630 Hz, so the largest gain of the sweep read
+       61.91, 57.56 and 62.37 dB at tt, ss and ff. The ac bench now opens the offset loop for AC alone
+       (a2p to fip and a2n to fin through 1e15 H, fip and fin on 1 F to vss, altered between sweeps
+       from values that join the loop), which keeps the operating point. ``gain_db`` is the largest
+       gain of that sweep, 58.97, 55.40 and 59.79 dB, and ``xi1_hz`` the lower −3 dB corner of the
+       joined sweep against it, 229, 172 and 203 Hz where it read 367, 262 and 329 Hz. The gain row
+       keeps 0.4 dB at ss.
+     - ``tests/test_ota_benches.py``: a stand-in whose loop peaks the joined response by 3 dB reads
+       its flat gain within 0.1 dB, and one without peaking reads what the old peak read.
+       ``tests/test_ota_compare.py``: where the offset loop's gain first falls below 0.01 (3.89 kHz
+       at tt) the opened and joined gains agree within 0.2 dB (58.58 and 58.63 dB). Held there
+       against ``gain_db`` itself the comparison fails, since the main amplifier's pole near 16 kHz
+       has taken 0.38 dB off (listed miss ``tests:miss:midband_against_closed_loop``). The sizing's
+       A1 is 58.99 dB at tt (``doc/sizing.md``, "Against the schematic").
+   * - 32, A2's common-mode loop
+     - A2's sense midpoint and its sink gates are the ports a2co and a2ci, joined in every bench.
+       Bare, the loop read 63.3, 11.4 and 65.3° (DC gain 70 and a crossing at 235 kHz at ss). Each
+       sense pseudo-resistor is bridged by a 50 fF MIM (``passives.a2_bridge``), which carries 0.73 of
+       A2's output common mode to the gates at tt by the sizing, which refuses less than 0.5. The loop
+       now reads 88.6, 89.7 and 88.6° with its crossing near 30 MHz. The bridges put A2's output pole
+       at 8.8 MHz in the offset loop, which the sizing counts.
+     - loopgain's fourth probe (two injections), ``a2cm_pm_deg``, held by the own row
+       ``a2_cm_phase_margin`` (≥ 55°) at three corners. ``tests/test_ota_compare.py``: the probe's
+       loop gain against A2's common-mode impedance joined and opened agrees within 10% at 10 Hz and
+       100 Hz (104.2 and 104.2, 103.5 and 103.8). A decade and two decades below the crossing it does
+       not, because the opening takes the sink gates and their Miller-multiplied Cgd off a2co (listed
+       miss ``tests:miss:a2cm_against_impedance``). Fault ``a2_bridge_removed`` (18.2° at ss).
+       ``tests/test_sizing_command.py``: bridges of 18 and 19 fF about the 0.5 share.
+   * - 33, level replica
+     - The level branch sat 4.9, 5.7 and 5.1 mV below A2's output, since its tail's drain was at the
+       fold and its cascode drained into the well resistor. It is now one side of A2 copied device for
+       device: the fold with a native pair on vcm, the cascode into the sink's copy, and the sink's
+       gate behind a copy of one side of A2's sense and its bridge. The sense copy carries the
+       junction leakage that lifts A2's sink gates 2.3 mV over its outputs at ss. The well lift has a
+       branch of its own (a source, the resistor and a copy of the sink as a diode), 1 µA at tt. The
+       level error is +0.19, −0.10 and +0.38 mV.
+     - op's ``level_err_mv``, held by the own row ``level_replica`` (±1 mV) at three corners. Fault
+       ``level_sense_removed`` (+2.8 mV at ss).
+   * - 34, first stage at ff 1.1 V 125 °C
+     - Not built yet. The crossing configuration and ``make crossings`` belong to the crossing issue.
+     - Not run yet. Pending row ``review:case:first_stage_headroom``.
+   * - 35 and 39, gm2 level at ss 1.1 V −40 °C
+     - Not built yet. The gm2 input's topology change is reviewed before it is built.
+     - Not run yet. Pending row ``review:case:gm2_level``.
+   * - 36, crossing configuration
+     - Not built yet.
+     - Not run yet. Pending row ``review:case:crossing_typical``.
+   * - 37, every figure printed
+     - ac prints ``ugf_mhz`` = 0 and ``pm_deg`` = −180 without a unity crossing and the failing ends
+       of the ξ1 row without a lower corner, and loopgain prints −180 and ``dm_ugf_mhz`` = 0 for a
+       loop without a crossing. The offset and dynamic benches are not built yet.
+     - ``tests/test_ota_benches.py`` (stand-ins without each crossing). Pending row
+       ``review:case:every_figure``.
+   * - 38, the offset loop's gain
+     - loopgain prints ``os_t0``, the real part of the offset loop's gain at 10 mHz, so that a
+       reversed loop reads negative. It reads 75.3, 43.6 and 81.3, against the sizing's 93.7 at tt.
+     - Own row ``offset_loop_gain`` (≥ 30) at three corners. ``tests/test_ota_compare.py``: ``os_t0``
+       against the sizing's T0 at tt (factor 1.5). Fault ``gm2_weak`` (gm2's tail at one unit: 28.5,
+       16.1 and 30.7, with margins of 82 to 86°). The crossings and offset_sigma at them: not run
+       yet, pending row ``review:case:offset_loop_gain_crossings``.
+   * - 40, start-up at the crossings
+     - Not built yet.
+     - Not run yet. Pending row ``review:case:startup_crossings``.
+
+The ac bench's comment that a netlist without mismatch has no differential output was false. At
+tt the output sits at −337 µV differential (−0.38 µV at the input) and A2's output at +717 µV. Each
+two-device mirror row puts one device's fingers in the middle and the other's at the ends, so the
+two devices get different stress terms (sa, sb) in the kit's models. With sa and sb taken out of
+every cell the output reads −3.3 µV and A2 −0.2 µV. Taken out of the load row alone, A2 reads
++0.36 µV and the output −1.07 mV, so the load row's difference is what the offset loop corrects and
+A2's own rows reach the output. Rows whose devices share the same distances to the diffusion ends
+are not built, and the pending row ``design:systematic:mirror_stress`` carries the figures.
 
 Cases from a second review of the plan
 --------------------------------------

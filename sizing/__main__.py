@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import design, report
+from . import design, report, schematic
 from .kit import CONDITIONS, SIGNED_OFF, Kit, KitError
 from .limits import LimitError
 from .table import TableError
@@ -34,7 +34,7 @@ def shortfalls(results, least_gain):
     return found
 
 
-def run(targets_path, tables, sizing_path, report_path):
+def run(targets_path, tables, sizing_path, report_path, figures_path=ROOT / "sizing" / "schematic.toml"):
     targets = design.read_targets(targets_path)
     kit = Kit(tables)
     block = design.size(targets, kit, hold_t0=False)
@@ -43,8 +43,14 @@ def run(targets_path, tables, sizing_path, report_path):
     # a stack without headroom is the deeper fault, so it is named before a T0 off its target
     crossings = shortfalls(results, targets["loop"]["filter_gain"])
     design.check_t0(results["tt"]["t0"], targets["loop"]["t0"])
+    # The sizing file must still be written when the schematic's figures are stale, since the netlists that
+    # renew them are built from it. The run then fails after writing both files.
+    try:
+        simulated, stale = schematic.read(figures_path), None
+    except schematic.SchematicError as error:
+        simulated, stale = None, error
     files = {sizing_path: report.sizing_toml(block, kit, results) + "\n",
-             report_path: report.report(block, kit, results, crossings, targets["loop"]["filter_gain"])}
+             report_path: report.report(block, kit, results, crossings, targets["loop"]["filter_gain"], simulated)}
     for path, text in files.items():
         temporary = Path(f"{path}.partial")
         temporary.write_text(text)
@@ -52,6 +58,8 @@ def run(targets_path, tables, sizing_path, report_path):
         os.replace(f"{path}.partial", path)
     for name, what, margin in crossings:
         print(f"crossing short: {report.shortfall(what, name, margin, targets['loop']['filter_gain'])}")
+    if stale:
+        raise stale
     return results
 
 
@@ -61,10 +69,11 @@ def main(argv=None):
     parser.add_argument("--tables", default=ROOT / "sizing" / "tables")
     parser.add_argument("--out", default=ROOT / "sizing" / "ota_1v2.toml")
     parser.add_argument("--report", default=ROOT / "doc" / "sizing.md")
+    parser.add_argument("--schematic", default=ROOT / "sizing" / "schematic.toml")
     args = parser.parse_args(argv)
     try:
-        run(args.targets, args.tables, args.out, args.report)
-    except (design.SizingError, KitError, TableError, LimitError) as error:
+        run(args.targets, args.tables, args.out, args.report, args.schematic)
+    except (design.SizingError, KitError, TableError, LimitError, schematic.SchematicError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     return 0

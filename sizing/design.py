@@ -20,6 +20,7 @@ SETTLE = 0.01
 C2_LEAST = 0.25e-12
 REFERENCE_FINGERS = 4           # fingers of the core unit and of the bias mirror, two units each
 REPLICA_SINK = 0.1           # V that a replica's current sink needs on its drain, the replica's gate
+A2_BRIDGE_SHARE = 0.5        # least share of A2's output CM that its bridges carry to the sink gates
 WELL_LIFT = 0.2              # V of the pseudo-resistor well over the A2 level, across a resistor of the level branch
 # The replicas' current divider: the branch current through three mirrors (NMOS, PMOS, NMOS) of these unit
 # ratios, four outputs of two units each at the last.
@@ -43,7 +44,7 @@ SCHEMA = {
                  "bias_core": "A", "replica": "A", "branch": "A", "source_unit": "A"},
     "passives": {"miller": "name", "nulling": "name", "bias": "name", "a2_degeneration": "name", "a2_input": "name",
                  "c1": "name", "c2": "name", "a2_input_cap": "name", "a2_cap": "F", "a2_linear": "V",
-                 "cmfb_bridge": "F", "cascode_margin": "V"},
+                 "cmfb_bridge": "F", "a2_bridge": "F", "cascode_margin": "V"},
     "pseudores": {"r1_unit": "ohm", "r1_units": "count", "r1_l": "um", "r2_units": "count", "r2_l": "um",
                   "cmfb_sense": "ohm", "cmfb_units": "count", "a2_sense": "ohm", "a2_units": "count",
                   "sense_l": "um", "well": "name"},
@@ -323,16 +324,25 @@ def size(targets, kit, hold_t0=True):
     values.update(a2_current=i_a2, a2_fold=a2_fold, a2_degeneration=degeneration, a2_output_resistor=r_out,
                   a2_input_resistor=r_in, gm9=gm9)
 
-    # The A2 level with the lifted well is one side of A2's fold copied (source, tail and cascode) into a copy
-    # of its sink as a diode, so that the replicas sit at A2's own output level. A pseudo-resistor's value moves
-    # by about 3% a millivolt of its source.
-    for copy, name, role in (("level_source", "a2_source", "source"), ("level_tail", "a2_tail", "tail"),
-                             ("level_cascode", "a2_cascode", "cascode"), ("level", "a2_sink", "diode")):
+    # The A2 level is one side of A2 copied device for device: the fold with its pair on vcm, so that the tail
+    # sits at A2's tail drain, and the cascode into a copy of the sink whose gate sits behind a copy of one side
+    # of A2's sense and its bridge. The replicas then sit at A2's own output level, which matters because a
+    # pseudo-resistor's value moves by about 3% a millivolt of its source. The well lift has a branch of its own,
+    # a copy of the sink as a diode under a resistor, so that the level's cascode keeps A2's drain level.
+    copies = (("level_source", "a2_source", "source, a copy of A2's"),
+              ("level_pair", "a2_pair", "pair, a copy of A2's, its gate on vcm"),
+              ("level_tail", "a2_tail", "tail, a copy of A2's"), ("level_cascode", "a2_cascode", "cascode, a copy of A2's"),
+              ("level", "a2_sink", "sink, a copy of A2's behind a copy of one side of its sense, the replicas' source"))
+    for copy, name, role in copies:
         device = devices[name]
         devices[copy] = Device(copy, device.kind, device.l, device.finger, device.fingers, device.current, 1,
-                               f"A2 level branch {role}, a copy of A2's" + (", the replicas' source" if copy == "level" else ""))
-    level_current = devices["level_source"].current
-    values["r_well"] = WELL_LIFT / a2_fold
+                               f"A2 level branch {role}")
+    well = mirrored("well_source", a2_fold, 1, "well lift source", mirror)
+    sink = devices["a2_sink"]
+    devices["well_diode"] = Device("well_diode", sink.kind, sink.l, sink.finger, sink.fingers, well.current, 1,
+                                   "well lift diode, a copy of A2's sink")
+    level_current = devices["level_source"].current + well.current
+    values["r_well"] = WELL_LIFT / well.current
     branch = mirrored("divider_source", currents["branch"], 1, "feed of the replicas' divider", mirror).current
     steps = [int(stage.split(":")[0]) // int(stage.split(":")[1]) for stage in DIVIDER.values()]
     if abs(branch / math.prod(steps) / currents["replica"] - 1) > 1e-6:
@@ -389,6 +399,10 @@ def size(targets, kit, hold_t0=True):
     values["a2_cap_area"] = capacitor_area(design, kit, "a2_input_cap", passives["a2_cap"], vcm_tt)
     values["c2_area"] = capacitor_area(design, kit, "c2", c2, level_a2)
 
+    share = figures(design, kit, "tt", quick=True)["a2_cm"]["share"]
+    if share < A2_BRIDGE_SHARE:
+        raise SizingError(f"A2's CM bridges carry {share:.2f} of its output common mode to the sink gates at tt, "
+                          f"below {A2_BRIDGE_SHARE:g}; raise passives.a2_bridge")
     if hold_t0:
         check_t0(figures(design, kit, "tt")["t0"], loop_t["t0"])
     return design
@@ -617,11 +631,17 @@ def figures(design, kit, condition, quick=False):
                    * a2_cap)
     gm2 = op["gm2"]["gm"]
     t0 = a1 * gm2 / gm1 * a2_gain * gain_f
-    out.update(a2_gain=a2_gain, a2_pole=a2_pole, t0=t0, gm2=gm2)
+    bridge = passives["a2_bridge"] * cap
+    # the bridges load each output to the sense midpoint, which the differential signal holds still
+    a2_output_pole = 1 / (2 * math.pi * values["a2_output_resistor"] / 2
+                          * resistance_factor(design, kit, "a2_degeneration", condition) * bridge)
+    out.update(a2_gain=a2_gain, a2_pole=a2_pole, a2_output_pole=a2_output_pole, t0=t0, gm2=gm2)
+    out["a2_cm"] = a2_cm_loop(design, kit, condition, op, units["a2_sense"][1], bridge)
 
     def offset_loop(c2_node):
         shaped = ladder.Filter(level, ut, [r1_unit] * n1, [r2_unit] * n2, c1, c2_node, leak)
-        return open_loop * (gm2 / gm1) * a2_gain / (1 + 1j * frequencies / a2_pole) * ladder.transfer(shaped, frequencies)
+        a2 = a2_gain / ((1 + 1j * frequencies / a2_pole) * (1 + 1j * frequencies / a2_output_pole))
+        return open_loop * (gm2 / gm1) * a2 * ladder.transfer(shaped, frequencies)
 
     through = offset_loop(c2)
     closed = open_loop / (1 + through)
@@ -716,6 +736,22 @@ def figures(design, kit, condition, quick=False):
     current["total"] = sum(current.values())
     out["current"] = current
     return out
+
+
+def a2_cm_loop(design, kit, condition, op, sense_unit, bridge):
+    """A2's common-mode loop: both sinks into the outputs' conductance, back through the two bridged senses.
+
+    The outputs' own capacitance is not counted, so the loop's margin is left to the loopgain bench.
+    """
+    sink, cascode, source = op["a2_sink"], op["a2_cascode"], op["a2_source"]
+    conductance = sink["gds"] + cascode["gds"] * source["gds"] / cascode["gm"]
+    sense = sense_unit * design.targets["pseudores"]["a2_units"] / 2
+    gates = 2 * sink["cgg"]
+    return {"t0": sink["gm"] / conductance,
+            "sense_pole": 1 / (2 * math.pi * sense * gates),
+            "bridge_zero": 1 / (2 * math.pi * sense * 2 * bridge),
+            "bridged_pole": 1 / (2 * math.pi * sense * (2 * bridge + gates)),
+            "share": 2 * bridge / (2 * bridge + gates)}
 
 
 def output_conductance(design, kit, condition, name, op, vds):

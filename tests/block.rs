@@ -9,7 +9,7 @@ use wiggen::tech::device::by_name;
 const SIZING: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/sizing/ota_1v2.toml");
 const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/block");
 const OTA_PORTS: &[&str] =
-    &["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "cmo", "cmi", "a2p", "a2n", "fip", "fin"];
+    &["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "cmo", "cmi", "a2p", "a2n", "fip", "fin", "a2co", "a2ci"];
 
 fn scratch(tag: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("wiggen-block-{tag}-{}", std::process::id()));
@@ -265,6 +265,7 @@ fn committed_sizing_builds() {
 #[test]
 fn count_against_topology() {
     refused("three-inputs", &with("devices.input_pair.count", Value::Integer(3)), "devices.input_pair.count");
+    refused("two-a2-bridges", &with("capacitors.a2_bridge.count", Value::Integer(2)), "capacitors.a2_bridge.count");
 }
 
 #[test]
@@ -278,4 +279,9 @@ fn width_off_grid() {
 fn kind_against_topology() {
     refused("nmos-tail", &with("devices.tail.kind", Value::String("nfet_01v8_lvt".into())), "devices.tail.kind");
     refused("lvt-a2-pair", &with("devices.a2_pair.kind", Value::String("nfet_01v8_lvt".into())), "not a native kind");
+    refused(
+        "lvt-level-pair",
+        &with("devices.level_pair.kind", Value::String("nfet_01v8_lvt".into())),
+        "not a native kind",
+    );
 }

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchdeck import figures, refused
+from benchdeck import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -18,8 +18,9 @@ LOAD = 1e-12
 KELVIN = 300.15
 BOLTZMANN = 1.380649e-23
 REJECTION_CAP_DB = 200
-INSTANCE = "Xdut vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin fdsfi_ota"
-JOINED = "Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n a2p a2n fdsfi_ota"
+INSTANCE = "Xdut vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin a2co a2ci fdsfi_ota"
+JOINED = "Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n a2p a2n a2cm a2cm fdsfi_ota"
+OPENED = "Xdut vdd vss inp inn outp outn vcm cmo cmo a2p a2n fip fin a2cm a2cm fdsfi_ota"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
@@ -52,6 +53,8 @@ def parameters(text):
 # a product of single poles. The voltage probe at fip and fin reads the offset loop to about 1e-4,
 # the ratio of the output resistance of A2 to the filter resistor.
 FREQUENCY = np.logspace(-2, 9, 11 * 2000 + 1)
+CLOSED = FREQUENCY <= 1e5
+CORNER = 1 / math.sqrt(2)
 
 
 def responses(p):
@@ -60,22 +63,31 @@ def responses(p):
     first = p["r1"] / (1 + s * p["r1"] * p["c1"])
     second = p["r6"] / (1 + s * p["r6"] * (LOAD + p["cx"]))
     forward = gate * p["gm1"] * first * p["gm6"] * second
-    a2 = p["ga2"] * p["ra2"] / (1 + s * p["ra2"] * p["ca2"])
+    a2_output = p["ra2"] / (1 + s * p["ra2"] * p["ca2"])
+    sense = p["rs"] / (1 + s * p["rs"] * p["cbr"])
+    a2 = p["ga2"] * a2_output * sense / (a2_output + sense)
     filtered = 1 / (1 + s * p["rf"] * p["cf"])
     offset_loop = p["os_sign"] * a2 * filtered * p["gm2"] / p["gm1"] * forward
     error = p["gme"] * p["re"] / (1 + s * p["re"] * (p["ce"] + p["ccmi"]))
     cmfb_loop = p["cm_sign"] * error * p["gml"] * first * p["gm6"] * second
-    return forward / (1 + offset_loop), cmfb_loop, offset_loop
+
+    # A2 COMMON MODE
+    # Broken at a2co, the sinks drive cg through half of A2's output and sense impedances in series. A
+    # voltage probe alone would read the loop gain plus the ratio of that impedance to cg's.
+    loading = s * p["cg"] * (sense + a2_output) / 2
+    a2cm_loop = p["a2cm_sign"] * p["gs"] * a2_output / (1 + loading)
+    a2cm_voltage = p["a2cm_sign"] * p["gs"] * a2_output + loading
+    return dict(forward=forward, closed=forward / (1 + offset_loop), cmfb=cmfb_loop, offset=offset_loop,
+                a2cm=a2cm_loop, a2cm_voltage=a2cm_voltage)
 
 
-def crossing(magnitude, level, start=0, stop=None, falling=True):
-    """Interpolated frequency where `magnitude` passes `level`, the first fall after start or the last rise before stop."""
-    stop = len(magnitude) if stop is None else stop
-    above = magnitude[start:stop] > level
+def crossing(magnitude, level, start=0, falling=True):
+    """Interpolated frequency where `magnitude` first passes `level` after start, falling or rising."""
+    above = magnitude[start:] > level
     passes = np.flatnonzero(above[:-1] & ~above[1:]) if falling else np.flatnonzero(~above[:-1] & above[1:])
     if len(passes) == 0:
         return None
-    index = start + (passes[0] if falling else passes[-1])
+    index = start + passes[0]
     span = np.log(magnitude[index + 1] / magnitude[index])
     fraction = np.log(level / magnitude[index]) / span
     return float(FREQUENCY[index] * (FREQUENCY[index + 1] / FREQUENCY[index]) ** fraction)
@@ -87,36 +99,57 @@ def phase_at(response, frequency):
 
 
 def margin(loop):
-    if loop[0].real <= 0:
+    """The margin as the loopgain bench reads it, -180 for a loop not positive at 10 mHz or never falling through 1."""
+    magnitude = np.abs(loop)
+    if loop[0].real <= 0 or magnitude.max() <= 1 or magnitude[-1] >= 1:
         return -180.0
-    unity = crossing(np.abs(loop), 1)
+    unity = crossing(magnitude, 1)
     return 180 + phase_at(loop, unity)
 
 
+def lower_corner(closed, midband):
+    """The first rise of the closed response through 3 dB below the midband gain, or the failing end of its sweep."""
+    relative = np.abs(closed[CLOSED]) / midband
+    if relative[0] >= CORNER:
+        return 0.01
+    if relative.max() <= CORNER:
+        return 1e5
+    return crossing(relative, CORNER, falling=False)
+
+
 def hand_figures(p):
-    gain, cmfb_loop, offset_loop = responses(p)
-    magnitude = np.abs(gain)
+    loops = responses(p)
+    magnitude = np.abs(loops["forward"])
     top = int(np.argmax(magnitude))
-    unity = crossing(magnitude, 1, start=top)
-    corner = crossing(magnitude, magnitude[top] / math.sqrt(2), stop=top + 1, falling=False)
+    unity = crossing(magnitude, 1, start=top) if magnitude[top] > 1 and magnitude[-1] < 1 else None
+    dm_margin = margin(loops["closed"])
+    dm_unity = None if dm_margin == -180 else crossing(np.abs(loops["closed"]), 1)
     dc_cmfb = p["cm_sign"] * p["gme"] * p["re"] * p["gml"] * p["r1"] * p["gm6"] * p["r6"]
     cmrr = REJECTION_CAP_DB if p["gcm"] == 0 else 20 * math.log10(p["gm1"] / p["gcm"])
     psrr = REJECTION_CAP_DB if p["gps"] == 0 else 20 * math.log10(p["gm1"] / p["gps"])
     return {
         "idd_ua": p["idd"] * 1e6,
         "vocm_err_mv": (p["natural"] - VDD / 2) / (1 + dc_cmfb) * 1e3,
+        "level_err_mv": p["level_offset"] * 1e3,
         "gain_db": 20 * math.log10(magnitude[top]),
-        "ugf_mhz": unity / 1e6,
-        "pm_deg": 180 + phase_at(gain, unity),
-        "xi1_hz": corner,
+        "ugf_mhz": 0.0 if unity is None else unity / 1e6,
+        "pm_deg": -180.0 if unity is None else 180 + phase_at(loops["forward"], unity),
+        "xi1_hz": lower_corner(loops["closed"], magnitude[top]),
         "cmrr_db": cmrr,
         "psrr_db": psrr,
-        "dm_ugf_mhz": unity / 1e6,
-        "dm_pm_deg": margin(gain),
-        "cm_pm_deg": margin(cmfb_loop),
-        "os_pm_deg": margin(offset_loop),
+        "dm_ugf_mhz": 0.0 if dm_unity is None else dm_unity / 1e6,
+        "dm_pm_deg": dm_margin,
+        "cm_pm_deg": margin(loops["cmfb"]),
+        "os_pm_deg": margin(loops["offset"]),
+        "os_t0": float(loops["offset"][0].real),
+        "a2cm_pm_deg": margin(loops["a2cm"]),
         "en_10k_nv": math.sqrt(4 * BOLTZMANN * KELVIN * 2 * p["rn"]) * 1e9,
     }
+
+
+def closed_peak_db(p):
+    """The gain as the bench read it before, the peak of the closed-loop sweep from 10 mHz to 1 GHz."""
+    return 20 * math.log10(np.abs(responses(p)["closed"]).max())
 
 
 # RUNS
@@ -140,6 +173,7 @@ def run(bench, folder, cells):
 TOLERANCE = {
     "idd_ua": dict(rel=1e-3),
     "vocm_err_mv": dict(rel=0.01),
+    "level_err_mv": dict(abs=1e-3),
     "gain_db": dict(abs=0.05),
     "ugf_mhz": dict(rel=0.01),
     "pm_deg": dict(abs=0.5),
@@ -150,6 +184,8 @@ TOLERANCE = {
     "dm_pm_deg": dict(abs=0.5),
     "cm_pm_deg": dict(abs=0.5),
     "os_pm_deg": dict(abs=0.5),
+    "os_t0": dict(rel=1e-3, abs=1e-6),
+    "a2cm_pm_deg": dict(abs=0.5),
     "en_10k_nv": dict(rel=0.01),
 }
 
@@ -167,7 +203,7 @@ def measured(bench, folder, names, **changes):
 
 # DECK RULES
 
-@pytest.mark.parametrize("bench, instance", [("op", JOINED), ("ac", JOINED), ("loopgain", INSTANCE), ("noise", JOINED)])
+@pytest.mark.parametrize("bench, instance", [("op", JOINED), ("ac", OPENED), ("loopgain", INSTANCE), ("noise", JOINED)])
 def test_deck_follows_the_bench_rules(bench, instance):
     lines = (BENCHES / f"{bench}.sp").read_text().split("\n")
     assert lines[0].startswith("* fdsfi_ota ")
@@ -185,7 +221,15 @@ def test_deck_follows_the_bench_rules(bench, instance):
 # by 1 + T0 = 101.
 @pytest.mark.parametrize("natural", ["0.7", "0.5"])
 def test_op_reads_supply_current_and_output_common_mode(folder, natural):
-    measured("op", folder, ["idd_ua", "vocm_err_mv"], natural=natural)
+    measured("op", folder, ["idd_ua", "vocm_err_mv", "level_err_mv"], natural=natural)
+
+
+# The level replica sits off A2's output common mode by exactly level_offset, inside the level_replica
+# row (1 mV) and outside it.
+@pytest.mark.parametrize("offset, millivolts", [("0.8m", 0.8), ("-1.2m", -1.2)])
+def test_op_reads_level_error(folder, offset, millivolts):
+    value = measured("op", folder, ["level_err_mv"], level_offset=offset)["level_err_mv"]
+    assert value == pytest.approx(millivolts, abs=1e-3)
 
 
 # OPEN-LOOP GAIN
@@ -204,16 +248,54 @@ def test_ac_reads_mismatch_rejection(folder):
     measured("ac", folder, AC, gcm="0.2u", gps="0.05u")
 
 
-def test_ac_without_lower_corner_fails(folder):
-    text = run("ac", folder, standin_text(gm2="0"))
-    assert refused("xi1_hz", text), text[-2000:]
-    with pytest.raises(ValueError):
-        figures(text, "gain_db")
+# An A2 pole at 3.8 nF leaves the offset loop a margin near 56 degrees, which peaks the closed response
+# 3 dB above the flat gain. The peak of the closed sweep reads that high, and the opened sweep does not.
+def test_ac_reads_flat_gain_under_peaking_offset_loop(folder):
+    changes = dict(ca2="3.8n")
+    p = parameters(standin_text(**changes))
+    flat_db = 20 * math.log10(p["gm1"] * p["r1"] * p["gm6"] * p["r6"])
+    assert closed_peak_db(p) > flat_db + 2.5
+    value = measured("ac", folder, AC, **changes)["gain_db"]
+    assert value == pytest.approx(flat_db, abs=0.1)
+
+
+# With A2's pole at 1.6 MHz the offset loop does not peak, and both readings of the gain agree.
+def test_ac_gain_without_peaking_matches_closed_peak(folder):
+    changes = dict(ca2="1p")
+    value = measured("ac", folder, AC, **changes)["gain_db"]
+    assert value == pytest.approx(closed_peak_db(parameters(standin_text(**changes))), abs=0.01)
+
+
+# The lower corner is the filter pole times the offset loop's gain, so ten times the filter capacitance
+# moves it down from 242 Hz to 31 Hz.
+@pytest.mark.parametrize("capacitance", ["50p", "500p"])
+def test_ac_lower_corner_follows_filter(folder, capacitance):
+    measured("ac", folder, ["gain_db", "xi1_hz"], cf=capacitance)
+
+
+# Without gm2 the closed response is flat from 10 mHz, so xi1 reads the sweep's start and every other
+# figure still prints.
+def test_ac_without_offset_loop_reads_sweep_start(folder):
+    values = measured("ac", folder, AC, gm2="0")
+    assert values["xi1_hz"] == 0.01
+
+
+# Without its filter pole and with A2's pole at 1.6 MHz, the offset loop holds the gain 40 dB down up to
+# 100 kHz, so xi1 reads the sweep's end.
+def test_ac_without_approach_to_midband_reads_sweep_end(folder):
+    values = measured("ac", folder, AC, cf="0", ca2="1p")
+    assert values["xi1_hz"] == 1e5
+
+
+# A forward gain of 0.5 never reaches 0 dB, so the unity figures read the failing ends of their rows.
+def test_ac_without_unity_crossing_reads_failing_figures(folder):
+    values = measured("ac", folder, AC, gm6="1u")
+    assert values["ugf_mhz"] == 0 and values["pm_deg"] == -180
 
 
 # LOOP GAINS
 
-LOOPS = ["dm_ugf_mhz", "dm_pm_deg", "cm_pm_deg", "os_pm_deg"]
+LOOPS = ["dm_ugf_mhz", "dm_pm_deg", "cm_pm_deg", "os_pm_deg", "os_t0", "a2cm_pm_deg"]
 
 
 def test_loopgain_reads_hand_margins(folder):
@@ -223,8 +305,9 @@ def test_loopgain_reads_hand_margins(folder):
 # With the offset loop reversed the open-loop gain is negative at DC too, so the differential loop
 # fails its sign check as well.
 @pytest.mark.parametrize("sign, failing, passing", [
-    ("os_sign", ["os_pm_deg", "dm_pm_deg"], ["cm_pm_deg"]),
-    ("cm_sign", ["cm_pm_deg"], ["dm_ugf_mhz", "dm_pm_deg", "os_pm_deg"]),
+    ("os_sign", ["os_pm_deg", "dm_pm_deg"], ["cm_pm_deg", "a2cm_pm_deg"]),
+    ("cm_sign", ["cm_pm_deg"], ["dm_ugf_mhz", "dm_pm_deg", "os_pm_deg", "a2cm_pm_deg"]),
+    ("a2cm_sign", ["a2cm_pm_deg"], ["dm_ugf_mhz", "dm_pm_deg", "cm_pm_deg", "os_pm_deg"]),
 ])
 def test_positive_loop_prints_failing_margin(folder, sign, failing, passing):
     values = measured("loopgain", folder, failing + passing, **{sign: "-1"})
@@ -257,7 +340,32 @@ def test_cmfb_loop_with_loaded_cmi(folder):
 def test_offset_loop_without_gain_reads_failing_margin(folder):
     found = measured("loopgain", folder, LOOPS, **dict(gm2="0"))
     assert found["os_pm_deg"] == -180
-    assert found["dm_pm_deg"] > 0 and found["cm_pm_deg"] > 0
+    assert found["dm_pm_deg"] > 0 and found["cm_pm_deg"] > 0 and found["a2cm_pm_deg"] > 0
+
+
+# The offset loop's gain at 10 mHz is ga2 ra2 gm2 / gm1 times the forward gain (100, or 30 with
+# gm2 = 3u), and a reversed loop reads it negative.
+@pytest.mark.parametrize("changes", [dict(), dict(gm2="3u"), dict(os_sign="-1")])
+def test_offset_loop_gain_at_10_mhz(folder, changes):
+    value = measured("loopgain", folder, ["os_t0"], **changes)["os_t0"]
+    assert (value < 0) == ("os_sign" in changes), value
+
+
+# The sense pseudo-resistors and cg put a pole near 32 kHz into A2's common-mode loop, and the bridge
+# capacitors take it out, so the margin passes the a2_cm_phase_margin row (55 degrees) only with them.
+@pytest.mark.parametrize("bridge, passes", [("50f", True), ("0", False)])
+def test_a2cm_loop_margin_needs_the_bridge(folder, bridge, passes):
+    value = measured("loopgain", folder, ["a2cm_pm_deg"], cbr=bridge)["a2cm_pm_deg"]
+    assert (value >= 55) == passes, value
+
+
+# With 50 fF on a2ci against the bridges' 100 fF, a voltage probe alone would read a margin 30 degrees
+# high.
+def test_a2cm_loop_with_loaded_sink_gates(folder):
+    changes = dict(cg="50f")
+    value = measured("loopgain", folder, ["a2cm_pm_deg"], **changes)["a2cm_pm_deg"]
+    voltage_only = margin(responses(parameters(standin_text(**changes)))["a2cm_voltage"])
+    assert abs(voltage_only - value) > 20, (voltage_only, value)
 
 
 # SECOND POLE

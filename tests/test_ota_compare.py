@@ -22,6 +22,10 @@ GBW_TOLERANCE = 0.15
 XI1_FACTOR = 1.5
 R2_NOISE_TOLERANCE = 0.30
 SUPPLY_TOLERANCE = 0.10
+MIDBAND_DB = 0.2
+QUIET_LOOP = 0.01
+A2CM_TOLERANCE = 0.10
+T0_FACTOR = 1.5
 
 
 # INPUTS
@@ -104,6 +108,21 @@ def supply_agrees(idd, branches):
     return within(idd, branches, SUPPLY_TOLERANCE)
 
 
+def midband_agrees(bench_gain, closed_gain, loop_gain):
+    """Both gains as magnitudes, the closed one read where the offset loop's gain is `loop_gain`."""
+    if positive(loop_gain, "|T|") >= QUIET_LOOP:
+        raise ValueError(f"|T| = {loop_gain:g} is not below {QUIET_LOOP:g}")
+    return within_factor(bench_gain, closed_gain, 10 ** (MIDBAND_DB / 20))
+
+
+def a2cm_agrees(probe_gain, impedance_gain):
+    return within(probe_gain, impedance_gain, A2CM_TOLERANCE)
+
+
+def t0_agrees(os_t0, sizing_t0):
+    return within_factor(os_t0, sizing_t0, T0_FACTOR)
+
+
 def input_referred(onoise, inoise, contributions):
     """Output noise densities of some generators, summed in power and referred to the input."""
     if not contributions:
@@ -111,6 +130,15 @@ def input_referred(onoise, inoise, contributions):
     gain = positive(onoise, "onoise") / positive(inoise, "inoise")
     power = sum(positive(value, "contribution") ** 2 for value in contributions)
     return math.sqrt(power) / gain
+
+
+def inserted(deck, anchor, lines):
+    """The deck with `lines` placed after its one line `anchor`."""
+    found = deck.split("\n")
+    if found.count(anchor) != 1:
+        raise ValueError(f"the deck has {found.count(anchor)} lines '{anchor.strip()}'")
+    place = found.index(anchor) + 1
+    return "\n".join(found[:place] + lines + found[place:])
 
 
 # UNIT TESTS OF THE COMPARISONS
@@ -138,6 +166,31 @@ def test_supply_bound():
         assert supply_agrees(80e-6 * scale, 80e-6) is agrees, scale
 
 
+def test_midband_bound_in_both_orders():
+    closed = 891.0
+    for excess_db, agrees in [(0.0, True), (0.199, True), (0.201, False)]:
+        bench = closed * 10 ** (excess_db / 20)
+        assert midband_agrees(bench, closed, 0.005) is agrees, excess_db
+        assert midband_agrees(closed, bench, 0.005) is agrees, excess_db
+
+
+def test_midband_needs_a_quiet_offset_loop():
+    assert midband_agrees(891.0, 891.0, 0.0099)
+    with pytest.raises(ValueError):
+        midband_agrees(891.0, 891.0, 0.01)
+
+
+def test_a2cm_bound():
+    for scale, agrees in [(1.0, True), (1.099, True), (1.101, False), (0.901, True), (0.899, False)]:
+        assert a2cm_agrees(10.4 * scale, 10.4) is agrees, scale
+
+
+def test_t0_factor_in_both_orders():
+    for scale, agrees in [(1.0, True), (1.49, True), (1.51, False)]:
+        assert t0_agrees(93.7 * scale, 93.7) is agrees, scale
+        assert t0_agrees(93.7, 93.7 * scale) is agrees, scale
+
+
 @pytest.mark.parametrize("bad", [0, -1.0, math.nan, math.inf, "16e6", None, True])
 def test_comparisons_refuse_garbled_numbers(bad):
     for compare, good in [
@@ -145,6 +198,9 @@ def test_comparisons_refuse_garbled_numbers(bad):
         (xi1_agrees, (300.0, 300.0)),
         (r2_noise_agrees, (9.0, 9.0)),
         (supply_agrees, (80e-6, 80e-6)),
+        (midband_agrees, (891.0, 891.0, 0.005)),
+        (a2cm_agrees, (10.4, 10.4)),
+        (t0_agrees, (75.0, 93.7)),
     ]:
         for place in range(len(good)):
             args = list(good)
@@ -251,6 +307,23 @@ def test_run_without_figure_fails(text):
         figures(text, "gm1", "unity_hz")
 
 
+@pytest.mark.parametrize("deck", ["a\nb\n", "a\n  meas ac x\nb\n  meas ac x\n", "a\n  meas ac x \nb\n"])
+def test_insertion_without_its_one_anchor_fails(deck):
+    with pytest.raises(ValueError):
+        inserted(deck, "  meas ac x", ["print x"])
+
+
+def test_insertion_follows_its_anchor():
+    deck = inserted("a\n  meas ac x\nb", "  meas ac x", ["print x", "print y"])
+    assert deck == "a\n  meas ac x\nprint x\nprint y\nb"
+
+
+def test_loopgain_bench_holds_its_anchors():
+    lines = (BENCHES / "loopgain.sp").read_text().split("\n")
+    for anchor in [OFFSET_ANCHOR, A2CM_ANCHOR]:
+        assert lines.count(anchor) == 1, anchor
+
+
 def test_run_figures_read():
     assert figures(GOOD_RUN, "gm1", "unity_hz") == {"gm1": 1.608e-4, "unity_hz": 1.394621e7}
 
@@ -351,35 +424,101 @@ def run(deck, folder, netlist):
     return done.stdout + done.stderr
 
 
-# The peak search and both crossings follow the ac bench. A crossing that is not found leaves its
-# vector at -1, which the comparison refuses.
-GAIN_CONTROL = """
+GM1_CONTROL = """
 .control
 set num_threads=1
 op
 let gm1 = {gm1}
 print gm1
+.endc
 
-ac dec 100 10m 1g
-let gain = db(v(outp) - v(outn))
-let count = length(gain)
-let index = 1
-let top = 0
-while index < count
-  if gain[index] > gain[top]
-    let top = index
-  end
-  let index = index + 1
-end
-let from_peak = gain - gain[top]
-let peak_hz = real(frequency[top])
-set peak_hz = "$&peak_hz"
+.end
+"""
 
-let corner_hz = -1
-let unity_hz = -1
-meas ac corner_hz when from_peak=-3.0103 rise=last to=$peak_hz
-meas ac unity_hz when gain=0 fall=1 from=$peak_hz
-print corner_hz unity_hz
+# The second sweep repeats the ac bench's break of the offset loop to give the forward gain at the
+# same frequency.
+CLOSED_CONTROL = """
+.control
+set num_threads=1
+ac lin 1 {hz} {hz}
+let closed_gain = mag(v(outp) - v(outn))
+print closed_gain
+
+alter @lbreakp[inductance] = 1e15
+alter @lbreakn[inductance] = 1e15
+alter @cbreakp[capacitance] = 1
+alter @cbreakn[capacitance] = 1
+ac lin 1 {hz} {hz}
+let opened_gain = mag(v(outp) - v(outn))
+print opened_gain
+.endc
+
+.end
+"""
+
+# The loopgain bench's own loop vectors are read where each anchor line has found its crossing, so a
+# loop without one prints none of these figures.
+OFFSET_ANCHOR = "  meas ac os_crossing_hz when loop_mag=1 fall=1"
+OFFSET_LINES = [
+    f"  let quiet = (loop_mag lt {QUIET_LOOP}) * (real(frequency) gt os_crossing_hz)",
+    "  let os_quiet_hz = vecmin(real(frequency) + 1e30 * (1 - quiet))",
+    "  set quiet_hz = \"$&os_quiet_hz\"",
+    "  meas ac os_quiet_t find loop_mag at=$quiet_hz",
+    "  print os_crossing_hz os_quiet_hz os_quiet_t",
+]
+A2CM_ANCHOR = "  meas ac a2cm_crossing_hz when loop_mag=1 fall=1"
+A2CM_LINES = [
+    "  meas ac a2cm_10hz_t find loop_mag at=10",
+    "  meas ac a2cm_100hz_t find loop_mag at=100",
+    "  print a2cm_10hz_t a2cm_100hz_t",
+    "  let a2cm_tenth_hz = a2cm_crossing_hz / 10",
+    "  let a2cm_hundredth_hz = a2cm_crossing_hz / 100",
+    "  set tenth_hz = \"$&a2cm_tenth_hz\"",
+    "  set hundredth_hz = \"$&a2cm_hundredth_hz\"",
+    "  meas ac a2cm_tenth_t find loop_mag at=$tenth_hz",
+    "  meas ac a2cm_hundredth_t find loop_mag at=$hundredth_hz",
+    "  print a2cm_crossing_hz a2cm_tenth_hz a2cm_hundredth_hz a2cm_tenth_t a2cm_hundredth_t",
+]
+
+JOINED_A2CM = " a2cm a2cm fdsfi_ota"
+BROKEN_A2CM = " a2co a2ci fdsfi_ota"
+
+# The first sweep has A2's CM loop joined and the second opens it at AC, as the ac bench opens the
+# offset loop. Equal currents into a2p and a2n drive only the common mode, and the loop gain is
+# Z_open / Z_closed - 1. Both sweeps take one point a decade, because under ngbehavior=hsa an
+# ac lin 2 sweep gives a single point.
+IMPEDANCE_PART = """
+* A2 CM LOOP BREAK
+Lbreak a2co a2ci 1e-12
+Cbreak a2ci vss 1e-18
+Iinjectp 0 a2p dc 0 ac 1
+Iinjectn 0 a2n dc 0 ac 1
+"""
+
+IMPEDANCE_CONTROL = """
+.control
+set num_threads=1
+ac dec 1 {hundredth} {tenth}
+let closed = (v(a2p) + v(a2n)) / 2
+set closed_plot = $curplot
+
+alter @lbreak[inductance] = 1e15
+alter @cbreak[capacitance] = 1
+ac dec 1 {hundredth} {tenth}
+let opened = (v(a2p) + v(a2n)) / 2
+let loop_mag = mag(opened / {{$closed_plot}}.closed - 1)
+let closed_ohms = mag({{$closed_plot}}.closed)
+let opened_ohms = mag(opened)
+let z_hundredth_hz = real(frequency[0])
+let z_tenth_hz = real(frequency[1])
+let z_hundredth_t = loop_mag[0]
+let z_tenth_t = loop_mag[1]
+let z_hundredth_closed = closed_ohms[0]
+let z_tenth_closed = closed_ohms[1]
+let z_hundredth_opened = opened_ohms[0]
+let z_tenth_opened = opened_ohms[1]
+print z_hundredth_hz z_hundredth_t z_hundredth_closed z_hundredth_opened
+print z_tenth_hz z_tenth_t z_tenth_closed z_tenth_opened
 .endc
 
 .end
@@ -398,29 +537,136 @@ print onoise_spectrum inoise_spectrum
 """
 
 
-@pytest.fixture(scope="module")
-def gain_run(netlist):
+def module_run(deck, prefix, netlist):
     RUNS.mkdir(parents=True, exist_ok=True)
-    title = "* fdsfi_ota gm of the input pair at the operating point and open-loop differential gain\n"
-    deck = title + drive("ac") + GAIN_CONTROL.format(gm1=" + ".join(pair_side_a(netlist)))
-    with tempfile.TemporaryDirectory(prefix="gain-", dir=RUNS) as name:
-        return figures(run(deck, Path(name), netlist), "gm1", "corner_hz", "unity_hz")
+    with tempfile.TemporaryDirectory(prefix=prefix, dir=RUNS) as name:
+        return run(deck, Path(name), netlist)
+
+
+@pytest.fixture(scope="module")
+def ac_run(netlist):
+    return figures(module_run((BENCHES / "ac.sp").read_text(), "ac-", netlist), "gain_db", "ugf_mhz", "xi1_hz")
+
+
+@pytest.fixture(scope="module")
+def gm1(netlist):
+    title = "* fdsfi_ota gm of the input pair at the operating point of the ac bench\n"
+    deck = title + drive("ac") + GM1_CONTROL.format(gm1=" + ".join(pair_side_a(netlist)))
+    return figures(module_run(deck, "gm1-", netlist), "gm1")["gm1"]
+
+
+@pytest.fixture(scope="module")
+def loopgain_run(netlist):
+    deck = (BENCHES / "loopgain.sp").read_text()
+    deck = inserted(deck, OFFSET_ANCHOR, OFFSET_LINES)
+    deck = inserted(deck, A2CM_ANCHOR, A2CM_LINES)
+    return module_run(deck, "loopgain-", netlist)
 
 
 # SIMULATION AGAINST THE SIZING
 
-def test_gbw_against_gm1_over_cc(gain_run, sizing):
+def test_gbw_against_gm1_over_cc(ac_run, gm1, sizing):
     cc = sizing_value(sizing, "capacitors.miller.farads")
-    predicted = gain_run["gm1"] / (2 * math.pi * cc)
-    print(f"unity-gain frequency {gain_run['unity_hz'] / 1e6:.4g} MHz, gm1/(2 pi Cc) {predicted / 1e6:.4g} MHz "
-          f"(gm1 {gain_run['gm1'] * 1e6:.4g} uS, Cc {cc * 1e12:.4g} pF)")
-    assert gbw_agrees(gain_run["unity_hz"], gain_run["gm1"], cc), (gain_run, cc)
+    unity_hz = ac_run["ugf_mhz"] * 1e6
+    predicted = gm1 / (2 * math.pi * cc)
+    print(f"unity-gain frequency {unity_hz / 1e6:.4g} MHz, gm1/(2 pi Cc) {predicted / 1e6:.4g} MHz "
+          f"(gm1 {gm1 * 1e6:.4g} uS, Cc {cc * 1e12:.4g} pF)")
+    assert gbw_agrees(unity_hz, gm1, cc), (ac_run, gm1, cc)
 
 
-def test_xi1_against_ladder(gain_run):
+def test_xi1_against_ladder(ac_run):
     ladder = report_value(REPORT.read_text(), "Offset loop", "tt", "ξ1 (Hz)")
-    print(f"lower corner {gain_run['corner_hz']:.4g} Hz, ladder estimate {ladder:.4g} Hz")
-    assert xi1_agrees(gain_run["corner_hz"], ladder), (gain_run, ladder)
+    print(f"lower corner {ac_run['xi1_hz']:.4g} Hz, ladder estimate {ladder:.4g} Hz")
+    assert xi1_agrees(ac_run["xi1_hz"], ladder), (ac_run, ladder)
+
+
+def test_t0_against_sizing(loopgain_run):
+    os_t0 = figures(loopgain_run, "os_t0")["os_t0"]
+    sizing_t0 = report_value(REPORT.read_text(), "Offset loop", "tt", "T0")
+    print(f"offset loop gain at 10 mHz {os_t0:.4g}, sizing T0 {sizing_t0:.4g}")
+    assert t0_agrees(os_t0, sizing_t0), (os_t0, sizing_t0)
+
+
+# SIMULATION AGAINST SIMULATION
+
+@pytest.fixture(scope="module")
+def quiet_run(loopgain_run, netlist):
+    """The differential gain joined and opened where the offset loop's |T| first falls below 0.01."""
+    probe = figures(loopgain_run, "os_crossing_hz", "os_quiet_hz", "os_quiet_t")
+    title = "* fdsfi_ota differential gain with the offset loop joined and opened at one frequency\n"
+    deck = title + drive("ac") + CLOSED_CONTROL.format(hz=f"{probe['os_quiet_hz']:.7g}")
+    return probe, figures(module_run(deck, "quiet-", netlist), "closed_gain", "opened_gain")
+
+
+# Listed miss. At tt the offset loop's |T| first falls below 0.01 near 3.9 kHz, where the main
+# amplifier's pole near 16 kHz already takes about 0.4 dB off the forward gain (58.58 dB with the
+# offset loop opened, against the ac bench's 58.97 dB). The closed gain there is 58.63 dB, so this
+# comparison fails by that roll-off and not by the offset loop.
+@pytest.mark.xfail(strict=True, reason="listed miss: the forward gain has rolled off 0.38 dB where |T| < 0.01")
+def test_midband_gain_against_closed_loop(ac_run, quiet_run):
+    probe, gains = quiet_run
+    bench_gain = 10 ** (ac_run["gain_db"] / 20)
+    closed_db = 20 * math.log10(gains["closed_gain"])
+    print(f"offset loop |T| {probe['os_quiet_t']:.3g} at {probe['os_quiet_hz']:.4g} Hz "
+          f"(crossing {probe['os_crossing_hz']:.4g} Hz), ac bench midband gain {ac_run['gain_db']:.4f} dB, "
+          f"closed loop {closed_db:.4f} dB, opened loop there {20 * math.log10(gains['opened_gain']):.4f} dB")
+    assert midband_agrees(bench_gain, gains["closed_gain"], probe["os_quiet_t"]), (ac_run, probe, gains)
+
+
+# Where the offset loop no longer acts, the ac bench's opened sweep must give the joined gain.
+def test_opened_gain_against_closed_loop(quiet_run):
+    probe, gains = quiet_run
+    print(f"at {probe['os_quiet_hz']:.4g} Hz (|T| {probe['os_quiet_t']:.3g}): joined "
+          f"{20 * math.log10(gains['closed_gain']):.4f} dB, opened {20 * math.log10(gains['opened_gain']):.4f} dB")
+    assert midband_agrees(gains["opened_gain"], gains["closed_gain"], probe["os_quiet_t"]), (probe, gains)
+
+
+def impedance_run(folder, netlist, low_hz, high_hz):
+    """A2's common-mode loop gain as Z_open / Z_closed - 1 at two frequencies a decade or more apart."""
+    head = drive("op")
+    assert head.count(JOINED_A2CM) == 1, "the op bench does not join a2co to a2ci on its instance line"
+    title = "* fdsfi_ota common-mode impedance of A2's outputs with its CM loop joined and opened\n"
+    control = IMPEDANCE_CONTROL.format(tenth=f"{high_hz:.7g}", hundredth=f"{low_hz:.7g}")
+    deck = title + head.replace(JOINED_A2CM, BROKEN_A2CM) + IMPEDANCE_PART + control
+    names = [f"z_{step}_{figure}" for step in ["tenth", "hundredth"] for figure in ["hz", "t", "closed", "opened"]]
+    return figures(run(deck, folder, netlist), *names)
+
+
+# Listed miss. Opened this way, a2co floats, so A2's outputs lose the load of the bridges in series
+# with the sink gates (about 32 fF) and Z_open reads high. At tt the comparison fails by that at
+# 3.3 MHz (15.8 against the probe's 9.47, and 9.50 with 32 fF added on a2co in the opened sweep). Two
+# decades lower the two differ by the sinks' Cgd (about 0.2 fF a side): joined, the drains swing
+# about 90 times as far as the gates and the Miller capacitance loads a2co, which the opened sweep
+# does not see (50.0 against 60.1 with the 32 fF added).
+@pytest.mark.xfail(strict=True, reason="listed miss: the opened sweep takes the sinks' gate and Miller load off a2co")
+def test_a2cm_loop_against_impedance(loopgain_run, folder, netlist):
+    names = ["a2cm_crossing_hz", "a2cm_tenth_hz", "a2cm_hundredth_hz", "a2cm_tenth_t", "a2cm_hundredth_t"]
+    probe = figures(loopgain_run, *names)
+    impedance = impedance_run(folder, netlist, probe["a2cm_hundredth_hz"], probe["a2cm_tenth_hz"])
+    steps = ["tenth", "hundredth"]
+    for step in steps:
+        assert impedance[f"z_{step}_hz"] == pytest.approx(probe[f"a2cm_{step}_hz"], rel=1e-6), (probe, impedance)
+
+    print(f"A2 CM loop crossing {probe['a2cm_crossing_hz'] / 1e6:.4g} MHz")
+    for step in steps:
+        print(f"at {probe[f'a2cm_{step}_hz'] / 1e6:.4g} MHz: probe |T| {probe[f'a2cm_{step}_t']:.4g}, "
+              f"|Z_open / Z_closed - 1| {impedance[f'z_{step}_t']:.4g} "
+              f"(Z_closed {impedance[f'z_{step}_closed'] / 1e3:.4g} kohm, "
+              f"Z_open {impedance[f'z_{step}_opened'] / 1e3:.4g} kohm)")
+    agreements = [a2cm_agrees(probe[f"a2cm_{step}_t"], impedance[f"z_{step}_t"]) for step in steps]
+    assert all(agreements), (probe, impedance)
+
+
+# At 10 Hz and 100 Hz the load on a2co is below 1% of the sense resistance, so the opening changes
+# nothing but the loop, and the two methods must agree on the loop's gain.
+def test_a2cm_loop_against_impedance_below_its_poles(loopgain_run, folder, netlist):
+    probe = figures(loopgain_run, "a2cm_10hz_t", "a2cm_100hz_t")
+    impedance = impedance_run(folder, netlist, 10, 100)
+    assert impedance["z_hundredth_hz"] == pytest.approx(10) and impedance["z_tenth_hz"] == pytest.approx(100)
+    for step, hz in [("hundredth", 10), ("tenth", 100)]:
+        print(f"at {hz} Hz: probe |T| {probe[f'a2cm_{hz}hz_t']:.4g}, |Z_open / Z_closed - 1| {impedance[f'z_{step}_t']:.4g}")
+    assert a2cm_agrees(probe["a2cm_10hz_t"], impedance["z_hundredth_t"]), (probe, impedance)
+    assert a2cm_agrees(probe["a2cm_100hz_t"], impedance["z_tenth_t"]), (probe, impedance)
 
 
 def test_r2_noise_against_sizing(folder, netlist, sizing):

@@ -88,3 +88,30 @@ def test_crossings_without_headroom_are_pending():
     for stack, condition in listed:
         row = f"design:crossing:{condition}:{stack.replace(' ', '_')}"
         assert re.search(rf"(?m)^{re.escape(row)} ", pending), row
+
+
+# A2's sink gates take about 37 fF at tt, so the bridges carry half of A2's output common mode to them at
+# about 18.4 fF each.
+@pytest.mark.parametrize("bridge, passes", [("18 fF", False), ("19 fF", True)])
+def test_a2_bridge_just_past_its_share(tmp_path, bridge, passes):
+    targets = targets_with(tmp_path, 'a2_bridge = "50 fF"', f'a2_bridge = "{bridge}"')
+    done, out, report = sizing(tmp_path, targets=targets)
+    if passes:
+        assert done.returncode == 0, done.stderr
+    else:
+        refused(done, out, report, "A2's CM bridges carry 0.49")
+
+
+# The sizing file is still written when the schematic's figures are stale, since the netlists that renew
+# them are built from it, but the run fails.
+def test_stale_schematic_figures_fail_after_writing(tmp_path):
+    stale = tmp_path / "schematic.toml"
+    text = (ROOT / "sizing" / "schematic.toml").read_text()
+    stale.write_text(re.sub(r'netlist_sha256 = "\w+"', 'netlist_sha256 = "0"', text))
+    out, report = tmp_path / "ota.toml", tmp_path / "sizing.md"
+    done = subprocess.run([sys.executable, "-m", "sizing", "--out", out, "--report", report, "--schematic", stale],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0
+    assert done.stderr.strip().splitlines()[-1].startswith("sizing: ") and "make schematic-figures" in done.stderr
+    assert out.read_text() == (ROOT / "sizing" / "ota_1v2.toml").read_text()
+    assert "were not taken on the committed netlist" in report.read_text()

@@ -6,7 +6,7 @@ use crate::prim::{Centroid, DiffPair, MimArray, MosCap, PolyRes, PseudoRes, Ring
 use crate::tech::device::{by_name, AnyMos, Polarity, Threshold};
 
 pub const OTA_PORTS: &[&str] =
-    &["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "cmo", "cmi", "a2p", "a2n", "fip", "fin"];
+    &["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "cmo", "cmi", "a2p", "a2n", "fip", "fin", "a2co", "a2ci"];
 pub const TWIN_PORTS: &[&str] = &["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "cmo", "cmi"];
 pub const BIAS_PORTS: &[&str] = &["vdd", "vss", "pb", "nb", "su", "ir1", "ir2", "icms", "ia2s"];
 
@@ -54,11 +54,12 @@ const PMOS: &[&str] = &[
     "source_bias",
     "level_source",
     "level_cascode",
+    "well_source",
     "divider_source",
     "divider_p",
 ];
 /// Devices whose gates sit near vdd/2, where only the native kind leaves their stacks room.
-const NATIVE: &[&str] = &["cmfb_pair", "a2_pair"];
+const NATIVE: &[&str] = &["cmfb_pair", "a2_pair", "level_pair"];
 
 /// Each device's kind must have the polarity that its place in the topology needs.
 fn check_kinds(sizing: &Sizing) -> Result<(), String> {
@@ -179,6 +180,28 @@ impl<'a> Builder<'a> {
 
     /// A MIM array of two equal capacitors of `units` square units each.
     fn mim(&mut self, cell: &str, capacitor: &CapacitorSize, units: usize) -> Result<String, String> {
+        let (columns, rows) = match units {
+            1 => (2, 1),
+            2 => (2, 2),
+            8 => (4, 4),
+            _ => return Err(format!("{cell}: no array of two capacitors of {units} units")),
+        };
+        self.mim_array(cell, capacitor, units, (columns, rows), &[1, 1])
+    }
+
+    /// A MIM array of one capacitor of two square units.
+    fn mim_single(&mut self, cell: &str, capacitor: &CapacitorSize) -> Result<String, String> {
+        self.mim_array(cell, capacitor, 2, (2, 1), &[1])
+    }
+
+    fn mim_array(
+        &mut self,
+        cell: &str,
+        capacitor: &CapacitorSize,
+        units: usize,
+        (columns, rows): (usize, usize),
+        split: &[usize],
+    ) -> Result<String, String> {
         if capacitor.kind != "mim" {
             return Err(format!(
                 "{cell}: the block draws this capacitor as MIM, the sizing asks for {}",
@@ -186,14 +209,8 @@ impl<'a> Builder<'a> {
             ));
         }
         let side = (capacitor.area_um2 / units as f64).sqrt();
-        let (columns, rows) = match units {
-            1 => (2, 1),
-            2 => (2, 2),
-            8 => (4, 4),
-            _ => return Err(format!("{cell}: no array of two capacitors of {units} units")),
-        };
         let built = MimArray::new(snap(side, "unit")?, columns, rows)
-            .split(&[1, 1])
+            .split(split)
             .name(cell)
             .build()
             .map_err(|err| format!("{cell}: {err}"))?;
@@ -365,10 +382,22 @@ impl<'a> Builder<'a> {
         let r_cmfb = self.polyres("ota_cmfb_cascode_res", &sizing.resistors["cmfb_cascode"])?;
         let r_a2 = self.polyres("ota_a2_cascode_res", &sizing.resistors["a2_cascode"])?;
         let level_source = self.single("ota_level_source", "level_source", 1)?;
+        let level_pair = self.single("ota_level_pair", "level_pair", 1)?;
         let level_tail = self.single("ota_level_tail", "level_tail", 1)?;
         let level_cascode = self.single("ota_level_cascode", "level_cascode", 1)?;
         let level = self.single("ota_level", "level", 1)?;
+        let a2_group = self.group("a2_sense");
+        let level_sense = self.pseudo("ota_a2_sense", a2_group, a2_group.series)?;
+        let level_bridge = self.mim_single("ota_level_bridge", &sizing.capacitors["a2_bridge"])?;
+        let well_source = self.single("ota_well_source", "well_source", 1)?;
+        let well_diode = self.single("ota_well_diode", "well_diode", 1)?;
         let r_well = self.polyres("ota_well_res", &sizing.resistors["well"])?;
+        let bridges = sizing.capacitors["a2_bridge"].count;
+        if bridges != 3 {
+            return Err(format!(
+                "sizing: capacitors.a2_bridge.count: {bridges}, but the block draws 3 of it (two in A2, one in the level branch)"
+            ));
+        }
         let lib = &self.library;
         for (name, cell, drain) in [
             ("srcsink", &source_sink, "vsrc"),
@@ -394,20 +423,47 @@ impl<'a> Builder<'a> {
             &a2_cascode_bias,
             &[("d1", "vca"), ("g", "vca"), ("s", "xca"), ("bulk", "vdd")],
         )?);
-        // The level branch copies one side of A2's fold, so the diode sits at A2's output level.
+        // LEVEL BRANCH
+        // One side of A2 copied device for device: the fold with its native pair on vcm, so that the tail sits at
+        // A2's tail drain, the cascode into the sink's copy, and the sink's gate behind a copy of one side of A2's
+        // sense with its bridge. The sense carries its own junctions' leakage, which lifts A2's sink gates over
+        // its outputs at 125 C, and the copy lifts the level's gate alike.
         x.push(lib.instance(
             "lvlsrc",
             &level_source,
             &[("d1", "lfold"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")],
         )?);
-        x.push(lib.instance("lvltail", &level_tail, &[("d1", "lfold"), ("g", "nb"), ("s", "vss"), ("bulk", "vss")])?);
+        x.push(lib.instance(
+            "lvlpair",
+            &level_pair,
+            &[("d1", "lfold"), ("g", "vcm"), ("s", "ltail"), ("bulk", "vss")],
+        )?);
+        x.push(lib.instance("lvltail", &level_tail, &[("d1", "ltail"), ("g", "nb"), ("s", "vss"), ("bulk", "vss")])?);
         x.push(lib.instance(
             "lvlcas",
             &level_cascode,
-            &[("d1", well), ("g", "vca"), ("s", "lfold"), ("bulk", "vdd")],
+            &[("d1", "lvl"), ("g", "vca"), ("s", "lfold"), ("bulk", "vdd")],
         )?);
-        x.push(lib.instance("rwell", &r_well, &[("r0", well), ("r1", "lvl"), ("vss", "vss")])?);
-        x.push(lib.instance("lvl", &level, &[("d1", "lvl"), ("g", "lvl"), ("s", "vss"), ("bulk", "vss")])?);
+        x.push(lib.instance("lvl", &level, &[("d1", "lvl"), ("g", "lgate"), ("s", "vss"), ("bulk", "vss")])?);
+        x.push(lib.instance("lvlsen", &level_sense, &[("a", "lvl"), ("b", "lgate"), ("g", "ga2s"), ("well", well)])?);
+        x.push(lib.instance("lvlbridge", &level_bridge, &[("top1", "lgate"), ("bot1", "lvl")])?);
+
+        // WELL LIFT
+        // A copy of the level diode under a resistor sets the pseudo-resistor well, on a branch of its own so that
+        // the level branch's cascode keeps A2's drain level. A well on vdd needs none of it.
+        if well == "wl" {
+            x.push(lib.instance(
+                "wellsrc",
+                &well_source,
+                &[("d1", well), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")],
+            )?);
+            x.push(lib.instance("rwell", &r_well, &[("r0", well), ("r1", "wdiode"), ("vss", "vss")])?);
+            x.push(lib.instance(
+                "welldiode",
+                &well_diode,
+                &[("d1", "wdiode"), ("g", "wdiode"), ("s", "vss"), ("bulk", "vss")],
+            )?);
+        }
 
         // FIRST STAGE
         let tail = self.single("ota_tail", "tail", 1)?;
@@ -570,6 +626,7 @@ impl<'a> Builder<'a> {
         let r_output = self.polyres("ota_a2_output_res", &sizing.resistors["a2_output"])?;
         let a2_group = self.group("a2_sense");
         let a2_sense = self.pseudo("ota_a2_sense", a2_group, a2_group.series)?;
+        let a2_bridges = self.mim("ota_a2_bridge", &sizing.capacitors["a2_bridge"], 2)?;
         let lib = &self.library;
         for (side, output, input) in [("p", "outp", "a2ip"), ("n", "outn", "a2in")] {
             x.push(lib.instance(&format!("rin{side}"), &r_in, &[("r0", output), ("r1", input), ("vss", "vss")])?);
@@ -595,17 +652,24 @@ impl<'a> Builder<'a> {
         x.push(lib.instance(
             "a2sink",
             &a2_sinks,
-            &[("d1", "a2p"), ("d2", "a2n"), ("g", "a2cm"), ("s", "vss"), ("bulk", "vss")],
+            &[("d1", "a2p"), ("d2", "a2n"), ("g", "a2ci"), ("s", "vss"), ("bulk", "vss")],
         )?);
         x.push(lib.instance("rout", &r_output, &[("r0", "a2p"), ("r1", "a2n"), ("vss", "vss")])?);
+        // A2's own CM loop closes outside the cell, from the sense midpoint a2co to the sink gates a2ci. Each sense
+        // pseudo-resistor is bridged, since its pole with the sink gates near 3 kHz left the loop 22 degrees at ss.
         let sense_well = self.well_net(a2_group)?;
         for (name, output) in [("a2senp", "a2p"), ("a2senn", "a2n")] {
             x.push(lib.instance(
                 name,
                 &a2_sense,
-                &[("a", output), ("b", "a2cm"), ("g", "ga2s"), ("well", sense_well)],
+                &[("a", output), ("b", "a2co"), ("g", "ga2s"), ("well", sense_well)],
             )?);
         }
+        x.push(lib.instance(
+            "a2bridge",
+            &a2_bridges,
+            &[("top1", "a2co"), ("bot1", "a2p"), ("top2", "a2co"), ("bot2", "a2n")],
+        )?);
 
         // FILTERS F1 AND F2
         let r1_group = self.group("r1");

@@ -78,9 +78,12 @@ pub const DEVICES: &[&str] = &[
     "source_bias",
     "source_sink",
     "level_source",
+    "level_pair",
     "level_tail",
     "level_cascode",
     "level",
+    "well_source",
+    "well_diode",
     "divider_source",
     "divider_n1",
     "divider_p",
@@ -88,7 +91,7 @@ pub const DEVICES: &[&str] = &[
 ];
 pub const RESISTORS: &[&str] =
     &["nulling", "bias", "a2_degeneration", "a2_output", "a2_input", "cmfb_cascode", "a2_cascode", "well"];
-pub const CAPACITORS: &[&str] = &["miller", "c1", "c2", "a2_input", "cmfb_bridge"];
+pub const CAPACITORS: &[&str] = &["miller", "c1", "c2", "a2_input", "cmfb_bridge", "a2_bridge"];
 pub const PSEUDORES: &[&str] = &["r1", "r2", "cmfb_sense", "a2_sense"];
 pub const DIVIDER: &[&str] = &["divider_n1", "divider_p", "divider_n2"];
 

@@ -1,7 +1,8 @@
-.subckt fdsfi_ota vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin
+.subckt fdsfi_ota vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin a2co a2ci
 + params: idd=84u rn=10k cin=0 gm1=100u r1=1meg c1=16p gm6=2m r6=5k cx=0 natural=0.7
 + gme=10u re=100k ce=0.8p ccmi=0 gml=10u cm_sign=1
 + ga2=10u ra2=100k ca2=1.6n a2_level=0.5 rf=1g cf=50p gm2=10u os_sign=1
++ rs=1g cbr=50f cg=10f gs=1m a2cm_sign=1 level_offset=0
 + gcm=0 vin_ref=0.3 gps=0 vdd_ref=1.2
 
 * SUPPLY
@@ -48,6 +49,20 @@ Ra2p a2p a2ref {ra2} noisy=0
 Ra2n a2n a2ref {ra2} noisy=0
 Ca2p a2p vss {ca2}
 Ca2n a2n vss {ca2}
+
+* A2 COMMON MODE
+* The sinks draw equal currents from both outputs, and none with a2ci at the level, so the DC point
+* holds and only the common mode is driven.
+Rsensep a2p a2co {rs} noisy=0
+Rsensen a2n a2co {rs} noisy=0
+Cbridgep a2p a2co {cbr}
+Cbridgen a2n a2co {cbr}
+Csink a2ci vss {cg}
+Gsinkp a2p vss a2ci a2ref {a2cm_sign * gs}
+Gsinkn a2n vss a2ci a2ref {a2cm_sign * gs}
+
+* LEVEL REPLICA
+Vlevel lvl vss {a2_level + level_offset}
 
 * FILTERS AND GM2
 Rfp fip fp {rf} noisy=0

@@ -58,6 +58,7 @@ make pair-sensitivity   # input pair's offset per mV of threshold shift, at tt
 make size-sweep         # every primitive at 423 sizes, DRC, LVS, LEF and extraction of each (24 minutes on two cores, not in CI)
 make sizing             # sizing/ota_1v2.toml and doc/sizing.md from sizing/targets.toml and the tables
 make ota                # the OTA's schematic netlists from the sizing file, in build/ota
+make schematic-figures  # the schematic's figures at three corners for the sizing report, sizing/schematic.toml
 make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive tables (4 ngspice runs at once)
 ```
 
@@ -77,6 +78,11 @@ stack without headroom at a signed-off corner stops the run with one line that n
 bad input is refused the same way. CI runs `make sizing-check`, which holds both outputs to the committed
 files, and `make table-check`, which sweeps one table again and compares it byte for byte.
 
+The report's last section sets the schematic's figures beside the sizing's. They are kept in
+sizing/schematic.toml with the hash of the netlist that they were taken on, and `make sizing` writes
+the sizing file but fails when that netlist is not the committed one. A change of the netlists is
+therefore followed by `make views schematic-figures sizing`.
+
 ## The OTA's netlists
 
 `wiggen block fdsfi-ota --sizing sizing/ota_1v2.toml --out build/ota` (`make ota`) turns the sizing file into
@@ -95,10 +101,17 @@ signoff's rebuilt check holds them to the built ones.
 | vcm | output common-mode reference, vdd/2 |
 | cmo, cmi | CMFB loop: the error amplifier's output and the first-stage load gates, joined outside the cell |
 | a2p, a2n, fip, fin | offset loop: A2's outputs and the filters' inputs, a2p joined to fip and a2n to fin outside the cell |
+| a2co, a2ci | A2's common-mode loop: the midpoint of its sense pseudo-resistors and its sink gates, joined outside the cell |
 
 The twin leaves A2 and the filters out and holds the gm2 gates on the A2 level branch, so its ports stop
-at cmi. The benches op, ac, loopgain and noise in benches/ run on these netlists in
-`signoff run signoff/fdsfi_ota.toml`.
+at cmi. The level branch is one side of A2 copied device for device, its sink's gate behind a copy of one
+side of A2's sense, and its output lvl is the source level of the R1, R2 and A2 sense replicas.
+
+The benches op, ac, loopgain and noise in benches/ run on these netlists in `signoff run
+signoff/fdsfi_ota.toml`. The ac bench takes the midband gain with the offset loop opened for AC alone
+(a2p to fip and a2n to fin through an inductor, fip and fin on a capacitor to vss), which keeps the
+operating point, and the lower corner ξ1 from the joined loop against that gain. The loopgain bench
+probes the four loops at their ports.
 
 ## Layout of the repository
 
