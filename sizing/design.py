@@ -21,7 +21,7 @@ C2_LEAST = 0.25e-12
 REFERENCE_FINGERS = 4           # fingers of the core unit and of the bias mirror, two units each
 REPLICA_SINK = 0.1           # V that a replica's current sink needs on its drain, the replica's gate
 A2_BRIDGE_SHARE = 0.5        # least share of A2's output CM that its bridges carry to the sink gates
-WELL_LIFT = 0.2              # V of the pseudo-resistor well over the A2 level, across a resistor of the level branch
+WELL_LIFT = 0.2              # V of the pseudo-resistor well over the A2 level, across the well lift's resistor
 # The replicas' current divider: the branch current through three mirrors (NMOS, PMOS, NMOS) of these unit
 # ratios, four outputs of two units each at the last.
 DIVIDER = {"divider_n1": "8:1", "divider_p": "5:1", "divider_n2": "10:2:2:2:2"}
