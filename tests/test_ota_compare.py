@@ -498,27 +498,27 @@ Iinjectn 0 a2n dc 0 ac 1
 IMPEDANCE_CONTROL = """
 .control
 set num_threads=1
-ac dec 1 {hundredth} {tenth}
+ac dec 1 {low} {high}
 let closed = (v(a2p) + v(a2n)) / 2
 set closed_plot = $curplot
 
 alter @lbreak[inductance] = 1e15
 alter @cbreak[capacitance] = 1
-ac dec 1 {hundredth} {tenth}
+ac dec 1 {low} {high}
 let opened = (v(a2p) + v(a2n)) / 2
 let loop_mag = mag(opened / {{$closed_plot}}.closed - 1)
 let closed_ohms = mag({{$closed_plot}}.closed)
 let opened_ohms = mag(opened)
-let z_hundredth_hz = real(frequency[0])
-let z_tenth_hz = real(frequency[1])
-let z_hundredth_t = loop_mag[0]
-let z_tenth_t = loop_mag[1]
-let z_hundredth_closed = closed_ohms[0]
-let z_tenth_closed = closed_ohms[1]
-let z_hundredth_opened = opened_ohms[0]
-let z_tenth_opened = opened_ohms[1]
-print z_hundredth_hz z_hundredth_t z_hundredth_closed z_hundredth_opened
-print z_tenth_hz z_tenth_t z_tenth_closed z_tenth_opened
+let z_low_hz = real(frequency[0])
+let z_high_hz = real(frequency[1])
+let z_low_t = loop_mag[0]
+let z_high_t = loop_mag[1]
+let z_low_closed = closed_ohms[0]
+let z_high_closed = closed_ohms[1]
+let z_low_opened = opened_ohms[0]
+let z_high_opened = opened_ohms[1]
+print z_low_hz z_low_t z_low_closed z_low_opened
+print z_high_hz z_high_t z_high_closed z_high_opened
 .endc
 
 .end
@@ -626,9 +626,9 @@ def impedance_run(folder, netlist, low_hz, high_hz):
     head = drive("op")
     assert head.count(JOINED_A2CM) == 1, "the op bench does not join a2co to a2ci on its instance line"
     title = "* fdsfi_ota common-mode impedance of A2's outputs with its CM loop joined and opened\n"
-    control = IMPEDANCE_CONTROL.format(tenth=f"{high_hz:.7g}", hundredth=f"{low_hz:.7g}")
+    control = IMPEDANCE_CONTROL.format(high=f"{high_hz:.7g}", low=f"{low_hz:.7g}")
     deck = title + head.replace(JOINED_A2CM, BROKEN_A2CM) + IMPEDANCE_PART + control
-    names = [f"z_{step}_{figure}" for step in ["tenth", "hundredth"] for figure in ["hz", "t", "closed", "opened"]]
+    names = [f"z_{step}_{figure}" for step in ["high", "low"] for figure in ["hz", "t", "closed", "opened"]]
     return figures(run(deck, folder, netlist), *names)
 
 
@@ -643,17 +643,17 @@ def test_a2cm_loop_against_impedance(loopgain_run, folder, netlist):
     names = ["a2cm_crossing_hz", "a2cm_tenth_hz", "a2cm_hundredth_hz", "a2cm_tenth_t", "a2cm_hundredth_t"]
     probe = figures(loopgain_run, *names)
     impedance = impedance_run(folder, netlist, probe["a2cm_hundredth_hz"], probe["a2cm_tenth_hz"])
-    steps = ["tenth", "hundredth"]
-    for step in steps:
-        assert impedance[f"z_{step}_hz"] == pytest.approx(probe[f"a2cm_{step}_hz"], rel=1e-6), (probe, impedance)
+    steps = [("tenth", "high"), ("hundredth", "low")]
+    for step, side in steps:
+        assert impedance[f"z_{side}_hz"] == pytest.approx(probe[f"a2cm_{step}_hz"], rel=1e-6), (probe, impedance)
 
     print(f"A2 CM loop crossing {probe['a2cm_crossing_hz'] / 1e6:.4g} MHz")
-    for step in steps:
+    for step, side in steps:
         print(f"at {probe[f'a2cm_{step}_hz'] / 1e6:.4g} MHz: probe |T| {probe[f'a2cm_{step}_t']:.4g}, "
-              f"|Z_open / Z_closed - 1| {impedance[f'z_{step}_t']:.4g} "
-              f"(Z_closed {impedance[f'z_{step}_closed'] / 1e3:.4g} kohm, "
-              f"Z_open {impedance[f'z_{step}_opened'] / 1e3:.4g} kohm)")
-    agreements = [a2cm_agrees(probe[f"a2cm_{step}_t"], impedance[f"z_{step}_t"]) for step in steps]
+              f"|Z_open / Z_closed - 1| {impedance[f'z_{side}_t']:.4g} "
+              f"(Z_closed {impedance[f'z_{side}_closed'] / 1e3:.4g} kohm, "
+              f"Z_open {impedance[f'z_{side}_opened'] / 1e3:.4g} kohm)")
+    agreements = [a2cm_agrees(probe[f"a2cm_{step}_t"], impedance[f"z_{side}_t"]) for step, side in steps]
     assert all(agreements), (probe, impedance)
 
 
@@ -662,11 +662,11 @@ def test_a2cm_loop_against_impedance(loopgain_run, folder, netlist):
 def test_a2cm_loop_against_impedance_below_its_poles(loopgain_run, folder, netlist):
     probe = figures(loopgain_run, "a2cm_10hz_t", "a2cm_100hz_t")
     impedance = impedance_run(folder, netlist, 10, 100)
-    assert impedance["z_hundredth_hz"] == pytest.approx(10) and impedance["z_tenth_hz"] == pytest.approx(100)
-    for step, hz in [("hundredth", 10), ("tenth", 100)]:
+    assert impedance["z_low_hz"] == pytest.approx(10) and impedance["z_high_hz"] == pytest.approx(100)
+    for step, hz in [("low", 10), ("high", 100)]:
         print(f"at {hz} Hz: probe |T| {probe[f'a2cm_{hz}hz_t']:.4g}, |Z_open / Z_closed - 1| {impedance[f'z_{step}_t']:.4g}")
-    assert a2cm_agrees(probe["a2cm_10hz_t"], impedance["z_hundredth_t"]), (probe, impedance)
-    assert a2cm_agrees(probe["a2cm_100hz_t"], impedance["z_tenth_t"]), (probe, impedance)
+    assert a2cm_agrees(probe["a2cm_10hz_t"], impedance["z_low_t"]), (probe, impedance)
+    assert a2cm_agrees(probe["a2cm_100hz_t"], impedance["z_high_t"]), (probe, impedance)
 
 
 def test_r2_noise_against_sizing(folder, netlist, sizing):
