@@ -15,7 +15,8 @@ PRIM_CELLS := input_pair load_mirror pair_plvt_l0p5 pair_nlvt_abab pair_pfet_bar
 	moscap_c1 moscap_a2 moscap_plvt_min moscap_nlvt_min moscap_plvt_wide
 PRIM_VIEWS := $(foreach cell,$(PRIM_CELLS),$(PRIMS)/$(cell).gds)
 
-.PHONY: all prims ota views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota test limits-check \
+.PHONY: all prims ota views check-layout pair-sensitivity mirror-sensitivity size-sweep signoff signoff-prims signoff-ota crossings \
+	test limits-check \
 	clean
 
 all: signoff
@@ -240,6 +241,10 @@ signoff-ota:
 	signoff run signoff/fdsfi_ota.toml
 
 signoff: signoff-prims signoff-ota
+
+# The OTA at the crossings of supply, temperature and process outside the signed-off corners. Not part of CI.
+crossings: ota
+	signoff run signoff/fdsfi_ota_crossings.toml
 
 # TESTS
 limits-check:

@@ -348,7 +348,7 @@ What the sizing adds
 --------------------
 
 The sizing takes every number of the block from tables of the kit's models and then works out, at the
-three corners and eight crossings, the figures that decide whether the design can work. The cases
+three corners and eleven crossings, the figures that decide whether the design can work. The cases
 below are the ones that it covers. Each names the table of ``doc/sizing.md`` or the test that
 carries it.
 
@@ -360,7 +360,7 @@ carries it.
      - What the sizing does
      - Table or test
    * - 13, A2's swing
-     - A2 runs at a gain of 1.2 with gm2 at 0.08·gm1. Its input and output swing under the sine
+     - A2 runs at unity gain with gm2 at 0.08·gm1. Its input and output swing under the sine
        test, with the DC drive of a 3σ offset, stand beside its cut-off. The native pair's source
        follows its gates, so A2's pole sits at its input (a poly resistor and a MOS capacitor),
        which leaves the pair a fifth of the 10 kHz swing.
@@ -537,14 +537,16 @@ command at commit f348f30. The cases of the crossings are taken by the crossing 
      - op's ``level_err_mv``, held by the own row ``level_replica`` (±1 mV) at three corners. Fault
        ``level_sense_removed`` (+2.8 mV at ss).
    * - 34, first stage at ff 1.1 V 125 °C
-     - Not built yet. The crossing configuration and ``make crossings`` belong to the crossing issue.
-     - Not run yet. Pending row ``review:case:first_stage_headroom``.
+     - The pair's well moved to vdd, its gate to 1.25 µm and A2 to unity gain. At 125 °C, tt and
+       ff, 1.1 and 1.3 V, the gain reads 56.1 to 60.6 dB and σ 33 to 55 µV.
+     - ``make crossings``, rows ``gain`` and ``offset_sigma``. The sizing's headroom table.
    * - 35 and 39, gm2 level at ss 1.1 V −40 °C
      - Not built yet. The gm2 input's topology change is reviewed before it is built.
      - Not run yet. Pending row ``review:case:gm2_level``.
    * - 36, crossing configuration
-     - Not built yet.
-     - Not run yet. Pending row ``review:case:crossing_typical``.
+     - ``signoff/fdsfi_ota_crossings.toml`` has a plain tt corner beside ss 1.1 V −40 °C and the four
+       125 °C crossings. The corners with resistors and capacitors high and low are not in it yet.
+     - ``make crossings``. Pending row ``review:case:crossing_typical``.
    * - 37, every figure printed
      - ac prints ``ugf_mhz`` = 0 and ``pm_deg`` = −180 without a unity crossing and the failing ends
        of the ξ1 row without a lower corner, and loopgain prints −180 and ``dm_ugf_mhz`` = 0 for a

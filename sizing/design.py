@@ -15,6 +15,7 @@ from .units import UnitError, parse
 GRID_UM = 0.005
 MAX_FINGER_UM = 10.0
 VDS_SATURATED = 0.6
+PAIR_STEPS = 8  # fixed-point steps of the input pair's source with its body effect
 GATE_LINE_LOW = 0.0          # the start-up path holds the pseudo-resistor gates at vss
 SETTLE = 0.01
 C2_LEAST = 0.25e-12
@@ -558,23 +559,31 @@ def figures(design, kit, condition, quick=False):
 
     level = a2_level(design, kit, condition)
 
-    # amplifier
-    gm1, gm6 = op["input_pair"]["gm"], op["driver"]["gm"]
+    # input pair
+    # The pair's well is on vdd, so its bulk sits vdd less its source beyond the source. At a low VDS the pair
+    # also needs more gate voltage for its current, which raises its source.
     first_drain = op["driver"]["vgs"]
     pair = devices["input_pair"]
-    pair_vds = VDS_SATURATED
-    for _ in range(4):
-        # at a low VDS the pair needs more gate voltage for its current, which raises its source
-        vgs = kit.point_above(pair.kind, pair.l, condition, pair_vds, pair.w, op["input_pair"]["current"])["vgs"]
-        pair_vds = amp["input_cm"] + vgs - first_drain
+    pair_current = op["input_pair"]["current"]
+    pair_vds, pair_vsb = VDS_SATURATED, 0.0
+    for _ in range(PAIR_STEPS):
+        vgs = kit.point_body(pair.kind, pair.l, condition, pair_vds, pair.w, pair_current, pair_vsb)["vgs"]
+        # a source above vdd has no headroom, which the stack's margin reports, so the body bias stops at zero
+        pair_vds, pair_vsb = amp["input_cm"] + vgs - first_drain, max(vdd - amp["input_cm"] - vgs, 0.0)
+    op["input_pair"] = dict(kit.point_body(pair.kind, pair.l, condition, pair_vds, pair.w, pair_current, pair_vsb),
+                            current=pair_current)
+    out["pair_vds"], out["pair_vsb"] = pair_vds, pair_vsb
+
+    # amplifier
+    gm1, gm6 = op["input_pair"]["gm"], op["driver"]["gm"]
     drain_source = {
-        "input_pair": pair_vds,
         "load": first_drain,
         "gm2": level + op["gm2"]["vgs"] - first_drain,
         "driver": vdd / 2,
         "source": vdd / 2,
     }
     gds = {name: output_conductance(design, kit, condition, name, op, vds) for name, vds in drain_source.items()}
+    gds["input_pair"] = op["input_pair"]["gds"]
     r_inner = 1 / (gds["input_pair"] + gds["load"] + gds["gm2"])
     r_out = 1 / (gds["driver"] + gds["source"])
     cc = values["cc"] * cap

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import table
-from .tables import CONDITIONS as TABLE_CONDITIONS, MOS_VDS
+from .tables import CONDITIONS as TABLE_CONDITIONS, MOS_BODY, MOS_VDS
 from .physics import thermal_voltage
 
 
@@ -38,10 +38,10 @@ class Kit:
         self.folder = Path(folder)
         self.cache = {}
 
-    def mos(self, kind, l_um, condition, vds):
-        key = ("mos", kind, l_um, condition, vds)
+    def mos(self, kind, l_um, condition, vds, vsb=0):
+        key = ("mos", kind, l_um, condition, vds, vsb)
         if key not in self.cache:
-            self.cache[key] = table.mos(self.folder, kind, l_um, device_condition(condition), vds)
+            self.cache[key] = table.mos(self.folder, kind, l_um, device_condition(condition), vds, vsb)
         return self.cache[key]
 
     def slope_factor(self, kind, l_um, condition, vds):
@@ -49,9 +49,9 @@ class Kit:
         ut = thermal_voltage(CONDITIONS[condition][2])
         return 1 / (ut * float(np.max(self.mos(kind, l_um, condition, vds).column("gm_id"))))
 
-    def point(self, kind, l_um, condition, vds, w_um, current):
+    def point(self, kind, l_um, condition, vds, w_um, current, vsb=0):
         """Operating point of a device of total width w_um carrying `current`, by current density."""
-        data = self.mos(kind, l_um, condition, vds)
+        data = self.mos(kind, l_um, condition, vds, vsb)
         density = current / w_um
         id_w = data.column("id_w")
         if not id_w[0] <= density <= id_w[-1] and not id_w[-1] <= density <= id_w[0]:
@@ -83,6 +83,34 @@ class Kit:
         above saturation, and the sweep above the device's own voltage is the nearer one there."""
         above = [swept for swept in MOS_VDS if swept >= vds - 1e-9]
         return self.point(kind, l_um, condition, above[0] if above else MOS_VDS[-1], w_um, current)
+
+    def point_body(self, kind, l_um, condition, vds, w_um, current, vsb):
+        """`point` with the bulk `vsb` beyond the source, between the nearest swept body biases and drain voltages.
+
+        gds is interpolated on a log scale, since it falls by an order of magnitude between the drain sweeps.
+        """
+        swept = (0, *MOS_BODY.get((kind, l_um), ()))
+        if not 0 <= vsb <= swept[-1]:
+            raise KitError(f"{kind} L {l_um} um at {condition}: a body bias of {vsb:.3f} V is outside 0 to {swept[-1]} V")
+
+        def between(steps, value):
+            value = min(max(value, steps[0]), steps[-1])
+            upper = next(index for index, step in enumerate(steps) if step >= value - 1e-9)
+            lower = max(upper - 1, 0)
+            share = 0.0 if upper == lower else (value - steps[lower]) / (steps[upper] - steps[lower])
+            return steps[lower], steps[upper], share
+
+        def at_drain(drain):
+            low_vsb, high_vsb, share = between(swept, vsb)
+            low = self.point(kind, l_um, condition, drain, w_um, current, low_vsb)
+            high = self.point(kind, l_um, condition, drain, w_um, current, high_vsb)
+            return {name: low[name] + share * (high[name] - low[name]) for name in low}
+
+        low_vds, high_vds, share = between(MOS_VDS, vds)
+        low, high = at_drain(low_vds), at_drain(high_vds)
+        point = {name: low[name] + share * (high[name] - low[name]) for name in low}
+        point["gds"] = math.exp(math.log(low["gds"]) + share * math.log(high["gds"] / low["gds"]))
+        return point
 
     def density(self, kind, l_um, condition, vds, gm_id):
         """Current density (A/um) at which the device reaches `gm_id`, on the side of strong inversion."""

@@ -148,7 +148,10 @@ def expect(table, **keys):
     return table
 
 
-def mos(folder, kind, l_um, condition, vds=0.6):
+def mos(folder, kind, l_um, condition, vds=0.6, vsb=0):
+    if vsb:
+        path = Path(folder) / "mos" / f"{kind}_l{tag(l_um)}_vds{tag(vds)}_vsb{tag(vsb)}_{condition}.txt"
+        return expect(read(path), kind=kind, l_um=l_um, vds_v=vds, vsb_v=vsb, condition=condition)
     path = Path(folder) / "mos" / f"{kind}_l{tag(l_um)}_vds{tag(vds)}_{condition}.txt"
     return expect(read(path), kind=kind, l_um=l_um, vds_v=vds, condition=condition)
 

@@ -37,16 +37,21 @@ CONDITIONS = {
     "ff": Condition("ff", 1.3, -40),
     "ss_cold": Condition("ss", 1.1, -40),
     "ff_hot": Condition("ff", 1.1, 125),
+    "tt_hot": Condition("tt", 1.1, 125),
+    "tt_hot_high": Condition("tt", 1.3, 125),
+    "ff_hot_high": Condition("ff", 1.3, 125),
 }
 
 # MOS TABLES
 MOS_LENGTHS = {
-    "pfet_01v8_lvt": (0.5, 1, 2, 4, 8),
+    "pfet_01v8_lvt": (0.5, 1, 1.25, 2, 4, 8),
     "nfet_01v8_lvt": (0.5, 1, 2, 4),
     "pfet_01v8": (0.5, 1, 2, 4),
     "nfet_03v3_nvt": (0.5, 0.8),
 }
 MOS_VDS = (0.2, 0.3, 0.6)
+# The input pair's well sits on vdd, so its tables are swept again with the bulk this far beyond the source.
+MOS_BODY = {("pfet_01v8_lvt", 1.25): (0.2, 0.4, 0.6, 0.8, 1.0)}
 MOS_W = 4
 GATE_STEP_MV = 10
 GATE_SWEEP_MV = {"nfet_03v3_nvt": (-600, 1200)}  # native device, threshold near -0.2 V
@@ -257,7 +262,7 @@ def shared_finger(netlist, model):
     return dict(zip(DIFFUSION, drawn.pop()))
 
 
-def mos_table(kind, l_um, vds, condition, folder):
+def mos_table(kind, l_um, vds, condition, folder, vsb=0):
     device = limits.mos(kind)
     device.check(MOS_W, l_um)
     corner = CONDITIONS[condition]
@@ -271,10 +276,13 @@ def mos_table(kind, l_um, vds, condition, folder):
     probe = f"m.xm1.m{device.model}"
     geometry = " ".join(f"{key}={diffusion[key]}" for key in DIFFUSION)
     title = f"{kind} L = {number(l_um)} um W = {number(MOS_W)} um at |VDS| = {number(vds)} V, {condition}"
+    if vsb:
+        title += f", |VSB| = {number(vsb)} V"
     deck = deck_head(title, kit_library(), corner.process, MOS_GMIN, condition) + [
         "Vg g 0 dc 0 ac 1",
         f"Vd d 0 {number(sign * vds)}",
-        f"Xm1 d g 0 0 {device.model} w={number(MOS_W)} l={number(l_um)} nf=1 {geometry}",
+        *([f"Vb b 0 {number(-sign * vsb)}"] if vsb else []),
+        f"Xm1 d g 0 {'b' if vsb else '0'} {device.model} w={number(MOS_W)} l={number(l_um)} nf=1 {geometry}",
         "* 1 V per A of drain current, the output of the noise analysis",
         "Hsense sense 0 Vd 1",
         ".control",
@@ -327,7 +335,10 @@ def mos_table(kind, l_um, vds, condition, folder):
         *((key, diffusion[key]) for key in DIFFUSION),
         ("diffusion", "ad, as (um2), pd and ps (um) of a finger whose both diffusions are shared, as wiggen draws it"),
         ("gmin", MOS_GMIN),
-        ("bias", "source on the bulk; vgs_v, id_a and vth_v of a PMOS are magnitudes"),
+        *([("vsb_v", number(vsb))] if vsb else []),
+        ("bias", (f"bulk {number(vsb)} V from the source, which reverse-biases the source junction" if vsb
+                  else "source on the bulk")
+         + "; vgs_v, id_a and vth_v of a PMOS are magnitudes"),
         ("operating_point", "id, gm, gds and vth are the model's; cgg_f adds the overlaps cgso and cgdo to its cgg"),
         ("noise", f"en_thermal and en_flicker are sqrt(S) / gm_s at {number(NOISE_HZ)} Hz, where S is ngspice's BSIM4 "
                   "contribution id (channel thermal) or 1overf (flicker) to the drain current noise; the noise of "
@@ -623,6 +634,10 @@ def specs():
                 for condition in CONDITIONS:
                     name = f"mos/{kind}_l{tag(l_um)}_vds{tag(vds)}_{condition}"
                     found.append(single(name, lambda folder, k=kind, l=l_um, v=vds, c=condition: mos_table(k, l, v, c, folder)))
+                    for vsb in MOS_BODY.get((kind, l_um), ()):
+                        found.append(single(f"mos/{kind}_l{tag(l_um)}_vds{tag(vds)}_vsb{tag(vsb)}_{condition}",
+                                            lambda folder, k=kind, l=l_um, v=vds, c=condition, b=vsb:
+                                            mos_table(k, l, v, c, folder, b)))
     for condition in CONDITIONS:
         for well in ("vdd", "lifted"):
             for l_um in UNIT_LENGTHS:

@@ -54,13 +54,15 @@ def parameters(text):
 # the ratio of the output resistance of A2 to the filter resistor.
 FREQUENCY = np.logspace(-2, 9, 11 * 2000 + 1)
 CLOSED = FREQUENCY <= 1e5
+OFFSET_SWEEP = np.logspace(0, 5, 5 * 10 + 1)
 CORNER = 1 / math.sqrt(2)
 
 
-def responses(p):
-    s = 2j * np.pi * FREQUENCY
+def responses(p, frequency=FREQUENCY):
+    s = 2j * np.pi * frequency
     gate = 1 / (1 + s * p["rn"] * p["cin"])
-    first = p["r1"] / (1 + s * p["r1"] * p["c1"])
+    load = p["r1"] + s * p["l1"]
+    first = load / (1 + s * p["c1"] * load)
     second = p["r6"] / (1 + s * p["r6"] * (LOAD + p["cx"]))
     forward = gate * p["gm1"] * first * p["gm6"] * second
     a2_output = p["ra2"] / (1 + s * p["ra2"] * p["ca2"])
@@ -127,6 +129,12 @@ def hand_figures(p):
     dc_cmfb = p["cm_sign"] * p["gme"] * p["re"] * p["gml"] * p["r1"] * p["gm6"] * p["r6"]
     cmrr = REJECTION_CAP_DB if p["gcm"] == 0 else 20 * math.log10(p["gm1"] / p["gcm"])
     psrr = REJECTION_CAP_DB if p["gps"] == 0 else 20 * math.log10(p["gm1"] / p["gps"])
+
+    # INPUT OFFSET
+    # The offset loop is closed at DC and opened for the sweep, whose peak is read on the deck's own
+    # points.
+    vod = float(responses(p, np.zeros(1))["closed"][0].real) * p["vos"]
+    midband = float(np.abs(responses(p, OFFSET_SWEEP)["forward"]).max())
     return {
         "idd_ua": p["idd"] * 1e6,
         "vocm_err_mv": (p["natural"] - VDD / 2) / (1 + dc_cmfb) * 1e3,
@@ -144,6 +152,8 @@ def hand_figures(p):
         "os_t0": float(loops["offset"][0].real),
         "a2cm_pm_deg": margin(loops["a2cm"]),
         "en_10k_nv": math.sqrt(4 * BOLTZMANN * KELVIN * 2 * p["rn"]) * 1e9,
+        "offset_uv": vod / midband * 1e6,
+        "vod_mv": vod * 1e3,
     }
 
 
@@ -187,6 +197,8 @@ TOLERANCE = {
     "os_t0": dict(rel=1e-3, abs=1e-6),
     "a2cm_pm_deg": dict(abs=0.5),
     "en_10k_nv": dict(rel=0.01),
+    "offset_uv": dict(rel=1e-4, abs=1e-6),
+    "vod_mv": dict(rel=1e-4, abs=1e-6),
 }
 
 
@@ -203,7 +215,9 @@ def measured(bench, folder, names, **changes):
 
 # DECK RULES
 
-@pytest.mark.parametrize("bench, instance", [("op", JOINED), ("ac", OPENED), ("loopgain", INSTANCE), ("noise", JOINED)])
+@pytest.mark.parametrize("bench, instance", [
+    ("op", JOINED), ("ac", OPENED), ("loopgain", INSTANCE), ("noise", JOINED), ("offset", OPENED),
+])
 def test_deck_follows_the_bench_rules(bench, instance):
     lines = (BENCHES / f"{bench}.sp").read_text().split("\n")
     assert lines[0].startswith("* fdsfi_ota ")
@@ -382,6 +396,53 @@ def test_lower_second_pole_gives_smaller_margins(folder):
         assert margins["0"][name] > margins["2p"][name] + 1, (name, margins)
 
 
+# INPUT OFFSET
+
+OFFSET = ["offset_uv", "vod_mv"]
+
+
+# Without vos the stand-in is balanced and both figures read zero.
+def test_offset_of_balanced_standin_reads_zero(folder):
+    values = measured("offset", folder, OFFSET)
+    assert abs(values["offset_uv"]) < 1e-6 and abs(values["vod_mv"]) < 1e-6, values
+
+
+# The forward gain of 1000 over 1 + T0 = 100.99 puts 9.902 mV on the output for each millivolt of vos,
+# and the opened gain refers that to 9.902 uV. Both figures keep the sign of vos.
+@pytest.mark.parametrize("vos", ["1m", "-1m"])
+def test_offset_reads_vos_over_offset_loop_gain(folder, vos):
+    values = measured("offset", folder, OFFSET, vos=vos)
+    sign = math.copysign(1, spice_number(vos))
+    assert values["offset_uv"] * sign > 0 and values["vod_mv"] * sign > 0, values
+
+
+# Without gm2 nothing pulls the output back, so it carries the whole forward gain times vos and the
+# figure reads vos itself.
+def test_offset_without_offset_loop_reads_vos(folder):
+    values = measured("offset", folder, OFFSET, vos="1m", gm2="0")
+    assert values["offset_uv"] == pytest.approx(1000, rel=1e-4)
+
+
+# Three times gm2 raises the offset loop's DC gain from 99.99 to 299.97, so the figure falls by
+# 100.99 / 300.97.
+def test_offset_falls_with_offset_loop_gain(folder):
+    plain = measured("offset", folder, OFFSET, vos="1m")["offset_uv"]
+    strong = measured("offset", folder, OFFSET, vos="1m", gm2="30u")["offset_uv"]
+    assert strong / plain == pytest.approx(100.99 / 300.97, rel=1e-4)
+
+
+# With l1 at 16 H the first stage's load rises through a zero near 10 kHz. At 16 pF the opened response
+# peaks 3.3 dB above its flat gain near 8 kHz and falls after it. At 0.01 pF it still rises at 100 kHz,
+# the sweep's last point. In both the figure divides by the peak and not by the gain at 1 Hz.
+@pytest.mark.parametrize("changes, place", [(dict(l1="16"), "inside"), (dict(l1="16", c1="0.01p"), "last")])
+def test_offset_divides_by_peak_of_opened_response(folder, changes, place):
+    values = measured("offset", folder, OFFSET, vos="1m", **changes)
+    gains = np.abs(responses(parameters(standin_text(**changes)), OFFSET_SWEEP)["forward"])
+    top = int(np.argmax(gains))
+    assert (top == len(gains) - 1) == (place == "last") and top > 0, top
+    assert values["offset_uv"] < 0.8 * values["vod_mv"] * 1e3 / gains[0], values
+
+
 # NOISE
 
 # Only the two input resistors of the stand-in are noisy, so the density is sqrt(8 k T rn) at every
@@ -414,10 +475,23 @@ def test_parser_reads_good_figures():
     assert figures(GOOD, "gain_db", "ugf_mhz") == {"gain_db": 61.71504, "ugf_mhz": 9.529498}
 
 
-def test_parser_refuses_edited_run(folder):
-    text = run("loopgain", folder, standin_text())
-    assert figures(text, *LOOPS)
+@pytest.mark.parametrize("bench, names, dropped, garbled, changes", [
+    ("loopgain", LOOPS, "os_pm_deg", "cm_pm_deg", dict()),
+    ("offset", OFFSET, "offset_uv", "vod_mv", dict(vos="1m")),
+    ("offset", OFFSET, "vod_mv", "offset_uv", dict(vos="1m")),
+])
+def test_parser_refuses_edited_run(folder, bench, names, dropped, garbled, changes):
+    text = run(bench, folder, standin_text(**changes))
+    assert figures(text, *names)
     with pytest.raises(ValueError):
-        figures(re.sub(r"(?m)^os_pm_deg = .*\n", "", text), *LOOPS)
+        figures(re.sub(rf"(?m)^{dropped} = .*\n", "", text), *names)
     with pytest.raises(ValueError):
-        figures(re.sub(r"(?m)^(cm_pm_deg = \S+)$", r"\1x", text), *LOOPS)
+        figures(re.sub(rf"(?m)^({garbled} = \S+)$", r"\1x", text), *names)
+
+
+# Without forward gain the offset deck divides by a midband gain of zero. ngspice prints an error in
+# place of both figures, and the parser must refuse the run.
+def test_parser_refuses_offset_run_without_gain(folder):
+    text = run("offset", folder, standin_text(vos="1m", gm6="0"))
+    with pytest.raises(ValueError):
+        figures(text, *OFFSET)

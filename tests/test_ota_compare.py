@@ -26,6 +26,10 @@ MIDBAND_DB = 0.2
 QUIET_LOOP = 0.01
 A2CM_TOLERANCE = 0.10
 T0_FACTOR = 1.5
+VOD_TOLERANCE = 0.01
+VOD_FLOOR_MV = 1e-3
+OFFSET_GAIN_DB = 0.1
+PAIR_LEVEL_TOLERANCE = 0.10
 
 
 # INPUTS
@@ -33,6 +37,12 @@ T0_FACTOR = 1.5
 def positive(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise ValueError(f"{what}: {value!r} is not a positive number")
+    return float(value)
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what}: {value!r} is not a finite number")
     return float(value)
 
 
@@ -123,6 +133,31 @@ def t0_agrees(os_t0, sizing_t0):
     return within_factor(os_t0, sizing_t0, T0_FACTOR)
 
 
+def pair_level_agrees(spice_v, sizing_v):
+    return within(spice_v, sizing_v, PAIR_LEVEL_TOLERANCE)
+
+
+def vod_agrees(offset_mv, op_mv):
+    """True when two DC differential outputs differ by no more than 1% of the larger or 1 uV, whichever is wider."""
+    offset_mv = finite(offset_mv, "offset deck vod")
+    op_mv = finite(op_mv, "op bench vod")
+    bound = max(VOD_TOLERANCE * max(abs(offset_mv), abs(op_mv)), VOD_FLOOR_MV)
+    return abs(offset_mv - op_mv) <= bound
+
+
+def offset_gain_db(offset_uv, vod_mv):
+    """The opened midband gain that the offset deck divided its DC output by."""
+    offset_uv = finite(offset_uv, "offset_uv")
+    vod_mv = finite(vod_mv, "vod_mv")
+    if offset_uv == 0:
+        raise ValueError("offset_uv is zero and gives no gain")
+    return 20 * math.log10(positive(vod_mv * 1e3 / offset_uv, "vod_mv * 1e3 / offset_uv"))
+
+
+def offset_gain_agrees(offset_db, ac_db):
+    return abs(finite(offset_db, "offset deck gain") - finite(ac_db, "ac bench gain")) <= OFFSET_GAIN_DB
+
+
 def input_referred(onoise, inoise, contributions):
     """Output noise densities of some generators, summed in power and referred to the input."""
     if not contributions:
@@ -166,6 +201,11 @@ def test_supply_bound():
         assert supply_agrees(80e-6 * scale, 80e-6) is agrees, scale
 
 
+def test_pair_level_bound():
+    for scale, agrees in [(1.099, True), (1.101, False), (0.901, True), (0.899, False)]:
+        assert pair_level_agrees(0.35 * scale, 0.35) is agrees, scale
+
+
 def test_midband_bound_in_both_orders():
     closed = 891.0
     for excess_db, agrees in [(0.0, True), (0.199, True), (0.201, False)]:
@@ -201,12 +241,63 @@ def test_comparisons_refuse_garbled_numbers(bad):
         (midband_agrees, (891.0, 891.0, 0.005)),
         (a2cm_agrees, (10.4, 10.4)),
         (t0_agrees, (75.0, 93.7)),
+        (pair_level_agrees, (0.37, 0.35)),
     ]:
-        for place in range(len(good)):
-            args = list(good)
-            args[place] = bad
-            with pytest.raises(ValueError):
-                compare(*args)
+        refuses_each_place(compare, good, bad)
+
+
+def refuses_each_place(compare, good, bad):
+    """`compare` must refuse `bad` in place of each of its good arguments."""
+    for place in range(len(good)):
+        args = list(good)
+        args[place] = bad
+        with pytest.raises(ValueError):
+            compare(*args)
+
+
+def test_vod_bound_in_both_orders():
+    for scale, agrees in [(1.0, True), (1.0100, True), (1.0102, False), (0.9901, True), (0.9899, False)]:
+        assert vod_agrees(-5.0 * scale, -5.0) is agrees, scale
+        assert vod_agrees(-5.0, -5.0 * scale) is agrees, scale
+
+
+def test_vod_floor_in_both_orders():
+    for offset_mv, op_mv, agrees in [
+        (0.02099, 0.02, True), (0.02101, 0.02, False), (0.0004, -0.0005, True), (0.0006, -0.0005, False),
+    ]:
+        assert vod_agrees(offset_mv, op_mv) is agrees, (offset_mv, op_mv)
+        assert vod_agrees(op_mv, offset_mv) is agrees, (offset_mv, op_mv)
+
+
+def test_vod_of_opposite_signs_fails():
+    assert not vod_agrees(5.0, -5.0)
+
+
+def test_offset_gain_reads_vod_over_offset():
+    assert offset_gain_db(9.90197, 9.90197) == pytest.approx(60.0)
+    assert offset_gain_db(-1.234, -1.234e-3) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("offset_uv, vod_mv", [(0.0, 1.0), (0.0, 0.0), (1.0, 0.0), (-1.0, 1.0), (1.0, -1.0)])
+def test_offset_gain_needs_one_sign(offset_uv, vod_mv):
+    with pytest.raises(ValueError):
+        offset_gain_db(offset_uv, vod_mv)
+
+
+def test_offset_gain_bound_in_both_orders():
+    for excess_db, agrees in [(0.0, True), (0.099, True), (0.101, False), (-0.099, True), (-0.101, False)]:
+        assert offset_gain_agrees(58.97 + excess_db, 58.97) is agrees, excess_db
+        assert offset_gain_agrees(58.97, 58.97 + excess_db) is agrees, excess_db
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, "5.0", None, True])
+def test_offset_comparisons_refuse_garbled_numbers(bad):
+    for compare, good in [
+        (vod_agrees, (-5.0, -5.0)),
+        (offset_gain_db, (9.9, 9.9)),
+        (offset_gain_agrees, (58.97, 58.97)),
+    ]:
+        refuses_each_place(compare, good, bad)
 
 
 def test_input_referred_sums_power():
@@ -322,6 +413,10 @@ def test_loopgain_bench_holds_its_anchors():
     lines = (BENCHES / "loopgain.sp").read_text().split("\n")
     for anchor in [OFFSET_ANCHOR, A2CM_ANCHOR]:
         assert lines.count(anchor) == 1, anchor
+
+
+def test_op_bench_holds_its_anchor():
+    assert (BENCHES / "op.sp").read_text().split("\n").count(OP_ANCHOR) == 1
 
 
 def test_run_figures_read():
@@ -480,6 +575,10 @@ A2CM_LINES = [
     "  print a2cm_crossing_hz a2cm_tenth_hz a2cm_hundredth_hz a2cm_tenth_t a2cm_hundredth_t",
 ]
 
+OP_ANCHOR = "print idd_ua vocm_err_mv level_err_mv"
+OP_LINES = ["let vod_mv = (v(outp) - v(outn)) * 1e3", "let pair_vds_v = v(xdut.ps) - v(xdut.xa)",
+            "let pair_vsb_v = v(vdd) - v(xdut.ps)", "print vod_mv pair_vds_v pair_vsb_v"]
+
 JOINED_A2CM = " a2cm a2cm fdsfi_ota"
 BROKEN_A2CM = " a2co a2ci fdsfi_ota"
 
@@ -599,10 +698,10 @@ def quiet_run(loopgain_run, netlist):
 
 
 # Listed miss. At tt the offset loop's |T| first falls below 0.01 near 3.9 kHz, where the main
-# amplifier's pole near 16 kHz already takes about 0.4 dB off the forward gain (58.58 dB with the
-# offset loop opened, against the ac bench's 58.97 dB). The closed gain there is 58.63 dB, so this
+# amplifier's pole near 11 kHz already takes about 0.6 dB off the forward gain (61.56 dB with the
+# offset loop opened, against the ac bench's 62.20 dB). The closed gain there is 61.59 dB, so this
 # comparison fails by that roll-off and not by the offset loop.
-@pytest.mark.xfail(strict=True, reason="listed miss: the forward gain has rolled off 0.38 dB where |T| < 0.01")
+@pytest.mark.xfail(strict=True, reason="listed miss: the forward gain has rolled off 0.6 dB where |T| < 0.01")
 def test_midband_gain_against_closed_loop(ac_run, quiet_run):
     probe, gains = quiet_run
     bench_gain = 10 ** (ac_run["gain_db"] / 20)
@@ -621,6 +720,34 @@ def test_opened_gain_against_closed_loop(quiet_run):
     assert midband_agrees(gains["opened_gain"], gains["closed_gain"], probe["os_quiet_t"]), (probe, gains)
 
 
+@pytest.fixture(scope="module")
+def offset_run(netlist):
+    return figures(module_run((BENCHES / "offset.sp").read_text(), "offset-", netlist), "offset_uv", "vod_mv")
+
+
+# The offset deck takes its DC output from the operating point of its sweep, where the loop breaks
+# are shorts and opens, so it must read the op bench's output.
+@pytest.fixture(scope="module")
+def op_run(netlist):
+    deck = inserted((BENCHES / "op.sp").read_text(), OP_ANCHOR, OP_LINES)
+    return figures(module_run(deck, "op-", netlist), "vod_mv", "pair_vds_v", "pair_vsb_v")
+
+
+def test_offset_vod_against_op(offset_run, op_run):
+    op_mv = op_run["vod_mv"]
+    print(f"DC differential output: offset deck {offset_run['vod_mv']:.7g} mV, op bench {op_mv:.7g} mV "
+          f"(offset {offset_run['offset_uv']:.7g} uV)")
+    assert vod_agrees(offset_run["vod_mv"], op_mv), (offset_run, op_mv)
+
+
+# The offset deck finds the opened gain's peak on ten points a decade from 1 Hz to 100 kHz, and the ac
+# bench on fifty from 10 mHz to 1 GHz.
+def test_offset_gain_against_ac(offset_run, ac_run):
+    gain_db = offset_gain_db(offset_run["offset_uv"], offset_run["vod_mv"])
+    print(f"opened midband gain: offset deck {gain_db:.4f} dB, ac bench {ac_run['gain_db']:.4f} dB")
+    assert offset_gain_agrees(gain_db, ac_run["gain_db"]), (offset_run, ac_run)
+
+
 def impedance_run(folder, netlist, low_hz, high_hz):
     """A2's common-mode loop gain as Z_open / Z_closed - 1 at two frequencies a decade or more apart."""
     head = drive("op")
@@ -634,10 +761,11 @@ def impedance_run(folder, netlist, low_hz, high_hz):
 
 # Listed miss. Opened this way, a2co floats, so A2's outputs lose the load of the bridges in series
 # with the sink gates (about 32 fF) and Z_open reads high. At tt the comparison fails by that at
-# 3.3 MHz (15.8 against the probe's 9.47, and 9.50 with 32 fF added on a2co in the opened sweep). Two
-# decades lower the two differ by the sinks' Cgd (about 0.2 fF a side): joined, the drains swing
-# about 90 times as far as the gates and the Miller capacitance loads a2co, which the opened sweep
-# does not see (50.0 against 60.1 with the 32 fF added).
+# 3.5 MHz (16.7 against the probe's 9.55). Two decades lower the two differ by the sinks' Cgd (about
+# 0.2 fF a side): joined, the drains swing about 90 times as far as the gates and the Miller
+# capacitance loads a2co, which the opened sweep does not see (70.6 against 50.1). On the netlist of
+# commit 89a5575, 32 fF added on a2co in the opened sweep brought the first point to the probe's
+# figure and left the second apart.
 @pytest.mark.xfail(strict=True, reason="listed miss: the opened sweep takes the sinks' gate and Miller load off a2co")
 def test_a2cm_loop_against_impedance(loopgain_run, folder, netlist):
     names = ["a2cm_crossing_hz", "a2cm_tenth_hz", "a2cm_hundredth_hz", "a2cm_tenth_t", "a2cm_hundredth_t"]
@@ -688,3 +816,18 @@ def test_supply_current_against_branches(folder, netlist, sizing):
     total = sizing_value(sizing, "currents.total")
     print(f"supply current {idd * 1e6:.4g} uA, sum of the branches {total * 1e6:.4g} uA")
     assert supply_agrees(idd, total), (idd, total)
+
+
+# The sizing solves the input pair's source with the body effect of its well on vdd. Without that effect
+# it puts the pair's drain-source voltage at 0.265 V at tt, outside the bound.
+def test_pair_levels_against_sizing(op_run):
+    from sizing import design
+    from sizing.kit import Kit
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    block = design.size(design.read_targets(ROOT / "sizing" / "targets.toml"), kit, hold_t0=False)
+    predicted = design.figures(block, kit, "tt", quick=True)
+    print(f"input pair at tt: VDS {op_run['pair_vds_v']:.4f} V against the sizing's {predicted['pair_vds']:.4f} V, "
+          f"VSB {op_run['pair_vsb_v']:.4f} V against {predicted['pair_vsb']:.4f} V")
+    assert pair_level_agrees(op_run["pair_vds_v"], predicted["pair_vds"]), (op_run, predicted["pair_vds"])
+    assert pair_level_agrees(op_run["pair_vsb_v"], predicted["pair_vsb"]), (op_run, predicted["pair_vsb"])

@@ -234,3 +234,69 @@ def test_unit_between_levels_and_outside_them():
     assert min(r_low, r_high) <= r_mid <= max(r_low, r_high)
     with pytest.raises(KitError):
         kit.unit("lifted", "tt", 0.95, 5e-11, 4)
+
+
+# BODY EFFECT OF THE INPUT PAIR
+PAIR = ("pfet_01v8_lvt", 1.25)
+
+
+def test_body_tables_raise_the_threshold():
+    # the bulk beyond the source reverse-biases the source junction, so |VTH| rises with VSB; a bias of the
+    # wrong sign would lower it
+    from sizing.kit import Kit
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    thresholds = [float(np.median(kit.mos(*PAIR, "tt", 0.3, vsb).column("vth_v"))) for vsb in (0, 0.2, 0.4, 0.6, 0.8, 1.0)]
+    assert all(low + 0.01 < high for low, high in zip(thresholds, thresholds[1:])), thresholds
+
+
+def test_point_body_at_swept_points_is_the_table():
+    from sizing.kit import Kit
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    for vds, vsb in [(0.3, 0), (0.2, 0.4), (0.6, 1.0)]:
+        swept = kit.point(*PAIR, "tt", vds, 200, 10e-6, vsb)
+        body = kit.point_body(*PAIR, "tt", vds, 200, 10e-6, vsb)
+        assert body == pytest.approx(swept, rel=1e-9), (vds, vsb)
+
+
+def test_point_body_between_swept_points():
+    from sizing.kit import Kit
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    below, above = kit.point_body(*PAIR, "tt", 0.3, 200, 10e-6, 0.4), kit.point_body(*PAIR, "tt", 0.3, 200, 10e-6, 0.6)
+    middle = kit.point_body(*PAIR, "tt", 0.3, 200, 10e-6, 0.5)
+    assert below["vgs"] < middle["vgs"] < above["vgs"]
+    near, far = kit.point_body(*PAIR, "tt", 0.3, 200, 10e-6, 0.4), kit.point_body(*PAIR, "tt", 0.6, 200, 10e-6, 0.4)
+    middle = kit.point_body(*PAIR, "tt", 0.45, 200, 10e-6, 0.4)
+    assert min(near["gds"], far["gds"]) < middle["gds"] < max(near["gds"], far["gds"])
+    assert middle["gds"] == pytest.approx(math.sqrt(near["gds"] * far["gds"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("vsb, passes", [(0.0, True), (-0.001, False), (1.0, True), (1.001, False)])
+def test_point_body_just_past_its_sweep(vsb, passes):
+    from sizing.kit import Kit, KitError
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    if passes:
+        assert kit.point_body(*PAIR, "tt", 0.3, 200, 10e-6, vsb)["vgs"] > 0
+    else:
+        with pytest.raises(KitError):
+            kit.point_body(*PAIR, "tt", 0.3, 200, 10e-6, vsb)
+
+
+def test_point_body_refuses_a_missing_or_mislabelled_table(tmp_path):
+    import shutil
+
+    from sizing.kit import Kit
+    from sizing.table import TableError
+
+    tables = tmp_path / "tables"
+    shutil.copytree(ROOT / "sizing" / "tables" / "mos", tables / "mos")
+    (tables / "mos" / "pfet_01v8_lvt_l1p25_vds0p3_vsb0p4_tt.txt").unlink()
+    with pytest.raises(TableError):
+        Kit(tables).point_body(*PAIR, "tt", 0.3, 200, 10e-6, 0.3)
+    path = tables / "mos" / "pfet_01v8_lvt_l1p25_vds0p3_vsb0p6_tt.txt"
+    path.write_text(path.read_text().replace("# vsb_v = 0.6", "# vsb_v = 0.4"))
+    with pytest.raises(TableError):
+        Kit(tables).point_body(*PAIR, "tt", 0.3, 200, 10e-6, 0.5)

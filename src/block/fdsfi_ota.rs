@@ -471,10 +471,12 @@ impl<'a> Builder<'a> {
         let loads = self.devices("ota_load", "load")?;
         let lib = &self.library;
         x.push(lib.instance("tail", &tail, &[("d1", "ps"), ("g", "pb"), ("s", "vdd"), ("bulk", "vdd")])?);
+        // The pair's well sits on vdd. As the source falls with the temperature and the process, the body
+        // effect raises the threshold, and the pair keeps its drain-source voltage at 125 C.
         x.push(lib.instance(
             "pair",
             &pair,
-            &[("da", "xa"), ("db", "xb"), ("ga", "inp"), ("gb", "inn"), ("s", "ps"), ("bulk", "ps")],
+            &[("da", "xa"), ("db", "xb"), ("ga", "inp"), ("gb", "inn"), ("s", "ps"), ("bulk", "vdd")],
         )?);
         x.push(lib.instance(
             "load",

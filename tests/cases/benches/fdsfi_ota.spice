@@ -1,5 +1,5 @@
 .subckt fdsfi_ota vdd vss inp inn outp outn vcm cmo cmi a2p a2n fip fin a2co a2ci
-+ params: idd=84u rn=10k cin=0 gm1=100u r1=1meg c1=16p gm6=2m r6=5k cx=0 natural=0.7
++ params: idd=84u vos=0 rn=10k cin=0 gm1=100u r1=1meg l1=0 c1=16p gm6=2m r6=5k cx=0 natural=0.7
 + gme=10u re=100k ce=0.8p ccmi=0 gml=10u cm_sign=1
 + ga2=10u ra2=100k ca2=1.6n a2_level=0.5 rf=1g cf=50p gm2=10u os_sign=1
 + rs=1g cbr=50f cg=10f gs=1m a2cm_sign=1 level_offset=0
@@ -9,8 +9,10 @@
 Isupply vdd vss {idd}
 
 * INPUTS
-* Every other resistor is noiseless, so the input-referred noise is that of rn alone.
-Rnp inp gp {rn}
+* Every other resistor is noiseless, so the input-referred noise is that of rn alone. The offset
+* source lifts gp above inp by vos.
+Voffset ip inp {vos}
+Rnp ip gp {rn}
 Rnn inn gn {rn}
 Cinp gp vss {cin}
 Cinn gn vss {cin}
@@ -18,8 +20,12 @@ Cinn gn vss {cin}
 * FIRST STAGE
 G1p d1p vss gp gn {gm1 / 2}
 G1n d1n vss gn gp {gm1 / 2}
-R1p d1p vss {r1} noisy=0
-R1n d1n vss {r1} noisy=0
+* The inductors put a zero at r1 / l1 into the first stage's load. At the default of 0 H they are
+* shorts.
+L1p d1p r1p {l1}
+L1n d1n r1n {l1}
+R1p r1p vss {r1} noisy=0
+R1n r1n vss {r1} noisy=0
 C1p d1p vss {c1}
 C1n d1n vss {c1}
 

@@ -60,6 +60,7 @@ make sizing             # sizing/ota_1v2.toml and doc/sizing.md from sizing/targ
 make ota                # the OTA's schematic netlists from the sizing file, in build/ota
 make schematic-figures  # the schematic's figures at three corners for the sizing report, sizing/schematic.toml
 make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive tables (4 ngspice runs at once)
+make crossings          # signoff run on the OTA at 125 C with tt and ff at 1.1 V and 1.3 V and at ss 1.1 V -40 C (not in CI)
 ```
 
 The build needs Rust (cargo), Python 3 with pytest, ngspice, Magic, Netgen and KLayout, and the sky130A
@@ -71,8 +72,9 @@ the specification and the faults. Only a last line of `SIGNOFF PASS` from `signo
 
 The OTA is sized in Python (`python3 -m sizing`, the standard library and numpy) before any netlist is
 written. `make tables` sweeps every device kind and length that the block uses with the kit's ngspice
-models at tt, ss and ff and at the two crossings ss -40 C and ff 125 C, and writes the tables to
-sizing/tables, which are committed. `make sizing` reads them with the design choices in
+models at tt, ss and ff and at the crossings ss 1.1 V -40 C and 125 C with tt and ff at 1.1 V and 1.3 V,
+and writes the tables to sizing/tables, which are committed. The input pair is also swept with its bulk
+up to 1 V beyond its source, since its well sits on vdd. `make sizing` reads them with the design choices in
 sizing/targets.toml and writes the sizing file sizing/ota_1v2.toml and its report doc/sizing.md. A
 stack without headroom at a signed-off corner stops the run with one line that names the stack, and
 bad input is refused the same way. CI runs `make sizing-check`, which holds both outputs to the committed
@@ -107,11 +109,14 @@ The twin leaves A2 and the filters out and holds the gm2 gates on the A2 level b
 at cmi. The level branch is one side of A2 copied device for device, its sink's gate behind a copy of one
 side of A2's sense, and its output lvl is the source level of the R1, R2 and A2 sense replicas.
 
-The benches op, ac, loopgain and noise in benches/ run on these netlists in `signoff run
+The benches op, ac, loopgain, noise and offset in benches/ run on these netlists in `signoff run
 signoff/fdsfi_ota.toml`. The ac bench takes the midband gain with the offset loop opened for AC alone
 (a2p to fip and a2n to fin through an inductor, fip and fin on a capacitor to vss), which keeps the
 operating point, and the lower corner ξ1 from the joined loop against that gain. The loopgain bench
-probes the four loops at their ports.
+probes the four loops at their ports. The offset bench divides the DC differential output, with the
+offset loop closed, by the midband gain of the same opened sweep. `make crossings` runs the ac and offset
+benches at the crossings in signoff/fdsfi_ota_crossings.toml, which holds the specification's gain and
+offset sigma bounds there.
 
 ## Layout of the repository
 
