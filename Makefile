@@ -250,9 +250,11 @@ crossings: ota
 limits-check:
 	$(PYTHON) src/tech/gen_limits.py --check
 
-test: $(WIGGEN) limits-check
+# pytest spreads the test files over two workers, and each file's module fixtures stay on one. The
+# primitives are built first, since two files run make prims.
+test: $(WIGGEN) limits-check prims
 	cargo test --release --locked
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests
 
 clean:
 	rm -rf build
