@@ -391,8 +391,9 @@ carries it.
        gates (3.4 pF), and its drawn part is 0.25 pF.
      - "with wiring" column of the offset loop table. The extracted figure waits for step 6.
    * - 24, filter charge
-     - The charge through the start-up path is worked out with the gate lines at vss. It takes 0.77 to
-       1.6 ms at the signed-off corners, longer than the plan's 1 ms at ff, because C1 is 60 pF.
+     - Worked out with the gate lines at vss, the charge takes 0.85 to 1.8 ms at the signed-off
+       corners. The bias cell releases the lines once the reference starts, so R1's units alone charge
+       the filters, far slower than planned.
      - Charge time column of the "Filters" table, pending row ``design:sizing:filter_charge``.
    * - 25, rectification
      - The rise of the filter nodes under the sine test is the Bessel-function mean of R1's units

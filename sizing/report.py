@@ -208,7 +208,9 @@ def report(design, kit, results, crossings, least_gain, simulated=None):
     out += ["## Filters", "", "Levels and DC gain with every junction's leakage. The rise under the sine test is "
             "the rectification of R1's units at A2's 10 kHz swing, added on top of the leakage. The ceiling is the "
             "highest gm2 gate that leaves its tail in saturation. The charge time is the time to 1% of the level "
-            "with the gate lines held at vss by the start-up path.", ""]
+            "with the gate lines held at vss. The built bias cell releases the lines as soon as the reference "
+            "starts, so after power-up the filters charge through R1's units alone and take far longer than the "
+            "plan's 1 ms at every signed-off corner.", ""]
     out += table(["condition", "A2 level (V)", "node 1 (V)", "gm2 gate (V)", "DC gain", "rise under sine (mV)",
                   "ceiling (V)", "charge time (µs)"],
                  [[SHORT[n], number(results[n]["level"], 4), number(results[n]["node1"], 4),

@@ -98,7 +98,7 @@ signoff's rebuilt check holds them to the built ones.
 | port | function |
 |---|---|
 | vdd, vss | supply, and the only substrate tie |
-| inp, inn | differential input, common mode 0.3 V |
+| inp, inn | differential input at a common mode of 0.3 V, which the source must hold, for example through coupling capacitors with a bias of its own. With the inputs at the output common mode, as in a plain unity-gain follower, the OTA can power up with both outputs at vdd |
 | outp, outn | differential output |
 | vcm | output common-mode reference, vdd/2 |
 | cmo, cmi | CMFB loop: the error amplifier's output and the first-stage load gates, joined outside the cell |

@@ -148,7 +148,7 @@ That leakage over the first unit's U_T/R:
 
 ## Filters
 
-Levels and DC gain with every junction's leakage. The rise under the sine test is the rectification of R1's units at A2's 10 kHz swing, added on top of the leakage. The ceiling is the highest gm2 gate that leaves its tail in saturation. The charge time is the time to 1% of the level with the gate lines held at vss by the start-up path.
+Levels and DC gain with every junction's leakage. The rise under the sine test is the rectification of R1's units at A2's 10 kHz swing, added on top of the leakage. The ceiling is the highest gm2 gate that leaves its tail in saturation. The charge time is the time to 1% of the level with the gate lines held at vss. The built bias cell releases the lines as soon as the reference starts, so after power-up the filters charge through R1's units alone and take far longer than the plan's 1 ms at every signed-off corner.
 
 | condition | A2 level (V) | node 1 (V) | gm2 gate (V) | DC gain | rise under sine (mV) | ceiling (V) | charge time (µs) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
