@@ -63,9 +63,10 @@ make tables             # the gm/ID, pseudo-resistor, MOS capacitor and passive 
 make crossings          # signoff run on the OTA at 125 C with tt and ff at 1.1 V and 1.3 V and at ss 1.1 V -40 C (not in CI)
 ```
 
-The build needs Rust (cargo), Python 3 with pytest and pytest-xdist, ngspice, Magic, Netgen and KLayout, and the sky130A
-kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which judges DRC, LVS, extraction,
-the specification and the faults. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+The build needs Rust (cargo), Python 3 with pytest and pytest-xdist, ngspice, Magic, Netgen and
+KLayout, and the sky130A kit under `$PDK_ROOT`. It also needs the sign-off command `signoff`, which
+judges DRC, LVS, extraction, the specification and the faults. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ## Sizing
