@@ -564,6 +564,10 @@ command at commit f348f30. The cases of the crossings are taken by the crossing 
    * - 40, start-up at the crossings
      - Not built yet.
      - Not run yet. Pending row ``review:case:startup_crossings``.
+   * - 41, offset loop at ff 125 °C
+     - R1's replica, a diode, sat within 4 U_T of its level, so R1 fell to 1.9e8 Ω: 53.5° at
+       1.3 V. R1's units are now 8 µm: 65.4°.
+     - ``make crossings``, row ``offset_loop_phase_margin``.
 
 The ac bench's comment that a netlist without mismatch has no differential output was false. At
 tt the output sits at −337 µV differential (−0.38 µV at the input) and A2's output at +717 µV. Each

@@ -362,7 +362,7 @@ def size(targets, kit, hold_t0=True):
     vcm_tt = CONDITIONS["tt"][1] / 2
 
     def replica(name, resistance, condition, level, l_um):
-        gate, current = solve_gate(kit, pseudo["well"], condition, level, resistance, l_um)
+        gate, current = kit.reach(pseudo["well"], condition, level, resistance, l_um)
         end = replica_leak(kit, pseudo["well"], condition, level, gate)
         units = max(1, round(currents["replica"] * scale_at(design, kit, condition) / (current + end)))
         replicas[name] = {"units": units, "current": currents["replica"], "l": l_um}
@@ -429,12 +429,6 @@ def bisect(low, high, below, steps=80):
         else:
             high = middle
     return math.sqrt(low * high)
-
-
-def solve_gate(kit, well, condition, level, resistance, l_um):
-    """Gate voltage and saturation current of a unit of `resistance` at `level`."""
-    current = bisect(1e-15, 1e-6, lambda isat: kit.unit(well, condition, level, isat, l_um)[1] > resistance)
-    return kit.unit(well, condition, level, current, l_um)[0], current
 
 
 def solve_r2(r1, c1, c2, p2):
@@ -511,14 +505,14 @@ def replica_unit(design, kit, name, condition, level):
     pseudo = design.targets["pseudores"]
     replica = design.values["replicas"][name]
     current = replica["current"] * scale_at(design, kit, condition)
-    isat = current / replica["units"]
+    unit = current / replica["units"]
     for _ in range(3):
-        gate, _ = kit.unit(pseudo["well"], condition, level, isat, replica["l"])
-        isat = current / replica["units"] - replica_leak(kit, pseudo["well"], condition, level, gate)
-        if isat <= 0:
+        gate, _ = kit.replica(pseudo["well"], condition, level, unit, replica["l"])
+        unit = current / replica["units"] - replica_leak(kit, pseudo["well"], condition, level, gate)
+        if unit <= 0:
             raise SizingError(f"the {name} replica's own junctions take all of its current at {condition}")
-    gate, resistance = kit.unit(pseudo["well"], condition, level, isat, replica["l"])
-    return gate, resistance, isat
+    gate, resistance = kit.replica(pseudo["well"], condition, level, unit, replica["l"])
+    return gate, resistance, unit
 
 
 def replica_leak(kit, well, condition, level, gate):

@@ -131,8 +131,57 @@ class Kit:
             self.cache[key] = table.pseudores(self.folder, well, device_condition(condition), l_um)
         return self.cache[key]
 
-    def unit(self, well, condition, level, isat, l_um):
-        """Gate voltage and small-signal resistance of one pseudo-resistor unit saturating at `isat`."""
+    def replica(self, well, condition, level, current, l_um):
+        """Gate voltage and small-signal resistance of a unit set by a replica unit that carries `current`.
+
+        The replica is a unit with its drain on its gate, so the gate sits below the level by the diode's
+        drop. Where the channel with its gate on its source already carries about the current, that drop
+        falls under 4 U_T, and the units' resistance falls well below U_T / current.
+        """
+        if not current > 0:
+            raise KitError(f"a replica unit current of {current:.3g} A at {condition} is not positive")
+        drop, log_r = 0.0, 0.0
+        for rows, weight in self.levels_about(well, condition, level, l_um):
+            diode = rows["idiode_a"]
+            if current > diode[0]:
+                raise KitError(f"a replica unit current of {current:.3g} A at {condition} and {rows['level']} V "
+                               f"is above the table's {diode[0]:.3g} A")
+            # the diode's current falls as its drop shrinks, so the rows run from the largest drop down
+            below = next((index for index, value in enumerate(diode) if value < current), None)
+            if below is None:
+                raise KitError(f"a replica unit current of {current:.3g} A at {condition} and {rows['level']} V "
+                               f"is below the table's least {diode[-1]:.3g} A")
+            low, high = diode[below - 1], diode[below]
+            share = math.log(current / low) / math.log(high / low) if high > 0 else (current - low) / (high - low)
+            at = rows["drop"][below - 1] + share * (rows["drop"][below] - rows["drop"][below - 1])
+            drop += weight * at
+            log_r += weight * float(np.interp(-at, -rows["drop"], np.log(rows["r_ohm"])))
+        return level - drop, math.exp(log_r)
+
+    def reach(self, well, condition, level, resistance, l_um):
+        """Gate voltage and replica current of a unit of `resistance` at `level`.
+
+        The replica's gate cannot rise to its source, so a resistance that needs the gate at or above
+        the level is refused.
+        """
+        parts = list(self.levels_about(well, condition, level, l_um))
+        drop = 0.0
+        for rows, weight in parts:
+            r = rows["r_ohm"]
+            if not r[0] <= resistance <= r[-1]:
+                raise KitError(f"a unit resistance of {resistance:.3g} ohm at {condition} is outside {r[0]:.3g} to "
+                               f"{r[-1]:.3g} ohm at {rows['level']} V")
+            drop += weight * float(np.interp(math.log(resistance), np.log(r), rows["drop"]))
+        current = sum(weight * float(np.interp(-drop, -rows["drop"], rows["idiode_a"])) for rows, weight in parts)
+        if current <= 0:
+            raise KitError(f"a pseudo-resistor unit of L = {l_um:g} um at {condition} reaches {resistance:.3g} ohm "
+                           f"only with its gate at {level - drop:.3f} V, not below its level of {level:.3f} V, "
+                           "which its replica cannot set")
+        return level - drop, current
+
+    def levels_about(self, well, condition, level, l_um):
+        """The rows of the two table levels about `level`, each with its weight, the gate as its drop below
+        the level (falling down the rows)."""
         data = self.unit_table(well, condition, l_um)
         levels = data.column("level_v")
         steps = sorted(set(np.round(levels, 6)))
@@ -140,19 +189,11 @@ class Kit:
             raise KitError(f"pseudo-resistor level {level:.3f} V at {condition} is outside {steps[0]} to {steps[-1]} V")
         upper = next(index for index, value in enumerate(steps) if value >= level)
         lower = max(upper - 1, 0)
-        results = []
-        for step in (steps[lower], steps[upper]):
+        share = 0.0 if upper == lower else (level - steps[lower]) / (steps[upper] - steps[lower])
+        for step, weight in ((steps[lower], 1 - share), (steps[upper], share)):
             rows = np.abs(levels - step) < 1e-6
-            gate, currents, resistance = data.column("vg_v")[rows], data.column("isat_a")[rows], data.column("r_ohm")[rows]
-            order = np.argsort(currents)
-            if not currents[order][0] <= isat <= currents[order][-1]:
-                raise KitError(f"a unit current of {isat:.3g} A at {condition} and {step} V is outside the table")
-            gate_at = float(np.interp(math.log(isat), np.log(currents[order]), gate[order]))
-            r_at = float(np.exp(np.interp(math.log(isat), np.log(currents[order]), np.log(resistance[order]))))
-            results.append((step, gate_at, r_at))
-        (low, gate_low, r_low), (high, gate_high, r_high) = results
-        share = 0.0 if high == low else (level - low) / (high - low)
-        return gate_low + share * (gate_high - gate_low), math.exp(math.log(r_low) + share * math.log(r_high / r_low))
+            yield {"level": step, "drop": step - data.column("vg_v")[rows], "r_ohm": data.column("r_ohm")[rows],
+                   "idiode_a": data.column("idiode_a")[rows]}, weight
 
     def well_voltage(self, well, condition, level):
         """The well of a pseudo-resistor group at `level`, as the unit tables hold it."""

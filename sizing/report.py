@@ -138,7 +138,12 @@ def report(design, kit, results, crossings, least_gain, simulated=None):
            "±0.2 V on each input) the folded stack has no headroom at ss. Behind the input pole the pair sees a fifth "
            "of that swing, and A2 can run at 0.5 µA a side with a small degeneration resistor.", "",
            "Every pseudo-resistor group has its own replica of the group's unit, with its source at the group's level "
-           "and a current from the bias, so a unit's resistance tracks the poly resistor of the bias. A saturation "
+           "and a current from the bias, so a unit's resistance tracks the poly resistor of the bias. A replica unit "
+           "has its drain on its gate, and the unit tables give its current there (idiode_a). Where a unit with its "
+           "gate on its source already carries about the replica's current, at 125 °C with fast transistors, the "
+           "replica's gate sits within 4 U_T of its level and the unit's resistance falls well below U_T over that "
+           f"current. R1's units are {number(values['replicas']['r1']['l'])} µm long so that they keep their "
+           "resistance there. A saturation "
            "voltage is taken as the larger of 2/(gm/ID) and 4 U_T. Headroom is the least margin of each stack "
            "against the supply, in mV, and a replica's margin is its gate less the 0.1 V that its current sink needs. "
            "The first-stage output node counts only the driver's gate capacitance, and the output node counts the "

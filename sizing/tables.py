@@ -65,7 +65,7 @@ MOS_COLUMNS = ("vgs_v", "id_a", "gm_s", "gds_s", "cgg_f", "vth_v", "gm_id", "gm_
 # PSEUDO-RESISTOR TABLES
 UNIT_KIND = "pfet_01v8_lvt"
 UNIT_W = 0.42
-UNIT_LENGTHS = (4, 16)
+UNIT_LENGTHS = (4, 8, 16)
 LEAK_L = 4
 UNIT_GMIN = "1e-18"
 LEVELS_MV = range(300, 801, 50)
@@ -391,6 +391,10 @@ def unit_table(well, l_um, condition, folder):
             deck += [f"Vsense{node} s{node} s{level} 0", f"Vdrain{node} d{node} 0 {volts(level + offset)}",
                      unit.line(f"XM{node}", [f"d{node}", "g", f"s{node}", body])]
             sensed.append(f"i(vsense{node})")
+        # A replica's unit: its drain on its gate.
+        node = f"{level}diode"
+        deck += [f"Vsense{node} s{node} s{level} 0", unit.line(f"XM{node}", ["g", "g", f"s{node}", body])]
+        sensed.append(f"i(vsense{node})")
     deck += [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
              f"dc vg {volts(gates[0])} {volts(gates[-1])} {volts(UNIT_GATE_STEP_MV)}",
              f"wrdata currents.txt {' '.join(sensed)}", ".endc", ".end"]
@@ -404,7 +408,7 @@ def unit_table(well, l_um, condition, folder):
         def current(drain, index):
             return currents[f"i(vsense{level}{drain})"][index]
 
-        resistances, saturation = [], []
+        resistances, saturation, diode = [], [], []
         for index, gate in enumerate(gates):
             if gate > gate_top_mv(level, vdd_mv):
                 break
@@ -419,11 +423,13 @@ def unit_table(well, l_um, condition, folder):
                 raise RunError(f"the channel does not conduct at level {volts(level)} V, gate {volts(gate)} V")
             resistances.append(1 / slope)
             saturation.append(saturated)
-            rows.append(f"{volts(level)} {volts(gate)} {1 / slope:.6e} {saturated:.6e}")
+            diode.append(current("level", index) - current("diode", index))
+            rows.append(f"{volts(level)} {volts(gate)} {1 / slope:.6e} {saturated:.6e} {diode[-1]:.6e}")
         rising = all(later > earlier for earlier, later in zip(resistances, resistances[1:]))
         falling = all(later < earlier for earlier, later in zip(saturation, saturation[1:]))
         if len(resistances) < 2 or not (rising and falling):
             raise RunError(f"r_ohm does not rise and isat_a fall with the gate at level {volts(level)} V")
+        check_diode(level, gates, diode)
 
     well_v = f"{number(corner.vdd)} (vdd)" if well == "vdd" else f"level + {volts(LIFT_MV)}"
     header = unit_header(l_um, condition) + [
@@ -437,10 +443,23 @@ def unit_table(well, l_um, condition, folder):
                   "drain runs 10 and 5 mV above and below the level, each pair's halved difference gives a "
                   "slope, and (4 G5 - G10) / 3 takes out the cubic term"),
         ("isat_a", "source current with the drain 0.3 V below the level less that with the drain on the level"),
+        ("idiode_a", "source current with the drain on the gate, as in a replica, less that with the drain on the "
+                     "level; below about 4 U_T of source-gate voltage it falls short of isat_a, and with the gate "
+                     "at or above the level it is zero or negative"),
         ("junctions", "the source junction's leakage is the same in every run of a level, so it cancels in each "
                       "difference, and the drain junction's leakage never reaches the source"),
     ]
-    return table_text(header, ("level_v", "vg_v", "r_ohm", "isat_a"), rows)
+    return table_text(header, ("level_v", "vg_v", "r_ohm", "isat_a", "idiode_a"), rows)
+
+
+def check_diode(level_mv, gates_mv, diode):
+    """Refuses a diode column that does not fall as the gate rises toward the level.
+
+    At and above the level the channel carries nothing forward, so only the rows below it are held.
+    """
+    forward = [value for gate, value in zip(gates_mv, diode) if gate < level_mv]
+    if not forward or not all(later < earlier for earlier, later in zip(forward, forward[1:])):
+        raise RunError(f"idiode_a does not fall with the gate below level {volts(level_mv)} V")
 
 
 def leak_table(condition, folder):

@@ -223,17 +223,67 @@ def test_density_takes_the_strong_side_of_the_peak():
         kit.point("pfet_01v8_lvt", 1, "tt", 0.6, 1.0, 1.0)
 
 
-def test_unit_between_levels_and_outside_them():
+def test_replica_between_levels_and_outside_them():
     from sizing.kit import Kit, KitError
 
     kit = Kit(ROOT / "sizing" / "tables")
-    gate_low, r_low = kit.unit("lifted", "tt", 0.5, 5e-11, 4)
-    gate_high, r_high = kit.unit("lifted", "tt", 0.55, 5e-11, 4)
-    gate_mid, r_mid = kit.unit("lifted", "tt", 0.525, 5e-11, 4)
+    gate_low, r_low = kit.replica("lifted", "tt", 0.5, 5e-11, 4)
+    gate_high, r_high = kit.replica("lifted", "tt", 0.55, 5e-11, 4)
+    gate_mid, r_mid = kit.replica("lifted", "tt", 0.525, 5e-11, 4)
     assert gate_low < gate_mid < gate_high
     assert min(r_low, r_high) <= r_mid <= max(r_low, r_high)
     with pytest.raises(KitError):
-        kit.unit("lifted", "tt", 0.95, 5e-11, 4)
+        kit.replica("lifted", "tt", 0.95, 5e-11, 4)
+
+
+def test_replica_near_its_level_reads_below_a_saturated_unit():
+    # At ff 125 C a unit of L = 4 um carries 0.36 nA with its gate on its source, so a replica of 0.1 nA sits
+    # within 4 U_T of its level, and the unit's resistance is well under U_T / current. At tt the replica
+    # saturates, and the unit reads above U_T / current, since the drain's pull on the channel adds to the
+    # saturated current.
+    from sizing.kit import Kit
+    from sizing.physics import thermal_voltage
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    gate, resistance = kit.replica("lifted", "ff_hot", 0.6, 1e-10, 4)
+    assert 0.6 - 4 * thermal_voltage(125) < gate < 0.6
+    assert resistance < 0.5 * thermal_voltage(125) / 1e-10
+    gate_tt, resistance_tt = kit.replica("lifted", "tt", 0.6, 1e-10, 4)
+    assert gate_tt < 0.6 - 4 * thermal_voltage(27)
+    assert resistance_tt > thermal_voltage(27) / 1e-10
+
+
+def test_reach_refuses_a_gate_on_the_level():
+    # 1.1e8 ohm is the unit's resistance with its gate on its source at ff 125 C and 0.6 V
+    from sizing.kit import Kit, KitError
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    gate, current = kit.reach("lifted", "ff_hot", 0.6, 1.05e8, 4)
+    assert gate < 0.6 and current > 0
+    with pytest.raises(KitError, match="not below its level"):
+        kit.reach("lifted", "ff_hot", 0.6, 1.16e8, 4)
+
+
+@pytest.mark.parametrize("current, message", [(0.0, "not positive"), (-1e-10, "not positive"),
+                                              (1e-5, "above the table's")])
+def test_replica_current_outside_the_table_is_refused(current, message):
+    from sizing.kit import Kit, KitError
+
+    with pytest.raises(KitError, match=message):
+        Kit(ROOT / "sizing" / "tables").replica("lifted", "tt", 0.6, current, 4)
+
+
+def test_unit_table_without_its_diode_column_is_refused(tmp_path):
+    from sizing.kit import Kit
+    from sizing.table import TableError
+
+    source = ROOT / "sizing" / "tables" / "pseudores" / "unit_lifted_l4_tt.txt"
+    lines = source.read_text().splitlines()
+    body = [line if line.startswith("#") else " ".join(line.split()[:4]) for line in lines]
+    (tmp_path / "pseudores").mkdir()
+    (tmp_path / "pseudores" / source.name).write_text("\n".join(body) + "\n")
+    with pytest.raises(TableError, match="no column idiode_a"):
+        Kit(tmp_path).replica("lifted", "tt", 0.6, 1e-10, 4)
 
 
 # BODY EFFECT OF THE INPUT PAIR

@@ -34,10 +34,10 @@ def tools():
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set"
 
 
-def spice(folder, lines):
-    """Runs a small deck at tt in folder, one thread; every `name = value` it printed, in order."""
+def spice(folder, lines, process="tt"):
+    """Runs a small deck of `process` in folder, one thread; every `name = value` it printed, in order."""
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    models = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    models = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {process}"
     (folder / "check.sp").write_text("\n".join([lines[0], models, *lines[1:]]) + "\n")
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     text = done.stdout + done.stderr
@@ -173,6 +173,61 @@ def test_pseudo_resistor_pair_reads_twice_the_unit(tmp_path):
     assert [name for name, _ in found] == ["i(va)", "i(va)"]
     pair = 0.02 / (float(found[0][1]) - float(found[1][1]))
     assert pair == pytest.approx(2 * unit, rel=0.10)
+
+
+# A replica unit with its drain on its gate, fed by a current sink, and a second unit on the same gate whose
+# resistance is read 5 mV either way. At ff 125 C the diode sits within 4 U_T of its source, where a model
+# of a saturated replica reads the unit at four times its resistance.
+@pytest.mark.parametrize("condition, process, temp", [("tt", "tt", 27), ("ff_hot", "ff", 125)])
+def test_replica_matches_a_diode_run(tmp_path, condition, process, temp):
+    from sizing.kit import Kit
+
+    tools()
+    level, current = 0.6, 1e-10
+    gate, unit = Kit(TABLES).replica("lifted", condition, level, current, 4)
+    command = "prim pseudores --dev pfet_01v8_lvt --series 1 --w 0.42 --l 4 --well vbody --name unit".split()
+    subprocess.run([WIGGEN, *command, "--out", tmp_path], check=True, capture_output=True, timeout=120)
+    found = spice(tmp_path, [
+        "* a replica unit on a current sink, and a unit on its gate",
+        f".options gmin=1e-18 temp={temp}",
+        f".include {tmp_path / 'unit.spice'}",
+        f"Vlevel s 0 {level}",
+        f"Vwell w 0 {level + 0.2}",
+        f"Isink g 0 {current}",
+        "Xreplica s g g w unit",
+        f"Va a 0 {level}",
+        f"Vb b 0 {level + 0.005}",
+        "Xunit a b g w unit",
+        ".control", "set numdgt=12", "op", "print v(g) i(va)", "alter vb dc = " + f"{level - 0.005}", "op",
+        "print i(va)", ".endc", ".end",
+    ], process)
+    assert [name for name, _ in found] == ["v(g)", "i(va)", "i(va)"]
+    simulated = 0.01 / (float(found[1][1]) - float(found[2][1]))
+    assert float(found[0][1]) == pytest.approx(gate, abs=0.003)
+    assert simulated == pytest.approx(unit, rel=0.10)
+
+
+@pytest.mark.parametrize("diode", [
+    [3e-10, 2e-10, 1e-10, 0.0],
+    [3e-10, 2e-10, 1e-10, 5.0],
+], ids=["falling", "rising at the level"])
+def test_diode_column_held_below_the_level(diode):
+    from sizing.tables import check_diode
+
+    check_diode(600, [585, 590, 595, 600], diode)
+
+
+@pytest.mark.parametrize("gates, diode", [
+    ([585, 590, 595, 600], [3e-10, 2e-10, 2e-10, 0.0]),
+    ([585, 590, 595, 600], [3e-10, 1e-10, 2e-10, 0.0]),
+    ([600, 605], [0.0, -1e-10]),
+    ([], []),
+], ids=["flat", "rising", "no row below the level", "no row"])
+def test_diode_column_that_does_not_fall_is_refused(gates, diode):
+    from sizing.tables import RunError, check_diode
+
+    with pytest.raises(RunError, match="idiode_a does not fall"):
+        check_diode(600, gates, diode)
 
 
 def test_long_unit_reads_near_four_times_the_short():
