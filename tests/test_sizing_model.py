@@ -264,13 +264,24 @@ def test_reach_refuses_a_gate_on_the_level():
         kit.reach("lifted", "ff_hot", 0.6, 1.16e8, 4)
 
 
-@pytest.mark.parametrize("current, message", [(0.0, "not positive"), (-1e-10, "not positive"),
-                                              (1e-5, "above the table's")])
-def test_replica_current_outside_the_table_is_refused(current, message):
+# At ss -40 C and 0.6 V the table's rows end 155 mV below the level, where the diode carries 3.1e-16 A.
+@pytest.mark.parametrize("condition, current, message", [
+    ("tt", 0.0, "not positive"), ("tt", -1e-10, "not positive"), ("tt", 1e-5, "above the table's"),
+    ("ss_cold", 1e-16, "below the table's least"),
+])
+def test_replica_current_outside_the_table_is_refused(condition, current, message):
     from sizing.kit import Kit, KitError
 
     with pytest.raises(KitError, match=message):
-        Kit(ROOT / "sizing" / "tables").replica("lifted", "tt", 0.6, current, 4)
+        Kit(ROOT / "sizing" / "tables").replica("lifted", condition, 0.6, current, 4)
+
+
+def test_replica_current_just_inside_the_table_ends():
+    from sizing.kit import Kit
+
+    kit = Kit(ROOT / "sizing" / "tables")
+    gate, _ = kit.replica("lifted", "ss_cold", 0.6, 4e-16, 4)
+    assert 0.435 < gate < 0.44
 
 
 def test_unit_table_without_its_diode_column_is_refused(tmp_path):
